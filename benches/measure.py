@@ -154,22 +154,52 @@ def clock_to_q(table, cycles):
     return worst
 
 
-def split(table, cycles):
-    """Smallest bitline split at the sense inputs when SAE rises through 50%, over every read column."""
+def split(table, cycles, top="t_rbl{bit}", bottom="b_rbl{bit}"):
+    """Smallest split between the data and reference inputs when SAE rises through 50%, over every read column.
+
+    The inputs are the RBLs by default, or any pair of per-column vectors named by top and bottom.
+    """
     vdd, worst = supply(table), None
     for index, word in expected_words(cycles).items():
         edge = stimulus.edge_time(index)
         sae = crossings(table, "sae", vdd / 2, True, edge, edge + stimulus.PERIOD)
         if not sae:
             raise MeasureError(f"cycle {index}: SAE never rose")
-        data_half, reference_half = ("t", "b") if cycles[index].addr < 8 else ("b", "t")
+        data_side, reference_side = (top, bottom) if cycles[index].addr < 8 else (bottom, top)
         for bit in range(16):
-            data = value_at(table, f"{data_half}_rbl{bit}", sae[0])
-            reference = value_at(table, f"{reference_half}_rbl{bit}", sae[0])
+            data = value_at(table, data_side.format(bit=bit), sae[0])
+            reference = value_at(table, reference_side.format(bit=bit), sae[0])
             margin = reference - data if word >> bit & 1 else data - reference
             worst = margin if worst is None else min(worst, margin)
     if worst is None:
         raise MeasureError("no read")
+    return worst
+
+
+def clear_level(table, cycles):
+    """Highest storage level of a cell being written 1 when the clear of its write pulse ends.
+
+    The clear ends where CLR falls through 50%. The cells are the saved ones of the written row
+    (vectors HALF_rROW_cBIT) whose new bit is 1, and the saved even cells of the far half's dummy
+    row (vectors HALF_d_cBIT), which are written 1 in the same pulse.
+    """
+    vdd, worst = supply(table), None
+    for index, cycle in enumerate(cycles):
+        if not cycle.en or cycle.sleep or not cycle.we or cycle.ref:
+            continue
+        edge = stimulus.edge_time(index)
+        end = crossings(table, "clr", vdd / 2, False, edge, edge + stimulus.PERIOD)
+        if not end:
+            raise MeasureError(f"cycle {index}: the clear never ended")
+        half, far, row = ("t", "b", cycle.addr) if cycle.addr < 8 else ("b", "t", cycle.addr - 8)
+        names = [f"{half}_r{row}_c{bit}" for bit in range(16) if cycle.data >> bit & 1]
+        names += [f"{far}_d_c{bit}" for bit in range(0, 16, 2)]
+        levels = [value_at(table, name, end[0]) for name in names if name in table]
+        if not levels:
+            raise MeasureError(f"cycle {index}: no storage node of a written 1 was saved")
+        worst = max(levels) if worst is None else max(worst, max(levels))
+    if worst is None:
+        raise MeasureError("no write cycle")
     return worst
 
 
@@ -204,7 +234,10 @@ def main(bench, folder):
         print(f"bits_correct = {bits_correct(table, cycles)}")
     elif bench == "split":
         print(f"split_mv = {split(table, cycles) * 1e3:.3f}")
+        print(f"node_split_mv = {split(table, cycles, 'st{bit}', 'sb{bit}') * 1e3:.3f}")
         print(f"bits_correct = {bits_correct(table, cycles)}")
+    elif bench == "clear":
+        print(f"clear_mv = {clear_level(table, cycles) * 1e3:.2f}")
     elif bench == "wake":
         print(f"t_wake_ns = {wake_time(table, cycles, stimulus.INITIAL.get(bench)) * 1e9:.4f}")
     else:

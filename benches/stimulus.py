@@ -73,6 +73,11 @@ def split():
     return cycles
 
 
+def clear():
+    # each write clears its row and the far dummy row, whose cells start at 0.7 VDD
+    return [idle(), idle(), write(0, 0xFFFF), write(8, 0xFFFF), idle()]
+
+
 def wake():
     # the run starts asleep, from the state of a long sleep that INITIAL and the deck's conditions give
     return [idle(sleep=1)] * 3 + [read(5), read(5), idle()]
@@ -87,7 +92,7 @@ def power(seed=7, count=24):
     return cycles
 
 
-SEQUENCES = {"march": march, "access": access, "split": split, "wake": wake, "power": power}
+SEQUENCES = {"march": march, "access": access, "split": split, "clear": clear, "wake": wake, "power": power}
 
 # pins that change this long after the edge before, not half a period before their own edge
 LATE = {"wake": {"sleep": 0.5e-9}}

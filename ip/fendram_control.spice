@@ -2,11 +2,11 @@
 
 .subckt fendram_control CLK EN WE REF A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + SLEEP SAE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ AQ0 AQ1 AQ2 HT HB RDEN WPUL PRE_N POPENT POPENB WEN CLR W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15
-+ ACT RRDEN PW PCLR QEN VDD VSS
++ AQ0 AQ1 AQ2 HT HB RDENT RDENB RDT RDB WPUL PRE_N POPENT POPENB WEN CLR W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15
++ ACT RRDEN PW AWAKE T_WWLD B_WWLD VDD VSS
 
 * clock gate: SLEEP is latched while CLK is low, so the clock stops and restarts at a low phase
-xslpn SLEEP VSS VSS VDD VDD AWAKE sky130_fd_sc_hd__inv_1
+xslpn SLEEP VSS VSS VDD VDD AWAKE sky130_fd_sc_hd__inv_2
 xgate CLK AWAKE VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
 xclk1 GCLK VSS VSS VDD VDD GCLKA sky130_fd_sc_hd__buf_8
 xclk2 GCLK VSS VSS VDD VDD GCLKB sky130_fd_sc_hd__buf_8
@@ -53,48 +53,59 @@ xpob ACT HB VSS VSS VDD VDD POPENB sky130_fd_sc_hd__and2_4
 * Precharge ends 0.3 ns after the data half's pair switches have opened, so it absorbs their gate
 * kick on the data RBLs. Timing it from ACT alone let a late half select open them after the precharge.
 xopen POPENT POPENB VSS VSS VDD VDD OPEN sky130_fd_sc_hd__or2_1
-xpred OPEN VSS VSS VDD VDD ACTP sky130_fd_sc_hd__dlygate4sd1_1
-xpre ACTP VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_8
+xpred OPEN VSS VSS VDD VDD ACTD sky130_fd_sc_hd__dlygate4sd1_1
+xpre ACTD VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_8
 
-* read window, after the precharge has ended
-xactd ACTP VSS VSS VDD VDD ACTD sky130_fd_sc_hd__buf_1
+* read windows, after the precharge has ended, and cleared with ACT itself
+* Clearing them with SAE alone let the late ACTD raise them again after SAE fell at the end of the cycle.
 xsaen SAE VSS VSS VDD VDD SAE_N sky130_fd_sc_hd__inv_1
-xrden ACTD RD SAE_N VSS VSS VDD VDD RDEN sky130_fd_sc_hd__and3_4
+xrdt RD HT VSS VSS VDD VDD RDT sky130_fd_sc_hd__and2_4
+xrdb RD HB VSS VSS VDD VDD RDB sky130_fd_sc_hd__and2_4
+* each drives 8 decode gates of its own half, the far half's dummy decode gate and 10 fF of wire
+xrdent ACTD ACT SAE_N RDT VSS VSS VDD VDD RDENT sky130_fd_sc_hd__and4_4
+xrdenb ACTD ACT SAE_N RDB VSS VSS VDD VDD RDENB sky130_fd_sc_hd__and4_4
 
-* the replica's read window, in every cycle, through the same gate
-xrrden ACTD VDD SAE_N VSS VSS VDD VDD RRDEN sky130_fd_sc_hd__and3_4
+* the replica's read window, in every cycle, from the same gate as a half's
+xrrden ACTD ACT SAE_N VDD VSS VSS VDD VDD RRDEN sky130_fd_sc_hd__and4_4
 
-* pulse chain from SAE: capture, write start, end of clear, end of pulse
-xpc0 SAE VSS VSS VDD VDD PX0 sky130_fd_sc_hd__dlygate4sd1_1
-xpc1 PX0 VSS VSS VDD VDD PX1 sky130_fd_sc_hd__dlygate4sd3_1
+* pulse chain from SAE: write start, end of pulse
+* The sense latch resolves within 0.5 ns of SAE at ss, so Q is valid before the first WBL leaves its clear.
+* The pulse uses clkdlybuf4s50 cells, whose delay follows the write device's speed across corners
+* (0.63 ns at ss, -40 C, 0.27 ns at ff, 85 C), where a dlygate4sd3 is faster at ss than at tt.
+xpc1 SAE VSS VSS VDD VDD PX1 sky130_fd_sc_hd__dlygate4sd3_1
 xpc2 PX1 VSS VSS VDD VDD P1 sky130_fd_sc_hd__dlygate4sd1_1
-xpc3 P1 VSS VSS VDD VDD P2 sky130_fd_sc_hd__dlygate4sd3_1
-xpc4 P2 VSS VSS VDD VDD PY1 sky130_fd_sc_hd__dlygate4sd3_1
-xpc5 PY1 VSS VSS VDD VDD PY2 sky130_fd_sc_hd__dlygate4sd3_1
-xpc6 PY2 VSS VSS VDD VDD PY3 sky130_fd_sc_hd__dlygate4sd3_1
-xpc7 PY3 VSS VSS VDD VDD P3 sky130_fd_sc_hd__dlygate4sd3_1
-xp1n P1 VSS VSS VDD VDD P1_N sky130_fd_sc_hd__inv_1
-xp2n P2 VSS VSS VDD VDD P2_N sky130_fd_sc_hd__inv_1
+xpc3 P1 VSS VSS VDD VDD PY1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xpc4 PY1 VSS VSS VDD VDD PY2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xpc5 PY2 VSS VSS VDD VDD PY3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xpc6 PY3 VSS VSS VDD VDD PY4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xpc7 PY4 VSS VSS VDD VDD PY5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xpc8 PY5 VSS VSS VDD VDD PY6 sky130_fd_sc_hd__clkdlybuf4s50_1
+xpc9 PY6 VSS VSS VDD VDD P3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xp3n P3 VSS VSS VDD VDD P3_N sky130_fd_sc_hd__inv_2
 xdone P3_N VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__buf_2
-
-* output latch open from PX0 to P1, on reads and refreshes only
-xqen PX0 P1_N RD VSS VSS VDD VDD QEN sky130_fd_sc_hd__and3_4
 
 * word-line pulse for the row and the far dummy row, on writes and refreshes
 xwpul P1 P3_N WR VSS VSS VDD VDD WPUL sky130_fd_sc_hd__and3_4
 
 * replica cells are rewritten in every cycle with the same pulse
 xpw P1 P3_N VSS VSS VDD VDD PW sky130_fd_sc_hd__and2_1
-xpclr P1 P2_N VSS VSS VDD VDD PCLR sky130_fd_sc_hd__and2_1
 
-* WBL drive: cleared to 0 V from P1 to P2, then data, until ACT falls
+* WBL drive: cleared to 0 V from the start of the pulse, then data, until ACT falls
 * ACT passes a delay cell here, so the WBLs are released well after WWL has fallen
 xactw ACT VSS VSS VDD VDD ACTW sky130_fd_sc_hd__dlygate4sd3_1
 * WEN and CLR each carry about 80 fF in each half
 xwena ACTW P1 WR VSS VSS VDD VDD WENI sky130_fd_sc_hd__and3_1
 xwen WENI VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_8
-xclr P2_N VSS VSS VDD VDD CLR sky130_fd_sc_hd__buf_8
+
+* The clear ends two delay cells (1.26 ns at ss, -40 C) after the far dummy WWL has risen, so a
+* cell that starts at 0.7 VDD is below 0.1 V when its 1 is written. A fixed delay from the pulse
+* chain ended it before the word lines were up at ss, -40 C. P3 holds the clear off until ACT has
+* fallen, and WR keeps CLR still in read cycles.
+xwup T_WWLD B_WWLD VSS VSS VDD VDD WUP sky130_fd_sc_hd__or2_1
+xwupd1 WUP VSS VSS VDD VDD WUPD1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwupd2 WUPD1 VSS VSS VDD VDD WUPD sky130_fd_sc_hd__clkdlybuf4s50_1
+xclrn WUPD P3 WR VSS VSS VDD VDD CLR_N sky130_fd_sc_hd__o21a_1
+xclr CLR_N VSS VSS VDD VDD CLR sky130_fd_sc_hd__inv_8
 
 * write data: D, or the read-back word on a refresh
 xwm0 DQ0 Q0 REFQ VSS VSS VDD VDD W0 sky130_fd_sc_hd__mux2_1

@@ -22,7 +22,7 @@ xmn WWL SELECT_N VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=1
 .ends fendram_decoder_write
 
 * 8 data rows and the dummy row of one half
-.subckt fendram_decoder A0 A1 A2 HSEL HSEL_N RDEN WPUL
+.subckt fendram_decoder A0 A1 A2 HSEL HSEL_N RDEN RDEND WPUL
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWLD
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLBD
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWLD VDD VSS
@@ -35,28 +35,25 @@ xaddrt0 A0_N VSS VSS VDD VDD A0_T sky130_fd_sc_hd__inv_4
 xaddrt1 A1_N VSS VSS VDD VDD A1_T sky130_fd_sc_hd__inv_4
 xaddrt2 A2_N VSS VSS VDD VDD A2_T sky130_fd_sc_hd__inv_4
 
-* phase enables, data rows into 8 decode gates, dummy row into one
-xreadn RDEN HSEL VSS VSS VDD VDD READ_N sky130_fd_sc_hd__nand2_1
-xread READ_N VSS VSS VDD VDD READ sky130_fd_sc_hd__inv_4
+* write enables, data rows into 8 decode gates, dummy row into one
+* The read enables come already split by half from the control block, two gate stages shorter.
 xwriten WPUL HSEL VSS VSS VDD VDD WRITE_N sky130_fd_sc_hd__nand2_1
 xwrite WRITE_N VSS VSS VDD VDD WRITE sky130_fd_sc_hd__inv_4
-xdreadn RDEN HSEL_N VSS VSS VDD VDD DUMMY_READ_N sky130_fd_sc_hd__nand2_1
-xdread DUMMY_READ_N VSS VSS VDD VDD DUMMY_READ sky130_fd_sc_hd__inv_1
 xdwriten WPUL HSEL_N VSS VSS VDD VDD DUMMY_WRITE_N sky130_fd_sc_hd__nand2_1
 xdwrite DUMMY_WRITE_N VSS VSS VDD VDD DUMMY_WRITE sky130_fd_sc_hd__inv_1
 
 * read decode, into the 16 um RWLB stage
 * The enable takes input A, next to the output, so the address has settled the stack when it arrives.
-xrsel0 READ A2_N A1_N A0_N VSS VSS VDD VDD READ_SELECT_N0 sky130_fd_sc_hd__nand4_2
-xrsel1 READ A2_N A1_N A0_T VSS VSS VDD VDD READ_SELECT_N1 sky130_fd_sc_hd__nand4_2
-xrsel2 READ A2_N A1_T A0_N VSS VSS VDD VDD READ_SELECT_N2 sky130_fd_sc_hd__nand4_2
-xrsel3 READ A2_N A1_T A0_T VSS VSS VDD VDD READ_SELECT_N3 sky130_fd_sc_hd__nand4_2
-xrsel4 READ A2_T A1_N A0_N VSS VSS VDD VDD READ_SELECT_N4 sky130_fd_sc_hd__nand4_2
-xrsel5 READ A2_T A1_N A0_T VSS VSS VDD VDD READ_SELECT_N5 sky130_fd_sc_hd__nand4_2
-xrsel6 READ A2_T A1_T A0_N VSS VSS VDD VDD READ_SELECT_N6 sky130_fd_sc_hd__nand4_2
-xrsel7 READ A2_T A1_T A0_T VSS VSS VDD VDD READ_SELECT_N7 sky130_fd_sc_hd__nand4_2
+xrsel0 RDEN A2_N A1_N A0_N VSS VSS VDD VDD READ_SELECT_N0 sky130_fd_sc_hd__nand4_2
+xrsel1 RDEN A2_N A1_N A0_T VSS VSS VDD VDD READ_SELECT_N1 sky130_fd_sc_hd__nand4_2
+xrsel2 RDEN A2_N A1_T A0_N VSS VSS VDD VDD READ_SELECT_N2 sky130_fd_sc_hd__nand4_2
+xrsel3 RDEN A2_N A1_T A0_T VSS VSS VDD VDD READ_SELECT_N3 sky130_fd_sc_hd__nand4_2
+xrsel4 RDEN A2_T A1_N A0_N VSS VSS VDD VDD READ_SELECT_N4 sky130_fd_sc_hd__nand4_2
+xrsel5 RDEN A2_T A1_N A0_T VSS VSS VDD VDD READ_SELECT_N5 sky130_fd_sc_hd__nand4_2
+xrsel6 RDEN A2_T A1_T A0_N VSS VSS VDD VDD READ_SELECT_N6 sky130_fd_sc_hd__nand4_2
+xrsel7 RDEN A2_T A1_T A0_T VSS VSS VDD VDD READ_SELECT_N7 sky130_fd_sc_hd__nand4_2
 * Tie the dummy row's address inputs high to keep its decode delay equal to a data row's.
-xrseld DUMMY_READ VDD VDD VDD VSS VSS VDD VDD READ_SELECT_ND sky130_fd_sc_hd__nand4_2
+xrseld RDEND VDD VDD VDD VSS VSS VDD VDD READ_SELECT_ND sky130_fd_sc_hd__nand4_2
 
 * write decode, 4x for the WWL edge
 xwsel0 WRITE A2_N A1_N A0_N VSS VSS VDD VDD WRITE_SELECT_N0 sky130_fd_sc_hd__nand4_4

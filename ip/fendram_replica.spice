@@ -1,24 +1,61 @@
 * fendram replica timing
 
-.subckt fendram_replica RRDEN ACT PRE_N PW PCLR TRIM0 TRIM1 TRIM2 SAE ISO VDD VSS
+.subckt fendram_replica RRDEN ACT PRE_N PW AWAKE TRIM0 TRIM1 TRIM2 SAE ISO VDD VSS
 
-* replica word line: the gates and driver of a decoder row, so it falls with the data rows
-xre RRDEN VDD VSS VSS VDD VDD READ_N sky130_fd_sc_hd__nand2_1
-xrei READ_N VSS VSS VDD VDD READ sky130_fd_sc_hd__inv_4
-xrsel READ VDD VDD VDD VSS VSS VDD VDD SELECT_N sky130_fd_sc_hd__nand4_2
-xmbp RWLBR SELECT_N VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmbn RWLBR SELECT_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrn RWLR RWLBR VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmrp RWLR RWLBR VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* replica read word line: the decode gate and driver of a decoder row, so it falls with the data rows
+xrsel RRDEN VDD VDD VDD VSS VSS VDD VDD SELECT_N sky130_fd_sc_hd__nand4_2
+* the other eight decode inputs and the wire that a half's read enable carries
+cload_rrden RRDEN VSS 45f
+xrdrv SELECT_N RWLBR RWLR VDD VSS fendram_decoder_read
 
-* replica cells: ordinary cells, cleared and rewritten to 1 in every cycle's pulse
-xwwl PW VSS VSS VDD VDD WWLR sky130_fd_sc_hd__buf_2
-xwbl PCLR VSS VSS VDD VDD WBLR sky130_fd_sc_hd__inv_2
+* wake pulse: as long as a cycle's write pulse
+xwk1 AWAKE VSS VSS VDD VDD WK1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwk2 WK1 VSS VSS VDD VDD WK2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwk3 WK2 VSS VSS VDD VDD WK3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwk4 WK3 VSS VSS VDD VDD WK4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwk5 WK4 VSS VSS VDD VDD WK5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwk6 WK5 VSS VSS VDD VDD WK6 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwk7 WK6 VSS VSS VDD VDD WK7 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwkn WK7 VSS VSS VDD VDD WK7_N sky130_fd_sc_hd__inv_1
+xwake AWAKE WK7_N VSS VSS VDD VDD WAKE sky130_fd_sc_hd__and2_1
+
+* replica write word line, once in every cycle and once on wake, through a row's write driver
+* The replica is rewritten as soon as SLEEP falls, so the first read after a long sleep takes
+* its sense enable from the replica and not from the fallback.
+xwsel PW WAKE VSS VSS VDD VDD WSEL sky130_fd_sc_hd__or2_1
+xwdec WSEL VDD VDD VDD VSS VSS VDD VDD WRITE_SELECT_N sky130_fd_sc_hd__nand4_4
+xwdrv WRITE_SELECT_N WWLR VDD VSS fendram_decoder_write
+
+* replica clear: ends two delay cells after WWLR has risen, as in the array
+xwwd1 WWLR VSS VSS VDD VDD WWLR1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwwd2 WWLR1 VSS VSS VDD VDD WWLR2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwwdn WWLR2 VSS VSS VDD VDD WWLR2_N sky130_fd_sc_hd__inv_1
+xwbl WSEL WWLR2_N VSS VSS VDD VDD WBLR sky130_fd_sc_hd__nand2_2
+
+* replica cells: ordinary cells, cleared and rewritten to 1 by every replica write
 xr0 WBLR RBLR WWLR RWLR RWLBR VSS fendram_cell
 xr1 WBLR RBLR WWLR RWLR RWLBR VSS fendram_cell
 xr2 WBLR RBLR WWLR RWLR RWLBR VSS fendram_cell
 xr3 WBLR RBLR WWLR RWLR RWLBR VSS fendram_cell
 xr4 WBLR RBLR WWLR RWLR RWLBR VSS fendram_cell
+
+* rest of the replica row, holding 0, so its word lines carry the cells of a real row
+xf0 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
+xf1 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
+xf2 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
+xf3 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
+xf4 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
+xf5 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
+xf6 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
+xf7 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
+xf8 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
+xf9 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
+xf10 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
+
+* estimated word-line wire of a row, as in fendram_wires
+cwire_rwlr RWLR VSS 20f
+cwire_rwlbr RWLBR VSS 13f
+cwire_wwlr WWLR VSS 13f
 
 * idle cells, so the bitline carries nine read-device drains as a real RBL does
 xl0 VDD RBLR VSS VDD VSS VSS fendram_cell
@@ -45,34 +82,51 @@ xsinv RSN VSS VSS VDD VDD RSN_N sky130_fd_sc_hd__inv_1
 xmtp TRIP RBLR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtn TRIP RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* fallback: a replica that lost its charge (power-up, long sleep) still ends the cycle, late
-* Ten delay cells: with five, one access run at ss, -40 C saw this path fire before the replica tripped.
-xto1 ACT VSS VSS VDD VDD TO1 sky130_fd_sc_hd__dlygate4sd3_1
-xto2 TO1 VSS VSS VDD VDD TO2 sky130_fd_sc_hd__dlygate4sd3_1
-xto3 TO2 VSS VSS VDD VDD TO3 sky130_fd_sc_hd__dlygate4sd3_1
-xto4 TO3 VSS VSS VDD VDD TO4 sky130_fd_sc_hd__dlygate4sd3_1
-xto5 TO4 VSS VSS VDD VDD TO5 sky130_fd_sc_hd__dlygate4sd3_1
-xto6 TO5 VSS VSS VDD VDD TO6 sky130_fd_sc_hd__dlygate4sd3_1
-xto7 TO6 VSS VSS VDD VDD TO7 sky130_fd_sc_hd__dlygate4sd3_1
-xto8 TO7 VSS VSS VDD VDD TO8 sky130_fd_sc_hd__dlygate4sd3_1
-xto9 TO8 VSS VSS VDD VDD TO9 sky130_fd_sc_hd__dlygate4sd3_1
-xto10 TO9 VSS VSS VDD VDD TO10 sky130_fd_sc_hd__dlygate4sd3_1
-xtrg TRIP TO10 VSS VSS VDD VDD T0 sky130_fd_sc_hd__or2_1
+* fallback: a replica that lost its charge (power-up) still ends the cycle, late
+* Ten clkdlybuf4s50 cells (6.3 ns at ss, -40 C, 2.7 ns at ff, 85 C). Ten dlygate4sd3 cells came
+* within 0.01 ns of the replica's own SAE at ss, -40 C, because that cell is faster there than at tt.
+xto1 ACT VSS VSS VDD VDD TO1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xto2 TO1 VSS VSS VDD VDD TO2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xto3 TO2 VSS VSS VDD VDD TO3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xto4 TO3 VSS VSS VDD VDD TO4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xto5 TO4 VSS VSS VDD VDD TO5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xto6 TO5 VSS VSS VDD VDD TO6 sky130_fd_sc_hd__clkdlybuf4s50_1
+xto7 TO6 VSS VSS VDD VDD TO7 sky130_fd_sc_hd__clkdlybuf4s50_1
+xto8 TO7 VSS VSS VDD VDD TO8 sky130_fd_sc_hd__clkdlybuf4s50_1
+xto9 TO8 VSS VSS VDD VDD TO9 sky130_fd_sc_hd__clkdlybuf4s50_1
+xto10 TO9 VSS VSS VDD VDD TO10 sky130_fd_sc_hd__clkdlybuf4s50_1
 
-* trim chain: seven buffer steps, the tap picked by TRIM
-xt1 T0 VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
+* trim chain: seven buffer steps after the trip, taps T0 to T7
+xt1 TRIP VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
 xt2 T1 VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
 xt3 T2 VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
 xt4 T3 VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
 xt5 T4 VSS VSS VDD VDD T5 sky130_fd_sc_hd__buf_1
 xt6 T5 VSS VSS VDD VDD T6 sky130_fd_sc_hd__buf_1
 xt7 T6 VSS VSS VDD VDD T7 sky130_fd_sc_hd__buf_1
-xml T0 T1 T2 T3 TRIM0 TRIM1 VSS VSS VDD VDD TLO sky130_fd_sc_hd__mux4_1
-xmh T4 T5 T6 T7 TRIM0 TRIM1 VSS VSS VDD VDD THI sky130_fd_sc_hd__mux4_1
-xm2 TLO THI TRIM2 VSS VSS VDD VDD TSEL sky130_fd_sc_hd__mux2_1
 
-* sense enable and isolation, cleared with ACT
-xsa TSEL ACT VSS VSS VDD VDD SAEI sky130_fd_sc_hd__and2_2
-xsae SAEI VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_8
-xiso SAEI VSS VSS VDD VDD ISO sky130_fd_sc_hd__buf_8
+* static one-hot decode of TRIM, off the timing path
+xtn0 TRIM0 VSS VSS VDD VDD TRIM0_N sky130_fd_sc_hd__inv_1
+xtn1 TRIM1 VSS VSS VDD VDD TRIM1_N sky130_fd_sc_hd__inv_1
+xtn2 TRIM2 VSS VSS VDD VDD TRIM2_N sky130_fd_sc_hd__inv_1
+xs0 TRIM2_N TRIM1_N TRIM0_N VSS VSS VDD VDD S0 sky130_fd_sc_hd__and3_1
+xs1 TRIM2_N TRIM1_N TRIM0 VSS VSS VDD VDD S1 sky130_fd_sc_hd__and3_1
+xs2 TRIM2_N TRIM1 TRIM0_N VSS VSS VDD VDD S2 sky130_fd_sc_hd__and3_1
+xs3 TRIM2_N TRIM1 TRIM0 VSS VSS VDD VDD S3 sky130_fd_sc_hd__and3_1
+xs4 TRIM2 TRIM1_N TRIM0_N VSS VSS VDD VDD S4 sky130_fd_sc_hd__and3_1
+xs5 TRIM2 TRIM1_N TRIM0 VSS VSS VDD VDD S5 sky130_fd_sc_hd__and3_1
+xs6 TRIM2 TRIM1 TRIM0_N VSS VSS VDD VDD S6 sky130_fd_sc_hd__and3_1
+xs7 TRIM2 TRIM1 TRIM0 VSS VSS VDD VDD S7 sky130_fd_sc_hd__and3_1
+
+* tap select in two gate levels, so the fixed part of the trip-to-SAE delay stays short
+xg01 TRIP S0 T1 S1 VSS VSS VDD VDD G01_N sky130_fd_sc_hd__a22oi_1
+xg23 T2 S2 T3 S3 VSS VSS VDD VDD G23_N sky130_fd_sc_hd__a22oi_1
+xg45 T4 S4 T5 S5 VSS VSS VDD VDD G45_N sky130_fd_sc_hd__a22oi_1
+xg67 T6 S6 T7 S7 VSS VSS VDD VDD G67_N sky130_fd_sc_hd__a22oi_1
+xtsel G01_N G23_N G45_N G67_N VSS VSS VDD VDD TSEL sky130_fd_sc_hd__nand4_1
+
+* sense enable and isolation, from the selected tap or the fallback, cleared with ACT
+xsa TSEL TO10 ACT VSS VSS VDD VDD SAEI_N sky130_fd_sc_hd__o21ai_2
+xsae SAEI_N VSS VSS VDD VDD SAE sky130_fd_sc_hd__inv_8
+xiso SAEI_N VSS VSS VDD VDD ISO sky130_fd_sc_hd__inv_8
 .ends fendram_replica

@@ -12,8 +12,8 @@
 + B_WBL9 B_WBL10 B_WBL11 B_WBL12 B_WBL13 B_WBL14 B_WBL15 B_RWL0 B_RWL1 B_RWL2 B_RWL3 B_RWL4
 + B_RWL5 B_RWL6 B_RWL7 B_RWLD B_RWLB0 B_RWLB1 B_RWLB2 B_RWLB3 B_RWLB4 B_RWLB5 B_RWLB6 B_RWLB7
 + B_RWLBD B_WWL0 B_WWL1 B_WWL2 B_WWL3 B_WWL4 B_WWL5 B_WWL6 B_WWL7 B_WWLD SAE ISO
-+ PRE_N POPENT POPENB WEN CLR QEN RDEN WPUL HT HB AQ0 AQ1
-+ AQ2 ACT PW PCLR W0 W1 W2 W3 W4 W5 W6 W7
++ PRE_N POPENT POPENB WEN CLR RDT RDB RDENT RDENB WPUL HT HB AQ0 AQ1
++ AQ2 ACT PW W0 W1 W2 W3 W4 W5 W6 W7
 + W8 W9 W10 W11 W12 W13 W14 W15 Q0 Q1 Q2 Q3
 + Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VSS
 
@@ -151,8 +151,10 @@ cpopent POPENT VSS 12f
 cpopenb POPENB VSS 12f
 cwen WEN VSS 25f
 cclr CLR VSS 25f
-cqen QEN VSS 15f
-crden RDEN VSS 10f
+crdt RDT VSS 15f
+crdb RDB VSS 15f
+crdent RDENT VSS 10f
+crdenb RDENB VSS 10f
 cwpul WPUL VSS 10f
 cht HT VSS 20f
 chb HB VSS 20f
@@ -161,7 +163,6 @@ caq1 AQ1 VSS 10f
 caq2 AQ2 VSS 10f
 cact ACT VSS 10f
 cpw PW VSS 5f
-cpclr PCLR VSS 5f
 * write data to both bitline blocks, and read data to the ports and the refresh mux
 cw0 W0 VSS 10f
 cw1 W1 VSS 10f

@@ -117,6 +117,22 @@ def test_split_takes_the_smallest_margin_in_either_order():
     assert measure.split(split_table({(3, 0): 0.06, (4, 5): 0.04}), CYCLES) == pytest.approx(0.04, abs=2e-3)
 
 
+def test_split_at_the_sense_nodes():
+    print("sense nodes named st/sb carry their own split, apart from the RBLs")
+    data = split_table({(3, 0): 0.05})
+    for bit in range(16):
+        data[f"st{bit}"] = data[f"t_rbl{bit}"].copy()
+        data[f"sb{bit}"] = data[f"b_rbl{bit}"].copy()
+    edge = edge_time(5) + 3.025e-9
+    near = np.abs(data["time"] - edge) < 1e-9
+    data["st2"][near] = np.interp(data["time"][near], [edge - 1e-9, edge, edge + 1e-9], [VDD, 1.5 - 0.02, VDD])
+    assert measure.split(data, CYCLES) == pytest.approx(0.05, abs=2e-3)
+    assert measure.split(data, CYCLES, "st{bit}", "sb{bit}") == pytest.approx(0.02, abs=2e-3)
+    del data["sb7"]
+    with pytest.raises(measure.MeasureError):
+        measure.split(data, CYCLES, "st{bit}", "sb{bit}")
+
+
 def test_split_sign_follows_the_stored_bit():
     # a 1 whose data bitline sits above the reference is a negative split
     assert measure.split(split_table({(3, 0): -0.03}), CYCLES) == pytest.approx(-0.03, abs=2e-3)
@@ -184,3 +200,68 @@ def test_every_sequence_builds_a_deck():
         text = stimulus.deck(name)
         assert text.startswith(f"* {name} stimulus")
         assert "vclk in_clk" in text
+
+
+CLEAR_CYCLES = [idle(), write(0, 0x0001), write(8, 0x8000), idle()]
+
+
+def clear_signals(ends, levels):
+    """CLR falls at ends[index] after each write edge, and each cell sits at its level then."""
+    corners = [(0, VDD)]
+    for index, delay in ends.items():
+        edge = edge_time(index)
+        corners += [(edge + delay - 50e-12, VDD), (edge + delay + 50e-12, 0), (edge + 15e-9, 0), (edge + 15.1e-9, VDD)]
+    signals = {"clr": corners}
+    for name, pairs in levels.items():
+        signals[name] = [(0, 0.7 * VDD)] + [(edge_time(index) + ends[index], level) for index, level in pairs]
+    return signals
+
+
+def test_clear_level_reads_the_cells_at_the_end_of_the_clear():
+    print("clear level of a cell at 40 mV when the clear ends")
+    ends = {1: 3e-9, 2: 3e-9}
+    levels = {"t_r0_c0": [(1, 0.04), (2, 0.04)], "b_d_c0": [(1, 0.02), (2, 0.02)],
+              "b_r0_c15": [(1, 0.01), (2, 0.03)], "t_d_c0": [(1, 0.01), (2, 0.01)]}
+    data = table(CLEAR_CYCLES, **clear_signals(ends, levels))
+    assert measure.clear_level(data, CLEAR_CYCLES) == pytest.approx(0.04, abs=2e-3)
+
+
+def test_clear_level_takes_the_worst_in_either_order():
+    ends = {1: 3e-9, 2: 3e-9}
+    for first, second in ((0.05, 0.30), (0.30, 0.05)):
+        print(f"written cells at {first} V and {second} V")
+        levels = {"t_r0_c0": [(1, first), (2, first)], "b_r0_c15": [(1, second), (2, second)]}
+        data = table(CLEAR_CYCLES, **clear_signals(ends, levels))
+        assert measure.clear_level(data, CLEAR_CYCLES) == pytest.approx(0.30, abs=2e-3)
+
+
+def test_clear_level_skips_cells_written_0():
+    print("a cell of the row written 0 stays high, and only the written 1s count")
+    ends = {1: 3e-9, 2: 3e-9}
+    levels = {"t_r0_c0": [(1, 0.02), (2, 0.02)], "t_r0_c1": [(1, 1.2), (2, 1.2)], "b_r0_c15": [(1, 0.02), (2, 0.02)]}
+    data = table(CLEAR_CYCLES, **clear_signals(ends, levels))
+    assert measure.clear_level(data, CLEAR_CYCLES) == pytest.approx(0.02, abs=2e-3)
+
+
+def test_clear_level_takes_the_falling_edge_of_clr():
+    print("a cell that is low only after CLR has risen again reads high")
+    levels = {"t_r0_c0": [(1, 1.0), (2, 1.0)], "b_r0_c15": [(1, 1.0), (2, 1.0)]}
+    signals = clear_signals({1: 3e-9, 2: 3e-9}, levels)
+    signals["t_r0_c0"] += [(edge_time(1) + 15.2e-9, 0.0)]
+    signals["b_r0_c15"] += [(edge_time(2) + 15.2e-9, 0.0)]
+    data = table(CLEAR_CYCLES, **signals)
+    assert measure.clear_level(data, CLEAR_CYCLES) == pytest.approx(1.0, abs=2e-3)
+
+
+def test_clear_level_fails_without_clr_or_cells():
+    print("a run without CLR or without any written cell must fail")
+    levels = {"t_r0_c0": [(1, 0.02), (2, 0.02)]}
+    data = table(CLEAR_CYCLES, **clear_signals({1: 3e-9, 2: 3e-9}, levels))
+    with pytest.raises(measure.MeasureError):
+        measure.clear_level(data, CLEAR_CYCLES)
+    del data["clr"]
+    with pytest.raises(measure.MeasureError):
+        measure.clear_level(data, CLEAR_CYCLES)
+    flat = table(CLEAR_CYCLES, clr=[(0, VDD), (1e-6, VDD)], t_r0_c0=[(0, 0.0), (1e-6, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.clear_level(flat, CLEAR_CYCLES)
