@@ -99,11 +99,10 @@ def sampled_word(table, time, vdd):
     return sum((value_at(table, f"q{bit}", time) > vdd / 2) << bit for bit in range(16))
 
 
-def bits_correct(table, cycles, only_reads=True):
+def bits_correct(table, cycles):
+    """Bits of Q that match the stored word at the end of every reading cycle, REF included."""
     vdd, correct = supply(table), 0
     for index, word in expected_words(cycles).items():
-        if only_reads and cycles[index].ref:
-            continue
         got = sampled_word(table, stimulus.edge_time(index + 1) - SAMPLE_BEFORE_EDGE, vdd)
         correct += 16 - bin(got ^ word).count("1")
     return correct

@@ -50,8 +50,9 @@ def march():
     cycles = [idle(), idle()]
     for inverse in (False, True):
         cycles += [write(a, checkerboard(a, inverse)) for a in range(16)]
+
+        # read each word by REF, which also writes it back
         cycles += [refresh(a) for a in range(16)]
-        cycles += [read(a) for a in range(16)]
     return cycles
 
 
@@ -62,14 +63,18 @@ def access():
     return cycles + [read(a) for a in (4, 3, 4, 11, 12, 11, 3)]
 
 
+SPLIT_WORDS = {0: 0x5555, 1: 0xFFFF, 2: 0x0000, 3: 0x0001, 8: 0xAAAA, 9: 0xFFFF, 10: 0x0000, 11: 0x8000}
+
+
 def split():
-    top = {0: 0x5555, 1: 0xAAAA, 2: 0xFFFF, 3: 0x0000, 4: 0x0001, 5: 0x0080, 6: 0x0100, 7: 0x8000}
-    words = {**top, **{a + 8: d for a, d in top.items()}}
-    cycles = [idle(), idle()] + [write(a, d) for a, d in words.items()]
-    cycles += [read(a) for a in words]
-    # a refreshed word read after a neighbour's write has renewed the dummy row
-    for addr, neighbour in ((2, 3), (10, 11)):
-        cycles += [refresh(addr), write(neighbour, words[neighbour]), read(addr)]
+    cycles = [idle(), idle()] + [write(a, d) for a, d in SPLIT_WORDS.items()]
+
+    # read each half by REF, 0xFFFF last
+    # A write of the neighbour then renews the far dummy row, so the plain read that follows
+    # compares the refreshed 1s with a freshly written reference.
+    for half in (0, 8):
+        cycles += [refresh(half + a) for a in (0, 2, 3, 1)]
+        cycles += [write(half, SPLIT_WORDS[half]), read(half + 1)]
     return cycles
 
 
@@ -78,7 +83,7 @@ def wake():
     return [idle(sleep=1)] * 3 + [read(5), read(5), idle()]
 
 
-def power(seed=7, count=24):
+def power(seed=7, count=12):
     generator = random.Random(seed)
     cycles = [idle(), idle()] + [write(a, checkerboard(a)) for a in range(4)]
     for index in range(count):

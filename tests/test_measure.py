@@ -68,15 +68,61 @@ def test_expected_words_follow_writes_and_refresh():
 
 def test_bits_correct_counts_each_wrong_bit():
     good = table(CYCLES, clk=clock(CYCLES), **q_bits(WORDS, {i: 2e-9 for i in WORDS}))
-    assert measure.bits_correct(good, CYCLES) == 48
+    assert measure.bits_correct(good, CYCLES) == 64
     wrong = {**WORDS, 4: 0xF0F0 ^ 0x0003}
     bad = table(CYCLES, clk=clock(CYCLES), **q_bits(wrong, {i: 2e-9 for i in WORDS}))
-    assert measure.bits_correct(bad, CYCLES) == 46
+    assert measure.bits_correct(bad, CYCLES) == 62
+
+
+def test_bits_correct_counts_the_q_of_a_refresh():
+    # Q that stays at the word before the REF
+    stale = {**WORDS, 5: WORDS[4]}
+    data = table(CYCLES, clk=clock(CYCLES), **q_bits(stale, {i: 2e-9 for i in WORDS}))
+    assert measure.bits_correct(data, CYCLES) == 64 - bin(WORDS[4] ^ WORDS[5]).count("1")
 
 
 def test_bits_are_sampled_before_the_next_edge():
     late = table(CYCLES, clk=clock(CYCLES), **q_bits(WORDS, {i: 19.9e-9 for i in WORDS}))
-    assert measure.bits_correct(late, CYCLES) < 48
+    assert measure.bits_correct(late, CYCLES) < 64
+
+
+def march_table(words):
+    cycles = stimulus.march()
+    return cycles, table(cycles, clk=clock(cycles), **q_bits(words, {index: 3e-9 for index in words}))
+
+
+def test_the_march_reads_512_bits_by_refresh():
+    cycles = stimulus.march()
+    words = measure.expected_words(cycles)
+    assert all(cycles[index].ref for index in words)
+    cycles, data = march_table(words)
+    assert measure.bits_correct(data, cycles) == 512
+
+
+def test_the_march_counts_a_swapped_pair_of_bits_twice():
+    cycles = stimulus.march()
+    words = measure.expected_words(cycles)
+    last = max(words)
+    assert words[last] & 0x3 in (0x1, 0x2)
+    swapped = {**words, last: words[last] ^ 0x3}
+    cycles, data = march_table(swapped)
+    assert measure.bits_correct(data, cycles) == 510
+
+
+def test_the_march_counts_an_inverted_word():
+    cycles = stimulus.march()
+    words = measure.expected_words(cycles)
+    first = min(words)
+    wrong = {**words, first: words[first] ^ 0xFFFF}
+    cycles, data = march_table(wrong)
+    assert measure.bits_correct(data, cycles) == 496
+
+
+def test_the_march_without_q_fails():
+    cycles = stimulus.march()
+    data = table(cycles, clk=clock(cycles))
+    with pytest.raises(measure.MeasureError):
+        measure.bits_correct(data, cycles)
 
 
 def test_clock_to_q_takes_the_largest_delay_in_either_order():
@@ -177,6 +223,9 @@ def test_a_missing_vector_fails():
     data = table(CYCLES, clk=clock(CYCLES))
     with pytest.raises(measure.MeasureError):
         measure.bits_correct(data, CYCLES)
+    cut = table(CYCLES[:4], clk=clock(CYCLES[:4]), **q_bits({3: WORDS[3]}, {3: 2e-9}))
+    with pytest.raises(measure.MeasureError):
+        measure.bits_correct(cut, CYCLES)
 
 
 def test_every_sequence_builds_a_deck():

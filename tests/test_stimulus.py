@@ -1,0 +1,93 @@
+"""Stimulus of the whole-macro benches."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import stimulus  # noqa: E402
+
+STIM = Path(stimulus.__file__).resolve().parent / "stim"
+
+
+def active(cycles):
+    return [cycle for cycle in cycles if cycle.en and not cycle.sleep]
+
+
+def test_the_march_is_two_idle_and_64_active_cycles():
+    cycles = stimulus.march()
+    assert len(cycles) == 66
+    assert [cycle.en for cycle in cycles[:2]] == [0, 0]
+    assert len(active(cycles)) == 64
+
+
+def test_the_march_writes_and_refreshes_every_word_in_both_patterns():
+    cycles = stimulus.march()[2:]
+    for start, inverse in ((0, False), (32, True)):
+        writes, refreshes = cycles[start:start + 16], cycles[start + 16:start + 32]
+        assert [(c.we, c.ref, c.addr) for c in writes] == [(1, 0, a) for a in range(16)]
+        assert [c.data for c in writes] == [stimulus.checkerboard(a, inverse) for a in range(16)]
+        assert [(c.ref, c.addr) for c in refreshes] == [(1, a) for a in range(16)]
+    assert stimulus.checkerboard(0) == 0x5555 and stimulus.checkerboard(1, inverse=True) == 0x5555
+
+
+def test_the_march_reads_512_bits():
+    words = measure.expected_words(stimulus.march())
+    assert len(words) * 16 == 512
+    assert sorted(set(words.values())) == [0x5555, 0xAAAA]
+
+
+def test_the_split_is_short():
+    cycles = stimulus.split()
+    assert 20 <= len(cycles) <= 24
+    assert [cycle.en for cycle in cycles[:2]] == [0, 0]
+
+
+@pytest.mark.parametrize("half, checkerboard", [(0, 0x5555), (8, 0xAAAA)])
+def test_the_split_writes_each_kind_of_word_and_reads_it_by_refresh(half, checkerboard):
+    cycles = stimulus.split()
+    words = measure.expected_words(cycles)
+    refreshed = {words[index] for index in words if cycles[index].ref and cycles[index].addr >> 3 == half >> 3}
+    assert {checkerboard, 0xFFFF, 0x0000} <= refreshed
+    walking = [word for word in refreshed if bin(word).count("1") == 1]
+    assert len(walking) == 1
+
+    # every REF comes after the write of its word
+    for index in words:
+        if cycles[index].ref:
+            assert any(c.we and c.addr == cycles[index].addr for c in cycles[:index])
+
+
+@pytest.mark.parametrize("half", [0, 8])
+def test_the_split_reads_a_refreshed_word_after_a_neighbour_write(half):
+    cycles = stimulus.split()
+    found = []
+    for index in range(len(cycles) - 2):
+        first, second, third = cycles[index:index + 3]
+        if (first.ref and first.addr >> 3 == half >> 3 and second.we and not second.ref
+                and abs(second.addr - first.addr) == 1 and second.addr >> 3 == first.addr >> 3
+                and third.en and not third.we and not third.ref and third.addr == first.addr):
+            found.append(first.addr)
+    assert found
+
+
+def test_the_power_run_keeps_its_seed_and_alternates():
+    cycles = stimulus.power()
+    assert 16 <= len(cycles) <= 20
+    assert cycles == stimulus.power(seed=7, count=24)[:len(cycles)]
+    warm = stimulus.WARMUP["power"]
+    assert [c.en for c in cycles[:2]] == [0, 0] and all(c.we for c in cycles[2:warm])
+    assert [c.we for c in cycles[warm:]] == [index % 2 for index in range(len(cycles) - warm)]
+
+
+def test_the_access_and_wake_runs_are_unchanged():
+    assert len(stimulus.access()) == 13
+    assert len(stimulus.wake()) == 6
+
+
+@pytest.mark.parametrize("name", sorted(stimulus.SEQUENCES))
+def test_each_deck_is_what_the_generator_writes(name):
+    print(f"comparing benches/stim/{name}.sp with the generator", flush=True)
+    assert (STIM / f"{name}.sp").read_text() == stimulus.deck(name)
