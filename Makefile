@@ -2,8 +2,11 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# each whole-macro run holds about 3 GB, so six at a time fit the 24 GB machine
-JOBS ?= 6
+# runs at once: one a core, and about 3 GB of available memory for each whole-macro run
+ifndef JOBS
+JOBS := $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 3145728); \
+  if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
+endif
 CONFIG = signoff/fendram.toml
 
 .PHONY: all stimulus sizing march test pytest signoff pending clean
@@ -25,6 +28,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: stimulus
+	@test -n "$(JOBS)" || { echo "JOBS is empty: no MemAvailable in /proc/meminfo, so give JOBS=N"; exit 1; }
+	@echo "signoff with $(JOBS) runs at once"
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
