@@ -69,12 +69,13 @@ SPLIT_WORDS = {0: 0x5555, 1: 0xFFFF, 2: 0x0000, 3: 0x0001, 8: 0xAAAA, 9: 0xFFFF,
 def split():
     cycles = [idle(), idle()] + [write(a, d) for a, d in SPLIT_WORDS.items()]
 
-    # read each half by REF, 0xFFFF last
-    # A write of the neighbour then renews the far dummy row, so the plain read that follows
-    # compares the refreshed 1s with a freshly written reference.
-    for half in (0, 8):
-        cycles += [refresh(half + a) for a in (0, 2, 3, 1)]
-        cycles += [write(half, SPLIT_WORDS[half]), read(half + 1)]
+    # read each half by REF, then write a neighbour and read the last word refreshed
+    # The neighbour's write renews the far dummy row, so the refreshed 1s meet a fresh reference.
+    # The checkerboard is read back in the top half, because it also shows the 0s that REF wrote.
+    for half, order in ((0, (1, 2, 3, 0)), (8, (0, 2, 3, 1))):
+        cycles += [refresh(half + a) for a in order]
+        neighbour = (half + order[-1]) ^ 1
+        cycles += [write(neighbour, SPLIT_WORDS[neighbour]), read(half + order[-1])]
     return cycles
 
 

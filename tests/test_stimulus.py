@@ -60,17 +60,30 @@ def test_the_split_writes_each_kind_of_word_and_reads_it_by_refresh(half, checke
             assert any(c.we and c.addr == cycles[index].addr for c in cycles[:index])
 
 
-@pytest.mark.parametrize("half", [0, 8])
-def test_the_split_reads_a_refreshed_word_after_a_neighbour_write(half):
-    cycles = stimulus.split()
+def refreshed_reads(cycles, half):
+    """Words read after the sequence REF, write of a neighbour in the same half, read."""
     found = []
     for index in range(len(cycles) - 2):
         first, second, third = cycles[index:index + 3]
         if (first.ref and first.addr >> 3 == half >> 3 and second.we and not second.ref
-                and abs(second.addr - first.addr) == 1 and second.addr >> 3 == first.addr >> 3
-                and third.en and not third.we and not third.ref and third.addr == first.addr):
-            found.append(first.addr)
-    assert found
+                and second.addr == first.addr ^ 1 and third.en and not third.we and not third.ref
+                and third.addr == first.addr):
+            found.append(index + 2)
+    return found
+
+
+@pytest.mark.parametrize("half", [0, 8])
+def test_the_split_reads_a_refreshed_word_after_a_neighbour_write(half):
+    cycles = stimulus.split()
+    assert len(refreshed_reads(cycles, half)) == 1
+
+
+def test_the_split_reads_back_refreshed_ones_and_zeros():
+    cycles = stimulus.split()
+    words = measure.expected_words(cycles)
+    read_back = [words[index] for half in (0, 8) for index in refreshed_reads(cycles, half)]
+    assert 0xFFFF in read_back
+    assert any(0 < word < 0xFFFF and bin(word).count("1") == 8 for word in read_back)
 
 
 def test_the_power_run_keeps_its_seed_and_alternates():
