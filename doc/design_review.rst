@@ -26,12 +26,12 @@ First review
      - Q taken from the data-side node inverts every bit.
      - high
      - Q and the write-back data come from the reference-side node (SB for a top read, ST for a bottom read).
-     - march bench (checkerboard, refresh, read, then the inverse).
+     - march bench (checkerboard read back by REF, then the inverse). The split bench reads back a refreshed checkerboard and a refreshed 0xFFFF.
    * - 3
      - A refresh's write-back races the sense precharge at the clock fall.
      - high
      - Write-back data come from the static output latch, which closes at the start of the WWL pulse. The sense and RBL precharge and the WBL park follow the end of the pulse through the cycle flag.
-     - march bench, with a REF pass over all 16 words; it prints the WWL-off to WBL-release margin (wbl_margin_ns).
+     - march bench, which reads all 16 words by REF and prints the WWL-off to WBL-release margin (wbl_margin_ns). The split bench reads back a refreshed checkerboard.
    * - 4
      - A resistive RWL driver lifts RWL more for 0xFFFF than for the dummy row and moves the midpoint.
      - high
@@ -60,7 +60,7 @@ First review
    * - 9
      - The verification plan misses its 30 minutes.
      - low
-     - Benches run with a 2 ns maximum step, the KLU solver and device bypass. The CI log prints each run's wall-clock time.
+     - Benches run with a 2 ns maximum step, the KLU solver and device bypass. The march has 64 active cycles, the split 20 and the power bench 16. The CI log prints the wall-clock and CPU time of each run, the CPU time of each bench and the total.
      - .ci/run.
    * - 10
      - The trim never tests the rows that refresh the dummies.
