@@ -223,7 +223,7 @@ def report(arguments):
     for name in sorted(benches):
         print(f"{benches[name] / 60:9.2f} min  {name} ({counted(len(counts[name]), 'run')})")
 
-    print("== CPU time of other processes under make test")
+    print("== CPU time of the other processes")
     for command in sorted(others, key=lambda command: -others[command][1]):
         count, seconds = others[command]
         print(f"{seconds:9.1f} s  {command} ({counted(count, 'process')})")
