@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# runs at once: one a core, and about 3 GB of available memory for each whole-macro run
+# runs at once: one for each core, but no more than one for each 3 GB of available memory
 ifndef JOBS
 JOBS := $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 3145728); \
   if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
