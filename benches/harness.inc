@@ -42,23 +42,23 @@ xdut clk en we ref a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + sleep trim0 trim1 trim2 vdd 0 fendram
 
-* each Q drives the D pin of a kit flip-flop, held in its transparent phase, and 15 fF of route
-xlq0 0 q0 0 0 vbench vbench lq0 sky130_fd_sc_hd__dfxtp_1
-xlq1 0 q1 0 0 vbench vbench lq1 sky130_fd_sc_hd__dfxtp_1
-xlq2 0 q2 0 0 vbench vbench lq2 sky130_fd_sc_hd__dfxtp_1
-xlq3 0 q3 0 0 vbench vbench lq3 sky130_fd_sc_hd__dfxtp_1
-xlq4 0 q4 0 0 vbench vbench lq4 sky130_fd_sc_hd__dfxtp_1
-xlq5 0 q5 0 0 vbench vbench lq5 sky130_fd_sc_hd__dfxtp_1
-xlq6 0 q6 0 0 vbench vbench lq6 sky130_fd_sc_hd__dfxtp_1
-xlq7 0 q7 0 0 vbench vbench lq7 sky130_fd_sc_hd__dfxtp_1
-xlq8 0 q8 0 0 vbench vbench lq8 sky130_fd_sc_hd__dfxtp_1
-xlq9 0 q9 0 0 vbench vbench lq9 sky130_fd_sc_hd__dfxtp_1
-xlq10 0 q10 0 0 vbench vbench lq10 sky130_fd_sc_hd__dfxtp_1
-xlq11 0 q11 0 0 vbench vbench lq11 sky130_fd_sc_hd__dfxtp_1
-xlq12 0 q12 0 0 vbench vbench lq12 sky130_fd_sc_hd__dfxtp_1
-xlq13 0 q13 0 0 vbench vbench lq13 sky130_fd_sc_hd__dfxtp_1
-xlq14 0 q14 0 0 vbench vbench lq14 sky130_fd_sc_hd__dfxtp_1
-xlq15 0 q15 0 0 vbench vbench lq15 sky130_fd_sc_hd__dfxtp_1
+* each Q drives the first gate of the host logic and 15 fF of route
+xlq0 q0 0 0 vbench vbench lq0 sky130_fd_sc_hd__inv_1
+xlq1 q1 0 0 vbench vbench lq1 sky130_fd_sc_hd__inv_1
+xlq2 q2 0 0 vbench vbench lq2 sky130_fd_sc_hd__inv_1
+xlq3 q3 0 0 vbench vbench lq3 sky130_fd_sc_hd__inv_1
+xlq4 q4 0 0 vbench vbench lq4 sky130_fd_sc_hd__inv_1
+xlq5 q5 0 0 vbench vbench lq5 sky130_fd_sc_hd__inv_1
+xlq6 q6 0 0 vbench vbench lq6 sky130_fd_sc_hd__inv_1
+xlq7 q7 0 0 vbench vbench lq7 sky130_fd_sc_hd__inv_1
+xlq8 q8 0 0 vbench vbench lq8 sky130_fd_sc_hd__inv_1
+xlq9 q9 0 0 vbench vbench lq9 sky130_fd_sc_hd__inv_1
+xlq10 q10 0 0 vbench vbench lq10 sky130_fd_sc_hd__inv_1
+xlq11 q11 0 0 vbench vbench lq11 sky130_fd_sc_hd__inv_1
+xlq12 q12 0 0 vbench vbench lq12 sky130_fd_sc_hd__inv_1
+xlq13 q13 0 0 vbench vbench lq13 sky130_fd_sc_hd__inv_1
+xlq14 q14 0 0 vbench vbench lq14 sky130_fd_sc_hd__inv_1
+xlq15 q15 0 0 vbench vbench lq15 sky130_fd_sc_hd__inv_1
 cq0 q0 0 15f
 cq1 q1 0 15f
 cq2 q2 0 15f
