@@ -52,6 +52,10 @@ let broken = 0
 while count < 6
   alterparam diff = $&diff
   reset
+  * reset reloads the deck's options, and with them the configuration's bypass=1,
+  * so bypass is turned off after it, before every step (review finding 15)
+  option bypass=0
+  echo "step $&count: device bypass $bypass"
   tran 5p 4n 0 20p
 
   * check the difference at the inputs just before SAE
