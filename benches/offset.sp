@@ -25,16 +25,18 @@ cidle RBL_IDLE VSS 60f
 vspre spre_in 0 pwl(0 0 0.3n 0 0.4n {vdd})
 vsae sae_in 0 pwl(0 0 2.2n 0 2.3n {vdd})
 viso iso_in 0 pwl(0 0 2.2n 0 2.3n {vdd})
+viso_n iso_n_in 0 pwl(0 {vdd} 2.2n {vdd} 2.3n 0)
 vqen qen_in 0 pwl(0 0 2.9n 0 3n {vdd} 3.6n {vdd} 3.7n 0)
 vhalf half_in 0 0
 xspre spre_in VSS VSS VDD VDD SPRE_N sky130_fd_sc_hd__buf_2
 xsae sae_in VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_2
 xiso iso_in VSS VSS VDD VDD ISO sky130_fd_sc_hd__buf_2
+xiso_n iso_n_in VSS VSS VDD VDD ISO_N sky130_fd_sc_hd__buf_2
 xqen qen_in VSS VSS VDD VDD QEN sky130_fd_sc_hd__buf_2
 xhalf half_in VSS VSS VDD VDD HALF sky130_fd_sc_hd__buf_2
 
 * column 0 under test, column 1 idle at the common level
-xdut RBLT0 RBL_IDLE RBLB0 RBL_IDLE Q0 Q1 SAE ISO SPRE_N HALF QEN VDD VSS fendram_sense_pair
+xdut RBLT0 RBL_IDLE RBLB0 RBL_IDLE Q0 Q1 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
 
 * next stage
 xnext0 VSS Q0 VSS VSS VDD VDD next0 sky130_fd_sc_hd__dfxtp_1

@@ -1,20 +1,31 @@
 * fendram sense amplifiers
 
 * two columns
-.subckt fendram_sense_pair RBLT0 RBLT1 RBLB0 RBLB1 Q0 Q1 SAE ISO SPRE_N HALF QEN VDD VSS
+.subckt fendram_sense_pair RBLT0 RBLT1 RBLB0 RBLB1 Q0 Q1 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS
 
 * column 0
-* isolation pfets, 6 kohm at ss -40 C, so ST and SB trail the bitlines by about 80 ps
-xiso_top0 ST0 ISO RBLT0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xiso_bottom0 SB0 ISO RBLB0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Isolation: a transmission gate of low-Vt devices, passing while ISO is low and ISO_N high,
+* because a standard pfet stops passing below about 1.1 V at ss -40 C. The pfet (2/0.35, the
+* shortest low-Vt length) covers the upper range and the nfet the range below 0.8 V, under
+* 18 kohm from VDD to 0.6 V there. 0.7 ns after its RBL stops, a 0.9 V node is within 12 mV;
+* a 3 um pfet would make that 7 mV but add 4.6 fF to the RBL. The 0.84 um nfet holds a
+* 0.75 V node within 4 mV, where 0.42 um leaves 15 mV.
+xiso_top0 ST0 ISO RBLT0 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xiso_top_n0 ST0 ISO_N RBLT0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xiso_bottom0 SB0 ISO RBLB0 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xiso_bottom_n0 SB0 ISO_N RBLB0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * latch nfets at 2/0.5 hold the pair's Vt sigma near 6 mV of the 8 mV offset budget
 xnfet_top0 ST0 SB0 TAIL0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.3 pd=4.58 ps=4.3
 xnfet_bottom0 SB0 ST0 TAIL0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.3 pd=4.58 ps=4.3
 * Low-Vt cross pfets, because a standard pfet has a threshold near 1 V at ss -40 C and
 * leaves the latch no overdrive at 1.62 V. At 3/0.4 each gives 19 uA with its gate at 0.8 V
 * there, and their area keeps the offset sigma at fs under 7 mV.
-xpfet_top0 ST0 SB0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpfet_bottom0 SB0 ST0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpfet_top0 ST0 SB0 HEAD0 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpfet_bottom0 SB0 ST0 HEAD0 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Header, off until sense enable. Without it the cross pfets source 36 uA into each RBL at
+* ss -40 C once the isolation passes 0.64 and 0.9 V, twice a cell's read current. At 2/0.15 it
+* leaves the latch as fast as without it (losing node at mid-rail 129 ps after SAE there).
+xheader0 HEAD0 ISO_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail of 0.4 mA at ss -40 C, which brings the common mode down within 100 ps of SAE
 xtail0 TAIL0 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
 * minimum precharge and equalise, 30 uA at ss restores a node to VDD within 0.8 ns
@@ -31,12 +42,15 @@ xselect0 SB_N0 ST_N0 HALF VSS VSS VDD VDD SELECT0 sky130_fd_sc_hd__mux2i_1
 xhold0 SELECT0 QEN VSS VSS VDD VDD Q0 sky130_fd_sc_hd__dlxtp_1
 
 * column 1, sized as column 0
-xiso_top1 ST1 ISO RBLT1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xiso_bottom1 SB1 ISO RBLB1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiso_top1 ST1 ISO RBLT1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xiso_top_n1 ST1 ISO_N RBLT1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xiso_bottom1 SB1 ISO RBLB1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xiso_bottom_n1 SB1 ISO_N RBLB1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnfet_top1 ST1 SB1 TAIL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.3 pd=4.58 ps=4.3
 xnfet_bottom1 SB1 ST1 TAIL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.3 pd=4.58 ps=4.3
-xpfet_top1 ST1 SB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpfet_bottom1 SB1 ST1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpfet_top1 ST1 SB1 HEAD1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpfet_bottom1 SB1 ST1 HEAD1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xheader1 HEAD1 ISO_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail1 TAIL1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
 xprecharge_top1 ST1 SPRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprecharge_bottom1 SB1 SPRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,13 +65,13 @@ xhold1 SELECT1 QEN VSS VSS VDD VDD Q1 sky130_fd_sc_hd__dlxtp_1
 .subckt fendram_sense RBLT0 RBLT1 RBLT2 RBLT3 RBLT4 RBLT5 RBLT6 RBLT7 RBLT8 RBLT9 RBLT10 RBLT11 RBLT12 RBLT13 RBLT14 RBLT15
 + RBLB0 RBLB1 RBLB2 RBLB3 RBLB4 RBLB5 RBLB6 RBLB7 RBLB8 RBLB9 RBLB10 RBLB11 RBLB12 RBLB13 RBLB14 RBLB15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ SAE ISO SPRE_N HALF QEN VDD VSS
-xpair0 RBLT0 RBLT1 RBLB0 RBLB1 Q0 Q1 SAE ISO SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair1 RBLT2 RBLT3 RBLB2 RBLB3 Q2 Q3 SAE ISO SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair2 RBLT4 RBLT5 RBLB4 RBLB5 Q4 Q5 SAE ISO SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair3 RBLT6 RBLT7 RBLB6 RBLB7 Q6 Q7 SAE ISO SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair4 RBLT8 RBLT9 RBLB8 RBLB9 Q8 Q9 SAE ISO SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair5 RBLT10 RBLT11 RBLB10 RBLB11 Q10 Q11 SAE ISO SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair6 RBLT12 RBLT13 RBLB12 RBLB13 Q12 Q13 SAE ISO SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair7 RBLT14 RBLT15 RBLB14 RBLB15 Q14 Q15 SAE ISO SPRE_N HALF QEN VDD VSS fendram_sense_pair
++ SAE ISO ISO_N SPRE_N HALF QEN VDD VSS
+xpair0 RBLT0 RBLT1 RBLB0 RBLB1 Q0 Q1 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
+xpair1 RBLT2 RBLT3 RBLB2 RBLB3 Q2 Q3 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
+xpair2 RBLT4 RBLT5 RBLB4 RBLB5 Q4 Q5 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
+xpair3 RBLT6 RBLT7 RBLB6 RBLB7 Q6 Q7 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
+xpair4 RBLT8 RBLT9 RBLB8 RBLB9 Q8 Q9 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
+xpair5 RBLT10 RBLT11 RBLB10 RBLB11 Q10 Q11 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
+xpair6 RBLT12 RBLT13 RBLB12 RBLB13 Q12 Q13 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
+xpair7 RBLT14 RBLT15 RBLB14 RBLB15 Q14 Q15 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
 .ends fendram_sense
