@@ -26,25 +26,28 @@ vspre spre_in 0 pwl(0 0 0.3n 0 0.4n {vdd})
 vsae sae_in 0 pwl(0 0 2.2n 0 2.3n {vdd})
 viso iso_in 0 pwl(0 0 2.2n 0 2.3n {vdd})
 viso_n iso_n_in 0 pwl(0 {vdd} 2.2n {vdd} 2.3n 0)
-vqen qen_in 0 pwl(0 0 2.9n 0 3n {vdd} 3.6n {vdd} 3.7n 0)
-vhalf half_in 0 0
+* a read of the top half: Q follows SB, the reference side
+vrdt rdt_in 0 {vdd}
+vrdb rdb_in 0 0
 xspre spre_in VSS VSS VDD VDD SPRE_N sky130_fd_sc_hd__buf_2
 xsae sae_in VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_2
 xiso iso_in VSS VSS VDD VDD ISO sky130_fd_sc_hd__buf_2
 xiso_n iso_n_in VSS VSS VDD VDD ISO_N sky130_fd_sc_hd__buf_2
-xqen qen_in VSS VSS VDD VDD QEN sky130_fd_sc_hd__buf_2
-xhalf half_in VSS VSS VDD VDD HALF sky130_fd_sc_hd__buf_2
+xrdt rdt_in VSS VSS VDD VDD RDT sky130_fd_sc_hd__buf_2
+xrdb rdb_in VSS VSS VDD VDD RDB sky130_fd_sc_hd__buf_2
 
 * column 0 under test, column 1 idle at the common level
-xdut RBLT0 RBL_IDLE RBLB0 RBL_IDLE Q0 Q1 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
+xdut RBLT0 RBL_IDLE RBLB0 RBL_IDLE Q0 Q1 SAE ISO ISO_N SPRE_N RDT RDB VDD VSS fendram_sense_pair
 
 * next stage
 xnext0 VSS Q0 VSS VSS VDD VDD next0 sky130_fd_sc_hd__dfxtp_1
 xnext1 VSS Q1 VSS VSS VDD VDD next1 sky130_fd_sc_hd__dfxtp_1
+croute0 Q0 VSS 15f
+croute1 Q1 VSS 15f
 
 .control
 set num_threads=1
-save v(rblt0) v(rblb0) v(xdut.st0) v(xdut.sb0) v(q0) v(vdd)
+save v(rblt0) v(rblb0) v(xdut.st0) v(xdut.sb0) v(xdut.tlow0) v(xdut.blow0) v(sae) v(q0) v(vdd)
 
 * search the flip point of diff = V(RBLT0) - V(RBLB0) in mV
 let diff = 0
@@ -58,7 +61,7 @@ while count < 6
   * so bypass is turned off after it, before every step (review finding 15)
   option bypass=0
   echo "step $&count: device bypass $bypass"
-  tran 5p 4n 0 20p
+  tran 5p 5n 0 20p
 
   * check the difference at the inputs just before SAE
   * The latch pfets leak up to about 1 uA into each input at 85 C, which moves
@@ -72,19 +75,38 @@ while count < 6
     break
   end
 
-  * check the sense nodes and the held output at the end
-  let last = length(time) - 1
-  let top = v(xdut.st0)[last]
-  let bottom = v(xdut.sb0)[last]
-  let output = v(q0)[last]
-  let supply = v(vdd)[last]
+  * check the sense nodes 1.8 ns after SAE
+  let resolved = time le 4e-9
+  let then = mean(resolved) * length(resolved) - 1
+  let top = v(xdut.st0)[then]
+  let bottom = v(xdut.sb0)[then]
+  let supply = v(vdd)[then]
   if abs(top - bottom) < 0.8 * supply
     echo "error: sense nodes unresolved at $&diff mV (ST0 $&top V, SB0 $&bottom V)"
     let broken = 1
     break
   end
-  if (output > supply / 2) ne (bottom > supply / 2)
-    echo "error: Q0 at $&output V does not follow SB0 at $&bottom V"
+
+  * check the output at the end, which gives it 1 ns after the nodes' deadline
+  * (an input within a few mV of the flip point can take 1.7 ns to resolve at ss)
+  let last = length(time) - 1
+  let reference = v(xdut.sb0)[last]
+  let output = v(q0)[last]
+  if (output > supply / 2) ne (reference > supply / 2)
+    echo "error: Q0 at $&output V does not follow SB0 at $&reference V"
+    let broken = 1
+    break
+  end
+
+  * check that the dip of the winning node after SAE did not reach its low-threshold inverter
+  let resolving = time ge 2.2e-9
+  let winner_inverter = v(xdut.tlow0) * resolving
+  if top < bottom
+    let winner_inverter = v(xdut.blow0) * resolving
+  end
+  let wrong = vecmax(winner_inverter)
+  if wrong > supply / 2
+    echo "error: the winning node's inverter reached $&wrong V at $&diff mV"
     let broken = 1
     break
   end

@@ -1,7 +1,7 @@
 * fendram sense amplifiers
 
 * two columns
-.subckt fendram_sense_pair RBLT0 RBLT1 RBLB0 RBLB1 Q0 Q1 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS
+.subckt fendram_sense_pair RBLT0 RBLT1 RBLB0 RBLB1 Q0 Q1 SAE ISO ISO_N SPRE_N RDT RDB VDD VSS
 
 * column 0
 * Isolation: a transmission gate of low-Vt devices, passing while ISO is low and ISO_N high,
@@ -32,14 +32,21 @@ xtail0 TAIL0 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.
 xprecharge_top0 ST0 SPRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprecharge_bottom0 SB0 SPRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xequalise0 ST0 SPRE_N SB0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* One inverter on each node keeps the two loads equal. A mux input on a sense node
-* loads it more while selected than while not, which skews the latch.
-xbuffer_top0 ST0 VSS VSS VDD VDD ST_N0 sky130_fd_sc_hd__inv_1
-xbuffer_bottom0 SB0 VSS VSS VDD VDD SB_N0 sky130_fd_sc_hd__inv_1
-* reference-side node, SB for HALF=0 and ST for HALF=1
-xselect0 SB_N0 ST_N0 HALF VSS VSS VDD VDD SELECT0 sky130_fd_sc_hd__mux2i_1
-* output latch, transparent while QEN is high
-xhold0 SELECT0 QEN VSS VSS VDD VDD Q0 sky130_fd_sc_hd__dlxtp_1
+* Low-threshold inverter on each node, the same on both so the loads stay equal. A 1/0.15
+* nfet against a 0.42/0.15 pfet trips at 0.60 to 0.83 V over the corners, at least 0.13 V
+* below the 0.80 to 1.04 V that the winning node dips to while the latch resolves 1 mV.
+xlow_top_p0 TLOW0 ST0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_top_n0 TLOW0 ST0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_bottom_p0 BLOW0 SB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_bottom_n0 BLOW0 SB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SET_N falls when the data node is low (ST for RDT, SB for RDB), RESET_N when the reference
+* node is low; with RDT and RDB both low neither falls and Q holds. TLOW and BLOW each drive
+* one A2 and one B2 pin, so they carry equal loads too.
+xset0 RDT TLOW0 RDB BLOW0 VSS VSS VDD VDD SET_N0 sky130_fd_sc_hd__a22oi_1
+xreset0 RDT BLOW0 RDB TLOW0 VSS VSS VDD VDD RESET_N0 sky130_fd_sc_hd__a22oi_1
+* set-reset latch, the Q side doubled for 15 fF of route and a flip-flop pin
+xq0 SET_N0 QN0 VSS VSS VDD VDD Q0 sky130_fd_sc_hd__nand2_2
+xqn0 RESET_N0 Q0 VSS VSS VDD VDD QN0 sky130_fd_sc_hd__nand2_1
 
 * column 1, sized as column 0
 xiso_top1 ST1 ISO RBLT1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,23 +62,27 @@ xtail1 TAIL1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.
 xprecharge_top1 ST1 SPRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprecharge_bottom1 SB1 SPRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xequalise1 ST1 SPRE_N SB1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbuffer_top1 ST1 VSS VSS VDD VDD ST_N1 sky130_fd_sc_hd__inv_1
-xbuffer_bottom1 SB1 VSS VSS VDD VDD SB_N1 sky130_fd_sc_hd__inv_1
-xselect1 SB_N1 ST_N1 HALF VSS VSS VDD VDD SELECT1 sky130_fd_sc_hd__mux2i_1
-xhold1 SELECT1 QEN VSS VSS VDD VDD Q1 sky130_fd_sc_hd__dlxtp_1
+xlow_top_p1 TLOW1 ST1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_top_n1 TLOW1 ST1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_bottom_p1 BLOW1 SB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_bottom_n1 BLOW1 SB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset1 RDT TLOW1 RDB BLOW1 VSS VSS VDD VDD SET_N1 sky130_fd_sc_hd__a22oi_1
+xreset1 RDT BLOW1 RDB TLOW1 VSS VSS VDD VDD RESET_N1 sky130_fd_sc_hd__a22oi_1
+xq1 SET_N1 QN1 VSS VSS VDD VDD Q1 sky130_fd_sc_hd__nand2_2
+xqn1 RESET_N1 Q1 VSS VSS VDD VDD QN1 sky130_fd_sc_hd__nand2_1
 .ends fendram_sense_pair
 
 * 16 columns
 .subckt fendram_sense RBLT0 RBLT1 RBLT2 RBLT3 RBLT4 RBLT5 RBLT6 RBLT7 RBLT8 RBLT9 RBLT10 RBLT11 RBLT12 RBLT13 RBLT14 RBLT15
 + RBLB0 RBLB1 RBLB2 RBLB3 RBLB4 RBLB5 RBLB6 RBLB7 RBLB8 RBLB9 RBLB10 RBLB11 RBLB12 RBLB13 RBLB14 RBLB15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ SAE ISO ISO_N SPRE_N HALF QEN VDD VSS
-xpair0 RBLT0 RBLT1 RBLB0 RBLB1 Q0 Q1 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair1 RBLT2 RBLT3 RBLB2 RBLB3 Q2 Q3 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair2 RBLT4 RBLT5 RBLB4 RBLB5 Q4 Q5 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair3 RBLT6 RBLT7 RBLB6 RBLB7 Q6 Q7 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair4 RBLT8 RBLT9 RBLB8 RBLB9 Q8 Q9 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair5 RBLT10 RBLT11 RBLB10 RBLB11 Q10 Q11 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair6 RBLT12 RBLT13 RBLB12 RBLB13 Q12 Q13 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
-xpair7 RBLT14 RBLT15 RBLB14 RBLB15 Q14 Q15 SAE ISO ISO_N SPRE_N HALF QEN VDD VSS fendram_sense_pair
++ SAE ISO ISO_N SPRE_N RDT RDB VDD VSS
+xpair0 RBLT0 RBLT1 RBLB0 RBLB1 Q0 Q1 SAE ISO ISO_N SPRE_N RDT RDB VDD VSS fendram_sense_pair
+xpair1 RBLT2 RBLT3 RBLB2 RBLB3 Q2 Q3 SAE ISO ISO_N SPRE_N RDT RDB VDD VSS fendram_sense_pair
+xpair2 RBLT4 RBLT5 RBLB4 RBLB5 Q4 Q5 SAE ISO ISO_N SPRE_N RDT RDB VDD VSS fendram_sense_pair
+xpair3 RBLT6 RBLT7 RBLB6 RBLB7 Q6 Q7 SAE ISO ISO_N SPRE_N RDT RDB VDD VSS fendram_sense_pair
+xpair4 RBLT8 RBLT9 RBLB8 RBLB9 Q8 Q9 SAE ISO ISO_N SPRE_N RDT RDB VDD VSS fendram_sense_pair
+xpair5 RBLT10 RBLT11 RBLB10 RBLB11 Q10 Q11 SAE ISO ISO_N SPRE_N RDT RDB VDD VSS fendram_sense_pair
+xpair6 RBLT12 RBLT13 RBLB12 RBLB13 Q12 Q13 SAE ISO ISO_N SPRE_N RDT RDB VDD VSS fendram_sense_pair
+xpair7 RBLT14 RBLT15 RBLB14 RBLB15 Q14 Q15 SAE ISO ISO_N SPRE_N RDT RDB VDD VSS fendram_sense_pair
 .ends fendram_sense
