@@ -1,6 +1,6 @@
 * fendram replica timing
 
-.subckt fendram_replica RRDEN ACT PRE_N PW AWAKE TRIM0 TRIM1 TRIM2 SAE ISO VDD VSS
+.subckt fendram_replica RRDEN ACT PRE_N PW AWAKE TRIM0 TRIM1 TRIM2 SAE ISO ISO_N VDD VSS
 
 * replica read word line: the decode gate and driver of a decoder row, so it falls with the data rows
 xrsel RRDEN VDD VDD VDD VSS VSS VDD VDD SELECT_N sky130_fd_sc_hd__nand4_2
@@ -67,16 +67,19 @@ xl3 VDD RBLR VSS VDD VSS VSS fendram_cell
 xmpre RBLR PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpair RBLR VDD PAIRD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmprd PAIRD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmiso RBLR VSS RSN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmisop RBLR VSS RSN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmison RBLR VDD RSN VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* sense node load: one side of a latch, its precharge devices and its output inverter
+* sense node load: one side of a latch before sense enable, its precharge and its output inverter
 xmlnd RSN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlng VSS RSN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlpd RSN VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmlpg VDD RSN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmlpd RSN VDD HEADR VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmlpg VDD RSN HEADR VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmhead HEADR VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmspa RSN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmspb RSN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsinv RSN VSS VSS VDD VDD RSN_N sky130_fd_sc_hd__inv_1
+xminvp RSN_N RSN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xminvn RSN_N RSN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trip inverter: a strong pfet puts the trip point near 0.6 VDD, so it fires on a smaller fall
 xmtp TRIP RBLR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -129,4 +132,6 @@ xtsel G01_N G23_N G45_N G67_N VSS VSS VDD VDD TSEL sky130_fd_sc_hd__nand4_1
 xsa TSEL TO10 ACT VSS VSS VDD VDD SAEI_N sky130_fd_sc_hd__o21ai_2
 xsae SAEI_N VSS VSS VDD VDD SAE sky130_fd_sc_hd__inv_8
 xiso SAEI_N VSS VSS VDD VDD ISO sky130_fd_sc_hd__inv_8
+* ISO_N falls one stage after ISO rises, so the latch's header opens just after its tail
+xison SAEI_N VSS VSS VDD VDD ISO_N sky130_fd_sc_hd__buf_8
 .ends fendram_replica

@@ -11,7 +11,7 @@
 + B_RBL13 B_RBL14 B_RBL15 B_WBL0 B_WBL1 B_WBL2 B_WBL3 B_WBL4 B_WBL5 B_WBL6 B_WBL7 B_WBL8
 + B_WBL9 B_WBL10 B_WBL11 B_WBL12 B_WBL13 B_WBL14 B_WBL15 B_RWL0 B_RWL1 B_RWL2 B_RWL3 B_RWL4
 + B_RWL5 B_RWL6 B_RWL7 B_RWLD B_RWLB0 B_RWLB1 B_RWLB2 B_RWLB3 B_RWLB4 B_RWLB5 B_RWLB6 B_RWLB7
-+ B_RWLBD B_WWL0 B_WWL1 B_WWL2 B_WWL3 B_WWL4 B_WWL5 B_WWL6 B_WWL7 B_WWLD SAE ISO
++ B_RWLBD B_WWL0 B_WWL1 B_WWL2 B_WWL3 B_WWL4 B_WWL5 B_WWL6 B_WWL7 B_WWLD SAE ISO ISO_N
 + PRE_N POPENT POPENB WEN CLR RDT RDB RDENT RDENB WPUL HT HB AQ0 AQ1
 + AQ2 ACT PW W0 W1 W2 W3 W4 W5 W6 W7
 + W8 W9 W10 W11 W12 W13 W14 W15 Q0 Q1 Q2 Q3
@@ -146,6 +146,7 @@ cb_wwld B_WWLD VSS 13f
 * control lines along the sense row and into both halves
 csae SAE VSS 25f
 ciso ISO VSS 25f
+ciso_n ISO_N VSS 25f
 cpre_n PRE_N VSS 40f
 cpopent POPENT VSS 12f
 cpopenb POPENB VSS 12f
