@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of fendram was reviewed before any design work, by reading the specification, the plan and the locked limits, and working concrete cases through them by hand. A second review of the plan later added five cases. The first table keeps the findings of the first review, the second the cases of the second. Each line gives the failing case, its severity, the fix in the design, and the run or test that covers it, or says plainly that nothing covers it yet and which part will.
+The plan of fendram was reviewed before any design work, by reading the specification, the plan and the locked limits, and working concrete cases through them by hand. A second review of the plan later added five cases, and a review of the first whole-macro netlists added nine findings. The tables keep them in that order. Each line gives the failing case, its severity, the fix in the design, and the run or test that covers it, or says plainly that nothing covers it yet and which part will.
 
 Severity is high where the case makes the macro read or write wrong data at a corner of the specification, medium where it costs a limit's margin, and low where it costs only time in verification.
 
@@ -30,7 +30,7 @@ First review
    * - 3
      - A refresh's write-back races the sense precharge at the clock fall.
      - high
-     - Write-back data come from the static output latch, which closes at the start of the WWL pulse. The sense and RBL precharge and the WBL park follow the end of the pulse through the cycle flag.
+     - Write-back data come from the output latch, a set-reset latch that holds Q once the sense latch has resolved and keeps it through the precharge. The sense and RBL precharge and the WBL park follow the end of the pulse through the cycle flag.
      - march bench, which reads all 16 words by REF and prints the WWL-off to WBL-release margin (wbl_margin_ns). The split bench reads back a refreshed checkerboard.
    * - 4
      - A resistive RWL driver lifts RWL more for 0xFFFF than for the dummy row and moves the midpoint.
@@ -105,3 +105,63 @@ Second review
      - medium
      - Not built yet: during the wait the trim logic must write 0x0000 to one half only, on every cycle, read that half back, and repeat for the other half with both patterns and both sets of sacrificial rows.
      - Not covered yet: stands in signoff/pending with the trim logic.
+
+Review of the first cut
+-----------------------
+
+The first whole-macro netlists were reviewed by reading them and by short simulations of block slices and of the access bench at ss with its inner nodes probed. The figures in the fix column come from the runs named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - At ss, -40 C the clear window ended 0.2 to 0.58 ns before the row and dummy WWLs rose, so no cell was cleared, a dummy 1 sat above a data 1 and 0xFFFF read as 0x0000 or 0xAAAA.
+     - high
+     - The clear ends two clkdlybuf4s50 cells (1.26 ns at ss, -40 C) after the far dummy WWL has risen, and the replica's clear ends the same way after its own WWL (doc/notes/clear-window.md).
+     - clear bench and row clear (at most 100 mV at every corner; 10.28 mV from `signoff sim ... clear --corner ss`), and the fault clear_from_pulse_start, which gave 1382 mV at ff in a copy of the project.
+   * - 12
+     - RDEN and RRDEN rose again at the end of every read, because SAE fell before ACTD, so the row was read a second time while the precharge started.
+     - high
+     - Every read enable is also gated by ACT, which falls first (doc/notes/read-enable-glitch.md).
+     - Not covered by a row. In whole-macro probes of a ten-cycle sequence at ss and at ff (scratch runs, not kept), no read enable rose above 1 mV and no RWL moved more than 8 mV once SAE had fallen.
+   * - 13
+     - CLR toggled in every cycle, about 0.6 pJ a cycle.
+     - medium
+     - CLR is gated by WR and held by P3, so it moves only in write and refresh cycles.
+     - power bench at tt.
+   * - 14
+     - The standard-Vt isolation pfets stopped passing below about 1.1 V at ss, -40 C, so the sense nodes held 58 to 79 mV of an RBL split of 260 to 320 mV.
+     - high
+     - Low-Vt transmission-gate isolation, and the latch's cross pfets behind a header that opens at sense enable (doc/notes/sense-isolation.md).
+     - split bench, which prints the split at the sense nodes (node_split_mv) beside the RBL split.
+   * - 15
+     - A whole-macro bench resolved a latch by the simulator's step, not by the circuit, with device bypass on.
+     - medium
+     - The offset search runs with device bypass off. The whole-macro decisions keep a split far above the latch offset.
+     - offset bench; split bench (split_mv and node_split_mv).
+   * - 16
+     - Clock to Q was 6.11 to 6.71 ns at ss, -40 C.
+     - high
+     - Per-half read enables that go straight into the decode gates, a trim tap select of two gate levels after a static one-hot decode, the replica row matched to a data row, and an output set-reset latch that follows the resolved sense latch (doc/notes/replica-row.md, doc/notes/sense-output-stage.md).
+     - access bench and row t_access: 5.40 ns at -40 C and 5.01 ns at 85 C from `signoff sim ... access --corner ss`.
+   * - 17
+     - The first read after SLEEP took its SAE from the fallback delay and was wrong at ss, sf and fs.
+     - high
+     - The replica cells are rewritten by a pulse as soon as SLEEP falls, and the fallback uses clkdlybuf4s50 cells, which stay slower than the replica at every corner (doc/notes/replica-fallback.md).
+     - wake bench at every corner, starting with the replica at 0 V.
+   * - 18
+     - CI did not fit a machine with 2 cores.
+     - medium
+     - A march of 64 active cycles, a split of 20, a power run of 16, the Q loads of the host's first gate, data registers clocked only in writes, and a CPU report in CI.
+     - .ci/run prints each run's CPU time, each bench's and the total.
+   * - 19
+     - The trim's 0.64 us steps reach only 163 us, far short of a typical part's retention at 85 C.
+     - medium
+     - Not built yet: the step and the code width follow from the model.
+     - Not covered yet: stands in signoff/pending with the model and the trim logic.

@@ -9,7 +9,11 @@
 xslpn SLEEP VSS VSS VDD VDD AWAKE sky130_fd_sc_hd__inv_2
 xgate CLK AWAKE VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
 xclk1 GCLK VSS VSS VDD VDD GCLKA sky130_fd_sc_hd__buf_8
-xclk2 GCLK VSS VSS VDD VDD GCLKB sky130_fd_sc_hd__buf_8
+
+* data registers clock only in write cycles, which saves their clock power in reads and refreshes
+xdataen AWAKE EN WE VSS VSS VDD VDD DATA_ENABLE sky130_fd_sc_hd__and3_1
+xdatagate CLK DATA_ENABLE VSS VSS VDD VDD GCLKD sky130_fd_sc_hd__dlclkp_1
+xclk2 GCLKD VSS VSS VDD VDD GCLKB sky130_fd_sc_hd__buf_8
 
 * input registers
 xra0 GCLKA A0 VSS VSS VDD VDD AQ0 sky130_fd_sc_hd__dfxtp_1

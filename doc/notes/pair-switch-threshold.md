@@ -11,3 +11,5 @@ The pair switch is now a low-Vt pfet (pfet_01v8_lvt, 4/0.35 um), whose threshold
 ## Still open
 
 With this switch, the precharge fix and TRIM codes 000, 011 and 111, the access bench at ss, 1.62 V, -40 C still read some 0xFFFF words as 0x0000 or 0xAAAA, in different cycles for different codes, while at ss, 85 C it read every word with TRIM 111 (5.73 ns) and failed with 011. In the run with TRIM 000 the fallback of the replica fired before the data RWL fell (replica-fallback.md). Runs with the longer fallback still fail, and their cause is not found yet. The runs were `signoff sim ... access --corner ss` on copies of the project.
+
+The review of the first cut traced these misreads to the clear window, which never reached the cells at that corner (clear-window.md), and to the isolation devices, which stopped passing the bitlines below about 1.1 V (sense-isolation.md). With both repaired, `signoff sim signoff/fendram.toml access --corner ss` read all 112 bits at -40 C and at 85 C.

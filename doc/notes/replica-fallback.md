@@ -4,8 +4,12 @@
 
 The replica cells are written only by each cycle's write pulse, which comes after sense enable. A replica that holds no charge, after power-up or a long sleep, never discharges its bitline, so sense enable never comes, the pulse that would write the replica never comes either, and the cycle flag is never cleared. In the first whole-macro run at tt the replica storage nodes started at 0.03 V from the operating point.
 
+The fallback that ends such a cycle was first a chain of five and then of ten dlygate4sd3 cells from ACT. That cell is faster at ss, -40 C (0.27 ns) than at tt (0.37 ns), while the rest of the read path is slower there, so the fallback raced the replica. In a whole-macro probe of the shortened read path at ss, -40 C, ten such cells fired 0.01 ns after the replica's own SAE.
+
+The first read after a long sleep also took its SAE from the fallback, which matches a cell's read at no corner, so it returned a wrong word at ss, sf and fs.
+
 ## Fix
 
-The trip of the replica is ORed with ACT delayed by a chain of delay cells. A replica without charge then ends its first cycle late, and that cycle's pulse writes it. In the first run at tt the first cycle's SAE came 2.5 ns after ACT through this path, and every later cycle came through the replica. The wake bench starts with the replica storage nodes at 0 V, so every run of it covers the fallback.
+The trip of the replica is ORed with ACT delayed by ten clkdlybuf4s50 cells, 6.3 ns at ss, -40 C and 2.7 ns at ff, 85 C, which is at least twice the time from ACT to the replica's SAE at both corners. A replica without charge ends its first cycle late, and that cycle's pulse writes it.
 
-The first chain had five cells, about 1.8 ns at ss, -40 C. Once the read word lines were made to wait for the end of the precharge (late-half-select.md), a waveform of a failing read of 0xFFFF at that corner (access bench, TRIM 000) showed SAE rising 2.5 ns after ACT, 0.08 ns before the replica tripped and before the data RWL fell, so the fallback had fired first. The chain now has ten cells. Reads of 0xFFFF at ss, -40 C still fail in some cycles with ten cells (pair-switch-threshold.md), and those runs have not been examined yet.
+The replica cells are also rewritten as soon as SLEEP falls. AWAKE rising starts a pulse of seven clkdlybuf4s50 cells, as long as a cycle's write pulse, that writes the replica through its own word-line driver, so the first read after a sleep takes its SAE from the replica. SLEEP must therefore fall at least 6 ns before the rising edge of the first operation, which a host meets when it releases SLEEP at least one clock period ahead. The wake bench starts with the replica storage nodes at 0 V and releases SLEEP 0.5 ns after a clock edge.
