@@ -41,7 +41,8 @@ xlow_bottom_p0 BLOW0 SB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 xlow_bottom_n0 BLOW0 SB0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * SET_N falls when the data node is low (ST for RDT, SB for RDB), RESET_N when the reference
 * node is low; with RDT and RDB both low neither falls and Q holds. TLOW and BLOW each drive
-* one A2 and one B2 pin, so they carry equal loads too.
+* one A2 and one B2 pin, so they carry equal loads too. The smallest a22oi, as each drives
+* only one nand2 pin.
 xset0 RDT TLOW0 RDB BLOW0 VSS VSS VDD VDD SET_N0 sky130_fd_sc_hd__a22oi_1
 xreset0 RDT BLOW0 RDB TLOW0 VSS VSS VDD VDD RESET_N0 sky130_fd_sc_hd__a22oi_1
 * set-reset latch, the Q side doubled for 15 fF of route and a flip-flop pin
