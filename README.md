@@ -4,7 +4,7 @@ fendram is a 256-bit gain-cell eDRAM hard macro for SKY130, organised as 16 word
 
 Each bit is a 2T gain cell. A long-channel write device (nfet_01v8, 0.42/1 um) stores charge on the gate of a read device (nfet_01v8, 0.84/0.3 um), and a read pulls the read word line RWL low. The storage node also has an 11 fF MIM capacitor to VSS and a 2.6 fF MIM capacitor to RWLB, the complement of RWL, which lifts a stored 1 by about 0.17 VDD while its row is read. Without that boost a written 1 (0.71 V at ss, 1.62 V, -40 C) would sit at the read device's threshold (0.67 V). doc/notes/cell-read-boost.md has the figures.
 
-Sensing is differential against a reference from dummy cells. The array is open-bitline, with two halves of 8 data rows and 1 dummy row above and below a row of 16 latch sense amplifiers. A read of one half also reads the far half's dummy row, which holds 1 in even columns and 0 in odd ones, and the far half's read bitlines are shorted in adjacent pairs, so each column sees a reference midway between a 1 and a 0. The dummy rows are rewritten with every write and refresh. A replica bitline, discharged by ordinary cells that are rewritten in every cycle, fires sense enable through a delay chain whose tap the TRIM pins select.
+Sensing is differential against a reference from dummy cells. The array is open-bitline, with two halves of 8 data rows and 1 dummy row above and below a row of 16 latch sense amplifiers. A read of one half also reads the far half's dummy row, which holds 1 in even columns and 0 in odd ones, and the far half's read bitlines are shorted in adjacent pairs, so each column sees a reference midway between a 1 and a 0. The dummy rows are rewritten with every write and refresh. A replica bitline, discharged by ordinary cells that are rewritten in every cycle, fires sense enable through a delay chain whose tap the TRIM pins select. The replica row has the decode gate, word-line drivers and load of a data row, so it falls with the data rows at every corner.
 
 ## Block diagram
 
@@ -40,10 +40,10 @@ Sensing is differential against a reference from dummy cells. The array is open-
 |---|---|
 | fendram_array | fendram_cell, and 9 rows by 16 columns built from fendram_array_pair |
 | fendram_bitline | RBL precharge, pair switches, WBL drivers built from fendram_bitline_pair |
-| fendram_sense | 16 latch sense amplifiers with isolation and output latches, built from fendram_sense_pair |
-| fendram_replica | replica bitline and cells, trip inverter, trim chain, fallback delay, SAE and ISO drivers |
+| fendram_sense | 16 latch sense amplifiers with transmission-gate isolation and set-reset output latches, built from fendram_sense_pair |
+| fendram_replica | replica row, bitline and cells, trip inverter, trim chain, fallback delay, wake rewrite, SAE, ISO and ISO_N drivers |
 | fendram_decoder | 3-to-8 row decode with the read, boost and write word-line drivers of one half |
-| fendram_control | input registers, SLEEP clock gate, cycle flag, pulse chain, write-data select |
+| fendram_control | input registers, SLEEP clock gate, cycle flag, read enables, pulse chain, clear timing, write-data select |
 | fendram_wires | the floorplan's estimated wire loads, as capacitors, until the blocks are drawn |
 | fendram | the top level |
 
@@ -58,15 +58,15 @@ Sensing is differential against a reference from dummy cells. The array is open-
 | A[3:0] | input | Word address. A[3] selects the bottom half. |
 | D[15:0] | input | Write data. |
 | Q[15:0] | output | Read data, held until the next read. |
-| SLEEP | input | 1 gates the internal clock at the next low phase. Release is taken at a low phase too. |
+| SLEEP | input | 1 gates the internal clock at the next low phase. Release is taken at a low phase too, and rewrites the replica cells, so SLEEP must fall at least 6 ns before the rising edge of the first operation. |
 | TRIM[2:0] | input | Static tap of the sense-enable delay chain. The benches use 011. |
 | VDD, VSS | supply | 1.62 V to 1.98 V. |
 
 ## Cycle
 
-A rising clock edge with EN high sets the cycle flag ACT. The data half's pair switches open, and the precharge ends 0.3 ns after they have opened, so it absorbs their gate charge. For a read or a refresh the addressed row's RWL and the far half's dummy RWL then fall, and the replica's RWL falls in every cycle. The replica bitline trips its inverter, and after the trim delay SAE rises, the RWLs return to VDD, the latches resolve and the output latch takes Q from the reference-side node. A replica that holds no charge, after power-up or a long sleep, ends the cycle through a fallback delay from ACT instead.
+A rising clock edge with EN high sets the cycle flag ACT. The data half's pair switches open, and the precharge ends one delay cell after they have opened, so it absorbs their gate charge. For a read or a refresh the read enable of the addressed half and that of the far half's dummy row then rise, the addressed row's RWL and the far dummy RWL fall, and the replica's RWL falls in every cycle. The replica bitline trips its inverter, and after the trim delay SAE and ISO rise and ISO_N falls, the RWLs return to VDD and the latches resolve. The output set-reset latch takes Q from the reference-side node as soon as its latch has resolved, and holds it until the next read. The read enables are cleared with ACT itself, so they cannot rise again when SAE falls. The replica cells are rewritten when SLEEP falls, and a replica that holds no charge at power-up ends the cycle through a fallback delay from ACT instead.
 
-A chain of delay cells from SAE then times the write pulse, which is the same for a write and a refresh. At its start every WBL of both halves is driven low for a clear window of about 0.4 ns, so that every 1 is written from 0 V for the same time. The WBLs then carry the data (D, or Q for a refresh) in the addressed half and the dummy pattern in the far half, while the addressed row's WWL and the far dummy row's WWL are high. The replica cells are rewritten by the same pulse. At the end of the pulse ACT is cleared, and the precharge, the WBL park at VDD and the sense-node precharge follow.
+A chain of delay cells from SAE then times the write pulse, which is the same for a write and a refresh. At its start every WBL of both halves is driven low, and the clear ends two delay cells (1.26 ns at ss, -40 C) after the far dummy WWL has risen, so that every 1 is written from 0 V for the same time. CLR moves only in write and refresh cycles. The WBLs then carry the data (D, or Q for a refresh) in the addressed half and the dummy pattern in the far half, while the addressed row's WWL and the far dummy row's WWL are high. The replica cells are rewritten by the same pulse. At the end of the pulse ACT is cleared, and the precharge, the WBL park at VDD and the sense-node precharge follow.
 
 ## Results
 
