@@ -20,11 +20,14 @@ vhsel_n HSEL_N_SOURCE VSS pwl(0n 0 6n 0 6.05n 1.8)
 xbufferhsel_n HSEL_N_SOURCE VSS VSS VDD VDD HSEL_N sky130_fd_sc_hd__buf_2
 vrden RDEN_SOURCE VSS pwl(0n 0 1.15n 0 1.2n 1.8 3n 1.8 3.05n 0 6.15n 0 6.2n 1.8 8n 1.8 8.05n 0)
 xbufferrden RDEN_SOURCE VSS VSS VDD VDD RDEN sky130_fd_sc_hd__buf_2
+* split the read enable by half, as the control block does
+xrdenhalf RDEN HSEL VSS VSS VDD VDD RDEN_HALF sky130_fd_sc_hd__and2_4
+xrdendummy RDEN HSEL_N VSS VSS VDD VDD RDEN_DUMMY sky130_fd_sc_hd__and2_4
 vwpul WPUL_SOURCE VSS pwl(0n 0 3.5n 0 3.55n 1.8 5n 1.8 5.05n 0 8.5n 0 8.55n 1.8 10n 1.8 10.05n 0)
 xbufferwpul WPUL_SOURCE VSS VSS VDD VDD WPUL sky130_fd_sc_hd__buf_2
 
 * decoder
-xhalf A0 A1 A2 HSEL HSEL_N RDEN WPUL
+xhalf A0 A1 A2 HSEL HSEL_N RDEN_HALF RDEN_DUMMY WPUL
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWLD
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLBD
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWLD VDD VSS fendram_decoder
