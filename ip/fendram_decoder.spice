@@ -1,5 +1,61 @@
 * fendram row decoder
 
+* gates
+* Each gate is a kit cell with one device per series or parallel position at the summed
+* finger width, to keep its drive and input load with fewer devices to evaluate.
+
+* inverter, as inv_1
+.subckt fendram_decoder_inv_1 A Y VDD VSS
+* as inv_1: 0.65 um and 1 um
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends fendram_decoder_inv_1
+
+* inverter, as inv_4
+.subckt fendram_decoder_inv_4 A Y VDD VSS
+* as inv_4: 4 x 0.65 um and 4 x 1 um
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends fendram_decoder_inv_4
+
+* two-input nand, as nand2_1, A next to Y
+.subckt fendram_decoder_nand2_1 A B Y VDD VSS
+* as nand2_1: 0.65 um in series
+xmna Y A STACK_AB VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmnb STACK_AB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* as nand2_1: 1 um each
+xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends fendram_decoder_nand2_1
+
+* four-input nand, as nand4_2, A next to Y
+.subckt fendram_decoder_nand4_2 A B C D Y VDD VSS
+* as nand4_2: 2 x 0.65 um in series
+xmna Y A STACK_AB VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmnb STACK_AB B STACK_BC VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmnc STACK_BC C STACK_CD VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmnd STACK_CD D VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* as nand4_2: 2 x 1 um each
+xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpc Y C VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd Y D VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends fendram_decoder_nand4_2
+
+* four-input nand, as nand4_4, A next to Y
+.subckt fendram_decoder_nand4_4 A B C D Y VDD VSS
+* as nand4_4: 4 x 0.65 um in series
+xmna Y A STACK_AB VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmnb STACK_AB B STACK_BC VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmnc STACK_BC C STACK_CD VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmnd STACK_CD D VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* as nand4_4: 4 x 1 um each
+xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpc Y C VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpd Y D VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends fendram_decoder_nand4_4
+
 * read word-line driver
 * RWLB is taken ahead of the RWL stage, so it crosses mid-rail before RWL does at every corner.
 .subckt fendram_decoder_read SELECT_N RWLB RWL VDD VSS
@@ -28,43 +84,43 @@ xmn WWL SELECT_N VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=1
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWLD VDD VSS
 
 * address buffers, each output into 8 decode gates
-xaddrn0 A0 VSS VSS VDD VDD A0_N sky130_fd_sc_hd__inv_4
-xaddrn1 A1 VSS VSS VDD VDD A1_N sky130_fd_sc_hd__inv_4
-xaddrn2 A2 VSS VSS VDD VDD A2_N sky130_fd_sc_hd__inv_4
-xaddrt0 A0_N VSS VSS VDD VDD A0_T sky130_fd_sc_hd__inv_4
-xaddrt1 A1_N VSS VSS VDD VDD A1_T sky130_fd_sc_hd__inv_4
-xaddrt2 A2_N VSS VSS VDD VDD A2_T sky130_fd_sc_hd__inv_4
+xaddrn0 A0 A0_N VDD VSS fendram_decoder_inv_4
+xaddrn1 A1 A1_N VDD VSS fendram_decoder_inv_4
+xaddrn2 A2 A2_N VDD VSS fendram_decoder_inv_4
+xaddrt0 A0_N A0_T VDD VSS fendram_decoder_inv_4
+xaddrt1 A1_N A1_T VDD VSS fendram_decoder_inv_4
+xaddrt2 A2_N A2_T VDD VSS fendram_decoder_inv_4
 
 * write enables, data rows into 8 decode gates, dummy row into one
 * The read enables come already split by half from the control block, two gate stages shorter.
-xwriten WPUL HSEL VSS VSS VDD VDD WRITE_N sky130_fd_sc_hd__nand2_1
-xwrite WRITE_N VSS VSS VDD VDD WRITE sky130_fd_sc_hd__inv_4
-xdwriten WPUL HSEL_N VSS VSS VDD VDD DUMMY_WRITE_N sky130_fd_sc_hd__nand2_1
-xdwrite DUMMY_WRITE_N VSS VSS VDD VDD DUMMY_WRITE sky130_fd_sc_hd__inv_1
+xwriten WPUL HSEL WRITE_N VDD VSS fendram_decoder_nand2_1
+xwrite WRITE_N WRITE VDD VSS fendram_decoder_inv_4
+xdwriten WPUL HSEL_N DUMMY_WRITE_N VDD VSS fendram_decoder_nand2_1
+xdwrite DUMMY_WRITE_N DUMMY_WRITE VDD VSS fendram_decoder_inv_1
 
 * read decode, into the 16 um RWLB stage
 * The enable takes input A, next to the output, so the address has settled the stack when it arrives.
-xrsel0 RDEN A2_N A1_N A0_N VSS VSS VDD VDD READ_SELECT_N0 sky130_fd_sc_hd__nand4_2
-xrsel1 RDEN A2_N A1_N A0_T VSS VSS VDD VDD READ_SELECT_N1 sky130_fd_sc_hd__nand4_2
-xrsel2 RDEN A2_N A1_T A0_N VSS VSS VDD VDD READ_SELECT_N2 sky130_fd_sc_hd__nand4_2
-xrsel3 RDEN A2_N A1_T A0_T VSS VSS VDD VDD READ_SELECT_N3 sky130_fd_sc_hd__nand4_2
-xrsel4 RDEN A2_T A1_N A0_N VSS VSS VDD VDD READ_SELECT_N4 sky130_fd_sc_hd__nand4_2
-xrsel5 RDEN A2_T A1_N A0_T VSS VSS VDD VDD READ_SELECT_N5 sky130_fd_sc_hd__nand4_2
-xrsel6 RDEN A2_T A1_T A0_N VSS VSS VDD VDD READ_SELECT_N6 sky130_fd_sc_hd__nand4_2
-xrsel7 RDEN A2_T A1_T A0_T VSS VSS VDD VDD READ_SELECT_N7 sky130_fd_sc_hd__nand4_2
+xrsel0 RDEN A2_N A1_N A0_N READ_SELECT_N0 VDD VSS fendram_decoder_nand4_2
+xrsel1 RDEN A2_N A1_N A0_T READ_SELECT_N1 VDD VSS fendram_decoder_nand4_2
+xrsel2 RDEN A2_N A1_T A0_N READ_SELECT_N2 VDD VSS fendram_decoder_nand4_2
+xrsel3 RDEN A2_N A1_T A0_T READ_SELECT_N3 VDD VSS fendram_decoder_nand4_2
+xrsel4 RDEN A2_T A1_N A0_N READ_SELECT_N4 VDD VSS fendram_decoder_nand4_2
+xrsel5 RDEN A2_T A1_N A0_T READ_SELECT_N5 VDD VSS fendram_decoder_nand4_2
+xrsel6 RDEN A2_T A1_T A0_N READ_SELECT_N6 VDD VSS fendram_decoder_nand4_2
+xrsel7 RDEN A2_T A1_T A0_T READ_SELECT_N7 VDD VSS fendram_decoder_nand4_2
 * Tie the dummy row's address inputs high to keep its decode delay equal to a data row's.
-xrseld RDEND VDD VDD VDD VSS VSS VDD VDD READ_SELECT_ND sky130_fd_sc_hd__nand4_2
+xrseld RDEND VDD VDD VDD READ_SELECT_ND VDD VSS fendram_decoder_nand4_2
 
 * write decode, 4x for the WWL edge
-xwsel0 WRITE A2_N A1_N A0_N VSS VSS VDD VDD WRITE_SELECT_N0 sky130_fd_sc_hd__nand4_4
-xwsel1 WRITE A2_N A1_N A0_T VSS VSS VDD VDD WRITE_SELECT_N1 sky130_fd_sc_hd__nand4_4
-xwsel2 WRITE A2_N A1_T A0_N VSS VSS VDD VDD WRITE_SELECT_N2 sky130_fd_sc_hd__nand4_4
-xwsel3 WRITE A2_N A1_T A0_T VSS VSS VDD VDD WRITE_SELECT_N3 sky130_fd_sc_hd__nand4_4
-xwsel4 WRITE A2_T A1_N A0_N VSS VSS VDD VDD WRITE_SELECT_N4 sky130_fd_sc_hd__nand4_4
-xwsel5 WRITE A2_T A1_N A0_T VSS VSS VDD VDD WRITE_SELECT_N5 sky130_fd_sc_hd__nand4_4
-xwsel6 WRITE A2_T A1_T A0_N VSS VSS VDD VDD WRITE_SELECT_N6 sky130_fd_sc_hd__nand4_4
-xwsel7 WRITE A2_T A1_T A0_T VSS VSS VDD VDD WRITE_SELECT_N7 sky130_fd_sc_hd__nand4_4
-xwseld DUMMY_WRITE VDD VDD VDD VSS VSS VDD VDD WRITE_SELECT_ND sky130_fd_sc_hd__nand4_4
+xwsel0 WRITE A2_N A1_N A0_N WRITE_SELECT_N0 VDD VSS fendram_decoder_nand4_4
+xwsel1 WRITE A2_N A1_N A0_T WRITE_SELECT_N1 VDD VSS fendram_decoder_nand4_4
+xwsel2 WRITE A2_N A1_T A0_N WRITE_SELECT_N2 VDD VSS fendram_decoder_nand4_4
+xwsel3 WRITE A2_N A1_T A0_T WRITE_SELECT_N3 VDD VSS fendram_decoder_nand4_4
+xwsel4 WRITE A2_T A1_N A0_N WRITE_SELECT_N4 VDD VSS fendram_decoder_nand4_4
+xwsel5 WRITE A2_T A1_N A0_T WRITE_SELECT_N5 VDD VSS fendram_decoder_nand4_4
+xwsel6 WRITE A2_T A1_T A0_N WRITE_SELECT_N6 VDD VSS fendram_decoder_nand4_4
+xwsel7 WRITE A2_T A1_T A0_T WRITE_SELECT_N7 VDD VSS fendram_decoder_nand4_4
+xwseld DUMMY_WRITE VDD VDD VDD WRITE_SELECT_ND VDD VSS fendram_decoder_nand4_4
 
 * read word-line drivers
 xrdrv0 READ_SELECT_N0 RWLB0 RWL0 VDD VSS fendram_decoder_read
