@@ -1,5 +1,41 @@
 * fendram bitline periphery
 
+* gates
+* Each gate is a kit cell with one device per series or parallel position at the summed
+* finger width, to keep its drive and input load with fewer devices to evaluate.
+
+* two-input nor, as nor2_1, B next to Y
+.subckt fendram_bitline_nor2_1 A B Y VDD VSS
+* as nor2_1: 0.65 um each
+xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* as nor2_1: 1 um in series
+xmpa STACK_AB A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb Y B STACK_AB VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends fendram_bitline_nor2_1
+
+* two-input nand, as nand2_1, A next to Y
+.subckt fendram_bitline_nand2_1 A B Y VDD VSS
+* as nand2_1: 0.65 um in series
+xmna Y A STACK_AB VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmnb STACK_AB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* as nand2_1: 1 um each
+xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends fendram_bitline_nand2_1
+
+* (A1 or A2) nand B1, as o21ai_2
+.subckt fendram_bitline_o21ai_2 A1 A2 B1 Y VDD VSS
+* as o21ai_2: 2 x 0.65 um, B1 next to Y
+xmnb1 Y B1 STACK_N VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmna1 STACK_N A1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmna2 STACK_N A2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* as o21ai_2: 2 x 1 um, A2 next to Y
+xmpb1 Y B1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpa1 STACK_P A1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpa2 Y A2 STACK_P VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends fendram_bitline_o21ai_2
+
 * two columns, column 0 even
 .subckt fendram_bitline_pair RBL0 RBL1 WBL0 WBL1 W0 W1 PRE_N POPEN WEN CLR DSEL DSEL_N VDD VSS
 
@@ -14,13 +50,13 @@ xms RBL0 POPEN RBL1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 
 * even column write data, dummy bit 1
 * bit gate at 1x into one driver input
-xbit0 DSEL_N W0 VSS VSS VDD VDD BIT_N0 sky130_fd_sc_hd__nor2_1
+xbit0 DSEL_N W0 BIT_N0 VDD VSS fendram_bitline_nor2_1
 * driver at 2x for a 0.4 ns WBL rise at ss into 9 write-device drains and 8 fF of wire
-xdrv0 CLR BIT_N0 WEN VSS VSS VDD VDD WBL0 sky130_fd_sc_hd__o21ai_2
+xdrv0 CLR BIT_N0 WEN WBL0 VDD VSS fendram_bitline_o21ai_2
 
 * odd column write data, dummy bit 0, sized as the even column
-xbit1 DSEL W1 VSS VSS VDD VDD BIT_N1 sky130_fd_sc_hd__nand2_1
-xdrv1 CLR BIT_N1 WEN VSS VSS VDD VDD WBL1 sky130_fd_sc_hd__o21ai_2
+xbit1 DSEL W1 BIT_N1 VDD VSS fendram_bitline_nand2_1
+xdrv1 CLR BIT_N1 WEN WBL1 VDD VSS fendram_bitline_o21ai_2
 .ends fendram_bitline_pair
 
 * 16 columns
