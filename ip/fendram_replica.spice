@@ -3,7 +3,7 @@
 .subckt fendram_replica RRDEN ACT PRE_N PW AWAKE TRIM0 TRIM1 TRIM2 SAE ISO ISO_N VDD VSS
 
 * replica read word line: the decode gate and driver of a decoder row, so it falls with the data rows
-xrsel RRDEN VDD VDD VDD VSS VSS VDD VDD SELECT_N sky130_fd_sc_hd__nand4_2
+xrsel RRDEN VDD VDD VDD SELECT_N VDD VSS fendram_decoder_nand4_2
 * the other eight decode inputs and the wire that a half's read enable carries
 cload_rrden RRDEN VSS 45f
 xrdrv SELECT_N RWLBR RWLR VDD VSS fendram_decoder_read
@@ -23,7 +23,7 @@ xwake AWAKE WK7_N VSS VSS VDD VDD WAKE sky130_fd_sc_hd__and2_1
 * The replica is rewritten as soon as SLEEP falls, so the first read after a long sleep takes
 * its sense enable from the replica and not from the fallback.
 xwsel PW WAKE VSS VSS VDD VDD WSEL sky130_fd_sc_hd__or2_1
-xwdec WSEL VDD VDD VDD VSS VSS VDD VDD WRITE_SELECT_N sky130_fd_sc_hd__nand4_4
+xwdec WSEL VDD VDD VDD WRITE_SELECT_N VDD VSS fendram_decoder_nand4_4
 xwdrv WRITE_SELECT_N WWLR VDD VSS fendram_decoder_write
 
 * replica clear: ends two delay cells after WWLR has risen, as in the array
