@@ -81,12 +81,12 @@ def split():
 
 def clear():
     # each write clears its row and the far dummy row, whose cells start at 0.7 VDD
-    return [idle(), idle(), write(0, 0xFFFF), write(8, 0xFFFF), idle()]
+    return [idle(), write(0, 0xFFFF), write(8, 0xFFFF)]
 
 
 def wake():
     # the run starts asleep, from the state of a long sleep that INITIAL and the deck's conditions give
-    return [idle(sleep=1)] * 3 + [read(5), read(5), idle()]
+    return [idle(sleep=1)] * 2 + [read(5)]
 
 
 def power(seed=7, count=12):

@@ -158,7 +158,7 @@ The first whole-macro netlists were reviewed by reading them and by short simula
    * - 18
      - CI did not fit a machine with 2 cores.
      - medium
-     - A march of 64 active cycles, a split of 20, a power run of 16, the Q loads of the host's first gate, data registers clocked only in writes, and a CPU report in CI.
+     - A march of 64 active cycles, a split of 20, a power run of 16, the decoder and bitline gates written with one device per stack position (3,720 MOSFETs in the macro against 4,572), the Q loads of the host's first gate, data registers clocked only in writes, and a CPU report in CI.
      - .ci/run prints each run's CPU time, each bench's and the total.
    * - 19
      - The trim's 0.64 us steps reach only 163 us, far short of a typical part's retention at 85 C.

@@ -95,9 +95,20 @@ def test_the_power_run_keeps_its_seed_and_alternates():
     assert [c.we for c in cycles[warm:]] == [index % 2 for index in range(len(cycles) - warm)]
 
 
-def test_the_access_and_wake_runs_are_unchanged():
+def test_the_access_run_is_unchanged():
     assert len(stimulus.access()) == 13
-    assert len(stimulus.wake()) == 6
+
+
+def test_wake_reads_once_after_the_sleep():
+    cycles = stimulus.wake()
+    assert [c.sleep for c in cycles] == [1, 1, 0]
+    assert cycles[-1].reads and cycles[-1].addr in stimulus.INITIAL["wake"]
+
+
+def test_clear_writes_ones_in_both_halves():
+    cycles = stimulus.clear()
+    writes = [c for c in cycles if c.en and c.we]
+    assert {c.addr >> 3 for c in writes} == {0, 1} and all(c.data == 0xFFFF for c in writes)
 
 
 @pytest.mark.parametrize("name", sorted(stimulus.SEQUENCES))
