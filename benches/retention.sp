@@ -28,7 +28,7 @@ xarray_bottom B_RBL0 B_RBL1 B_WBL0 B_WBL1
 xbitline_bottom B_RBL0 B_RBL1 B_WBL0 B_WBL1 W0 W1 PRE_N POPENB WEN CLR HB HT VDD VSS fendram_bitline_pair
 
 * sense amplifiers between the halves
-xsense T_RBL0 T_RBL1 B_RBL0 B_RBL1 Q0 Q1 SAE ISO PRE_N HB QEN VDD VSS fendram_sense_pair
+xsense T_RBL0 T_RBL1 B_RBL0 B_RBL1 Q0 Q1 SAE ISO ISO_N PRE_N RDT RDB VDD VSS fendram_sense_pair
 
 * next stage
 xload0 VSS Q0 VSS VSS VDD VDD LOAD0 sky130_fd_sc_hd__dfxtp_1
@@ -112,7 +112,10 @@ xdrive_w0 W0_IN VSS VSS VDD VDD W0 sky130_fd_sc_hd__inv_1
 xdrive_w1 W1_IN VSS VSS VDD VDD W1 sky130_fd_sc_hd__inv_1
 xdrive_sae SAE_IN VSS VSS VDD VDD SAE sky130_fd_sc_hd__inv_2
 xdrive_iso ISO_IN VSS VSS VDD VDD ISO sky130_fd_sc_hd__inv_1
-xdrive_qen QEN_IN VSS VSS VDD VDD QEN sky130_fd_sc_hd__inv_1
+* ISO_N follows ISO one gate later, as in the replica, so the latch's header opens after its tail
+xdrive_iso_n ISO VSS VSS VDD VDD ISO_N sky130_fd_sc_hd__inv_1
+xdrive_rdt RDT_IN VSS VSS VDD VDD RDT sky130_fd_sc_hd__inv_1
+xdrive_rdb RDB_IN VSS VSS VDD VDD RDB sky130_fd_sc_hd__inv_1
 
 * top word lines
 xdrive_t_wwl0 T_WWL0_IN VSS VSS VDD VDD T_WWL0 sky130_fd_sc_hd__inv_1

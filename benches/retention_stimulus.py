@@ -35,7 +35,7 @@ ROWS = [str(row) for row in range(8)] + ["D"]
 
 # rest levels of the driven lines; each RWL follows its RWLB through an inverter
 REST = {"PRE_N": 0, "POPENT": 0, "POPENB": 0, "WEN": 0, "CLR": 0, "HT": 1, "HB": 0,
-        "W0": 1, "W1": 0, "SAE": 0, "ISO": 0, "QEN": 0}
+        "W0": 1, "W1": 0, "SAE": 0, "ISO": 0, "RDT": 0, "RDB": 0}
 for half in HALVES:
     for row in ROWS:
         REST.update({f"{half}_RWLB{row}": 0, f"{half}_WWL{row}": 0})
@@ -75,9 +75,15 @@ class Schedule:
         self.set("W0", bit0, time)
         self.set("W1", bit1, time)
 
+    def enable_output(self, half):
+        """Read enables of the output latch, set at the start of the cycle."""
+        self.set("RDT", int(half == "T"), self.now)
+        self.set("RDB", int(half == "B"), self.now)
+
     def write(self, half, row, bit0, bit1):
         """Write a row and the far half's dummy row together."""
         self.setup(half, bit0, bit1)
+        self.enable_output(None)
         self.pulse("WEN", PULSE_START, PARK)
         self.pulse("CLR", PULSE_START, CLEAR_END)
         if row is not None:
@@ -91,13 +97,13 @@ class Schedule:
 
     def read(self, half, row):
         self.setup(half, self.level["W0"], self.level["W1"])
+        self.enable_output(half)
         self.pulse(f"POPEN{half}", POPEN_RISE, READ_END)
         self.pulse("PRE_N", PRECHARGE_END, READ_END)
         self.pulse(f"{half}_RWLB{row}", RWLB_RISE, SENSE_END)
         self.pulse(f"{far(half)}_RWLBD", RWLB_RISE, SENSE_END)
         self.pulse("SAE", SENSE, READ_END)
         self.pulse("ISO", SENSE, READ_END)
-        self.pulse("QEN", SENSE, SENSE_END)
         self.reads.append((self.now, half, row))
         self.now += PERIOD
 
