@@ -186,117 +186,118 @@ tran 0.1n $&t_stop 0 500n
 * Write traffic is not simulated. Traffic as long as a trimmed refresh interval, 20 us at least,
 * is 1,000 write cycles, about ten times the run time of the quiet waits and their reads.
 
-* check each read of column 0 against the value written
+* check each read of column 0 against the bit stored
 let threshold = supply / 2
-foreach block quiet10_one quiet10_zero quiet40_one quiet40_zero
-  let start = start_$block
-  * A missing schedule leaves count at 0, which stops the run below.
-  let count = 0
-  let count = count_$block
-  let top = top_$block
-  let written = bit_$block
-  if count < 1
-    echo "error: no reads in $block"
-    quit 1
-  end
-  let wrong_$block = 0
-  let read_$block = 0
-  let split_$block = 1e9
-  let index = 0
-  while index < count
-    * find the cycle, one later in the bottom half for its own refresh
-    let cycle = start + (index + 1) * period
-    if index ge top
-      let cycle = cycle + period
+foreach wait quiet10 quiet40
+  let wrong_$wait = 0
+  let read_$wait = 0
+  let split_$wait = 1e9
+  foreach part top_zero bottom_one top_one bottom_zero
+    set block = {$wait}_{$part}
+    let start = start_$block
+    * A missing schedule leaves count at 0, which stops the run below.
+    let count = 0
+    let count = count_$block
+    let top = top_$block
+    let expected = bit_$block
+    if count < 1
+      echo "error: no reads in $block"
+      quit 1
     end
-    let early = cycle - period / 4
-    let sample = cycle + period / 2
+    let wrong = 0
+    let read = 0
+    let block_split = 1e9
+    let index = 0
+    while index < count
+      * find the cycle, after the refresh that opens the block
+      let cycle = start + (index + 1) * period
+      let early = cycle - period / 4
+      let sample = cycle + period / 2
 
-    * take both bitlines as SAE crosses mid-rail
-    * A failed meas keeps the value before it, so each starts from an impossible one.
-    let sense_time = -1
-    let top_level = 1e3
-    let bottom_level = 1e3
-    meas tran sense_time when v(sae)=$&threshold rise=1 td=$&early > /dev/null
-    meas tran top_level find v(t_rbl0) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
-    meas tran bottom_level find v(b_rbl0) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
-    if sense_time < early
-      echo "error: no sense enable in the read at $&cycle s of $block"
-      quit 1
-    end
-    if sense_time > cycle + period / 4
-      echo "error: sense enable late in the read at $&cycle s of $block"
-      quit 1
-    end
-    if top_level > 100
-      echo "error: no top bitline level in the read at $&cycle s of $block"
-      quit 1
-    end
-    if bottom_level > 100
-      echo "error: no bottom bitline level in the read at $&cycle s of $block"
-      quit 1
-    end
-
-    * score the split toward the written value
-    if index < top
-      let data = top_level
-      let reference = bottom_level
-    else
-      let data = bottom_level
-      let reference = top_level
-    end
-    if written
-      let split = (reference - data) * 1000
-    else
-      let split = (data - reference) * 1000
-    end
-    if split < split_$block
-      let split_$block = split
-    end
-
-    * sample the held Q0 before the next cycle
-    let level = 1e3
-    meas tran level find v(q0) at=$&sample > /dev/null
-    if level > 100
-      echo "error: no Q0 sample at $&sample s of $block"
-      quit 1
-    end
-    if level < 0.2 * supply
-      let read_$block = read_$block + 1
-      if written
-        let wrong_$block = wrong_$block + 1
+      * take both bitlines as SAE crosses mid-rail
+      * A failed meas keeps the value before it, so each starts from an impossible one.
+      let sense_time = -1
+      let top_level = 1e3
+      let bottom_level = 1e3
+      meas tran sense_time when v(sae)=$&threshold rise=1 td=$&early > /dev/null
+      meas tran top_level find v(t_rbl0) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
+      meas tran bottom_level find v(b_rbl0) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
+      if sense_time < early
+        echo "error: no sense enable in the read at $&cycle s of $block"
+        quit 1
       end
-    else
-      if level > 0.8 * supply
-        let read_$block = read_$block + 1
-        if written eq 0
-          let wrong_$block = wrong_$block + 1
+      if sense_time > cycle + period / 4
+        echo "error: sense enable late in the read at $&cycle s of $block"
+        quit 1
+      end
+      if top_level > 100
+        echo "error: no top bitline level in the read at $&cycle s of $block"
+        quit 1
+      end
+      if bottom_level > 100
+        echo "error: no bottom bitline level in the read at $&cycle s of $block"
+        quit 1
+      end
+
+      * score the split toward the stored bit
+      if top
+        let data = top_level
+        let reference = bottom_level
+      else
+        let data = bottom_level
+        let reference = top_level
+      end
+      if expected
+        let split = (reference - data) * 1000
+      else
+        let split = (data - reference) * 1000
+      end
+      if split < block_split
+        let block_split = split
+      end
+
+      * sample the held Q0 before the next cycle
+      let level = 1e3
+      meas tran level find v(q0) at=$&sample > /dev/null
+      if level > 100
+        echo "error: no Q0 sample at $&sample s of $block"
+        quit 1
+      end
+      if level < 0.2 * supply
+        let read = read + 1
+        if expected
+          let wrong = wrong + 1
         end
       else
-        echo "Q0 undecided at $&level V in the read at $&cycle s of $block"
-        let wrong_$block = wrong_$block + 1
+        if level > 0.8 * supply
+          let read = read + 1
+          if expected eq 0
+            let wrong = wrong + 1
+          end
+        else
+          echo "Q0 undecided at $&level V in the read at $&cycle s of $block"
+          let wrong = wrong + 1
+        end
       end
+      let index = index + 1
     end
-    let index = index + 1
+    echo "$block: $&read reads, $&wrong wrong, split $&block_split mV at least"
+
+    * add the block to its wait
+    let wrong_$wait = wrong_$wait + wrong
+    let read_$wait = read_$wait + read
+    if block_split < split_$wait
+      let split_$wait = block_split
+    end
   end
-  let block_reads = read_$block
-  let block_wrong = wrong_$block
-  let block_split = split_$block
-  echo "$block: $&block_reads reads, $&block_wrong wrong, split $&block_split mV at least"
 end
 
-* combine the ones and zeros of each wait
-let errors = wrong_quiet10_one + wrong_quiet10_zero
-let bits_read = read_quiet10_one + read_quiet10_zero
-let errors_40us = wrong_quiet40_one + wrong_quiet40_zero
-let worst_split_mv = split_quiet10_one
-if split_quiet10_zero < worst_split_mv
-  let worst_split_mv = split_quiet10_zero
-end
-let worst_split_40us_mv = split_quiet40_one
-if split_quiet40_zero < worst_split_40us_mv
-  let worst_split_40us_mv = split_quiet40_zero
-end
+* figures of each wait
+let errors = wrong_quiet10
+let bits_read = read_quiet10
+let errors_40us = wrong_quiet40
+let worst_split_mv = split_quiet10
+let worst_split_40us_mv = split_quiet40
 echo "errors = $&errors"
 echo "bits_read = $&bits_read"
 echo "errors_40us = $&errors_40us"

@@ -12,11 +12,12 @@ OUTPUT = HERE / "stim" / "retention.sp"
 QUIET_WAITS = {"quiet10": 10e-6, "quiet40": 40e-6}
 
 # read cycle edges, from the start of the cycle
+# The word lines return at sense enable, as the macro's read enables do, so that edge takes no
+# time steps of its own.
 POPEN_RISE = 0.0
 PRECHARGE_END = 0.3e-9
 RWLB_RISE = 0.4e-9
 SENSE = 1.6e-9
-SENSE_END = 2.5e-9
 READ_END = 2.8e-9
 
 # write cycle edges: clear window, data, then park once WWL is off
@@ -26,6 +27,8 @@ PULSE_END = 2.5e-9
 PARK = 3.0e-9
 
 HALVES = ("T", "B")
+HALF_NAMES = {"T": "top", "B": "bottom"}
+BIT_NAMES = {0: "zero", 1: "one"}
 ROWS = [str(row) for row in range(8)] + ["D"]
 
 # rest levels of the driven lines; each RWL follows its RWLB through an inverter
@@ -62,28 +65,23 @@ class Schedule:
         self.set(line, 1 - REST[line], self.now + start)
         self.set(line, REST[line], self.now + stop)
 
-    def setup(self, half, bit0, bit1):
-        """Half select and write data, half a period before the cycle."""
-        time = self.now - PERIOD / 2
-        self.set("HT", int(half == "T"), time)
-        self.set("HB", int(half == "B"), time)
-        self.set("W0", bit0, time)
-        self.set("W1", bit1, time)
+    def setup(self, half, bit0, bit1, read):
+        """Half select, write data and output latch enables, all at the start of the cycle."""
+        self.set("HT", int(half == "T"), self.now)
+        self.set("HB", int(half == "B"), self.now)
+        self.set("W0", bit0, self.now)
+        self.set("W1", bit1, self.now)
+        self.set("RDT", int(read and half == "T"), self.now)
+        self.set("RDB", int(read and half == "B"), self.now)
 
-    def enable_output(self, half):
-        """Read enables of the output latch, set at the start of the cycle."""
-        self.set("RDT", int(half == "T"), self.now)
-        self.set("RDB", int(half == "B"), self.now)
-
-    def write(self, half, row, bit0, bit1):
-        """Write a row and the far half's dummy row together."""
-        self.setup(half, bit0, bit1)
-        self.enable_output(None)
+    def write(self, half, row, bit0, bit1, far_row="D"):
+        """Write a row of this half from W and a row of the far half with the dummy pattern."""
+        self.setup(half, bit0, bit1, read=False)
         self.pulse("WEN", PULSE_START, PARK)
         self.pulse("CLR", PULSE_START, CLEAR_END)
         if row is not None:
             self.pulse(f"{half}_WWL{row}", PULSE_START, PULSE_END)
-        self.pulse(f"{far(half)}_WWLD", PULSE_START, PULSE_END)
+        self.pulse(f"{far(half)}_WWL{far_row}", PULSE_START, PULSE_END)
         self.now += PERIOD
 
     def refresh(self, half):
@@ -91,12 +89,11 @@ class Schedule:
         self.write(half, None, 1, 1)
 
     def read(self, half, row):
-        self.setup(half, self.level["W0"], self.level["W1"])
-        self.enable_output(half)
+        self.setup(half, self.level["W0"], self.level["W1"], read=True)
         self.pulse(f"POPEN{half}", POPEN_RISE, READ_END)
         self.pulse("PRE_N", PRECHARGE_END, READ_END)
-        self.pulse(f"{half}_RWLB{row}", RWLB_RISE, SENSE_END)
-        self.pulse(f"{far(half)}_RWLBD", RWLB_RISE, SENSE_END)
+        self.pulse(f"{half}_RWLB{row}", RWLB_RISE, SENSE)
+        self.pulse(f"{far(half)}_RWLBD", RWLB_RISE, SENSE)
         self.pulse("SAE", SENSE, READ_END)
         self.pulse("ISO", SENSE, READ_END)
         self.reads.append((self.now, half, row))
@@ -108,38 +105,37 @@ class Schedule:
         self.now += duration
 
 
-def cells():
-    return [(half, row) for half in HALVES for row in range(8)]
+def write_column(schedule, zero_half):
+    """Write 0 down column 0 of one half and 1 down the other."""
+    # Write a row of both halves in each cycle, which halves the write cycles. The far half's
+    # bitline drivers carry the dummy pattern, the complement of W here, and its data row's WWL
+    # rises in place of its dummy row's.
+    for row in range(8):
+        schedule.write(zero_half, row, 0, 1, far_row=row)
 
 
-def write_column(schedule, bit):
-    for half, row in cells():
-        schedule.write(half, row, bit, 1 - bit)
-
-
-def read_column(schedule, bit):
-    """Read column 0 one half at a time, each half after a fresh far dummy row."""
-    start, before = schedule.now, len(schedule.reads)
-    for half in HALVES:
-        schedule.refresh(half)
-        for row in range(8):
-            schedule.read(half, row)
-    reads = schedule.reads[before:]
-    top = sum(1 for read in reads if read[1] == "T")
-    return start, len(reads), top, bit
+def read_half(schedule, half, bit):
+    """Read column 0 of one half after a fresh far dummy row."""
+    start = schedule.now
+    schedule.refresh(half)
+    for row in range(8):
+        schedule.read(half, row)
+    return start, 8, int(half == "T"), bit
 
 
 def build():
     schedule = Schedule()
     blocks = {}
 
-    # quiet waits: each state is written once and read after both waits
-    for bit, word in ((1, "one"), (0, "zero")):
-        write_column(schedule, bit)
+    # quiet waits with 0 in the top half, then with 0 in the bottom half
+    for zero_half in HALVES:
+        write_column(schedule, zero_half)
         written = schedule.now
         for name, duration in QUIET_WAITS.items():
             schedule.wait(written + duration - schedule.now)
-            blocks[f"{name}_{word}"] = read_column(schedule, bit)
+            for half in HALVES:
+                bit = int(half != zero_half)
+                blocks[f"{name}_{HALF_NAMES[half]}_{BIT_NAMES[bit]}"] = read_half(schedule, half, bit)
 
     schedule.wait(PERIOD)
     return schedule, blocks
