@@ -30,9 +30,11 @@ xbitline_bottom B_RBL0 B_RBL1 B_WBL0 B_WBL1 W0 W1 PRE_N POPENB WEN CLR HB HT VDD
 * sense amplifiers between the halves
 xsense T_RBL0 T_RBL1 B_RBL0 B_RBL1 Q0 Q1 SAE ISO ISO_N PRE_N RDT RDB VDD VSS fendram_sense_pair
 
-* next stage
-xload0 VSS Q0 VSS VSS VDD VDD LOAD0 sky130_fd_sc_hd__dfxtp_1
-xload1 VSS Q1 VSS VSS VDD VDD LOAD1 sky130_fd_sc_hd__dfxtp_1
+* next stage: the host's first gate and 15 fF of route on each Q
+xload0 Q0 VSS VSS VDD VDD LOAD0 sky130_fd_sc_hd__inv_1
+xload1 Q1 VSS VSS VDD VDD LOAD1 sky130_fd_sc_hd__inv_1
+cq0 Q0 VSS 15f
+cq1 Q1 VSS 15f
 
 * wire loads of the floorplan
 ct_rbl0 T_RBL0 VSS 6f
