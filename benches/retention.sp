@@ -7,6 +7,7 @@
 
 .param vdd=1.98
 .csparam supply={vdd}
+* The default gmin across each junction would leak more than a storage node's own junction.
 .option gmin=1e-15
 
 * supplies
@@ -100,19 +101,27 @@ cb_wwl6 B_WWL6 VSS 13f
 cb_wwl7 B_WWL7 VSS 13f
 cb_wwld B_WWLD VSS 13f
 
+* inverter for the heavily loaded lines
+* Every line has the smallest inverter that gives it a clean edge, because each driver device
+* costs as much run time as a device of the slice. This one has the two-finger devices of
+* sky130_fd_sc_hd__inv_2, each as one instance with nf=2, so ngspice evaluates two devices
+* where the kit cell has four.
+.subckt strong_inverter A Y VDD VSS
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+.ends strong_inverter
+
 * control lines
-* Every line has the smallest kit inverter that gives it a clean edge, because the driver
-* devices cost as much run time as the slice itself.
-xdrive_pre_n PRE_N_IN VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__inv_2
+xdrive_pre_n PRE_N_IN PRE_N VDD VSS strong_inverter
 xdrive_popent POPENT_IN VSS VSS VDD VDD POPENT sky130_fd_sc_hd__inv_1
 xdrive_popenb POPENB_IN VSS VSS VDD VDD POPENB sky130_fd_sc_hd__inv_1
-xdrive_wen WEN_IN VSS VSS VDD VDD WEN sky130_fd_sc_hd__inv_2
-xdrive_clr CLR_IN VSS VSS VDD VDD CLR sky130_fd_sc_hd__inv_2
+xdrive_wen WEN_IN WEN VDD VSS strong_inverter
+xdrive_clr CLR_IN CLR VDD VSS strong_inverter
 xdrive_ht HT_IN VSS VSS VDD VDD HT sky130_fd_sc_hd__inv_1
 xdrive_hb HB_IN VSS VSS VDD VDD HB sky130_fd_sc_hd__inv_1
 xdrive_w0 W0_IN VSS VSS VDD VDD W0 sky130_fd_sc_hd__inv_1
 xdrive_w1 W1_IN VSS VSS VDD VDD W1 sky130_fd_sc_hd__inv_1
-xdrive_sae SAE_IN VSS VSS VDD VDD SAE sky130_fd_sc_hd__inv_2
+xdrive_sae SAE_IN SAE VDD VSS strong_inverter
 xdrive_iso ISO_IN VSS VSS VDD VDD ISO sky130_fd_sc_hd__inv_1
 * ISO_N follows ISO one gate later, as in the replica, so the latch's header opens after its tail
 xdrive_iso_n ISO VSS VSS VDD VDD ISO_N sky130_fd_sc_hd__inv_1
@@ -139,15 +148,15 @@ xdrive_t_rwlb6 T_RWLB6_IN VSS VSS VDD VDD T_RWLB6 sky130_fd_sc_hd__inv_1
 xdrive_t_rwlb7 T_RWLB7_IN VSS VSS VDD VDD T_RWLB7 sky130_fd_sc_hd__inv_1
 xdrive_t_rwlbd T_RWLBD_IN VSS VSS VDD VDD T_RWLBD sky130_fd_sc_hd__inv_1
 * Each RWL is driven from its own RWLB, as in the decoder, so RWLB always leads.
-xdrive_t_rwl0 T_RWLB0 VSS VSS VDD VDD T_RWL0 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl1 T_RWLB1 VSS VSS VDD VDD T_RWL1 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl2 T_RWLB2 VSS VSS VDD VDD T_RWL2 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl3 T_RWLB3 VSS VSS VDD VDD T_RWL3 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl4 T_RWLB4 VSS VSS VDD VDD T_RWL4 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl5 T_RWLB5 VSS VSS VDD VDD T_RWL5 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl6 T_RWLB6 VSS VSS VDD VDD T_RWL6 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl7 T_RWLB7 VSS VSS VDD VDD T_RWL7 sky130_fd_sc_hd__inv_2
-xdrive_t_rwld T_RWLBD VSS VSS VDD VDD T_RWLD sky130_fd_sc_hd__inv_2
+xdrive_t_rwl0 T_RWLB0 T_RWL0 VDD VSS strong_inverter
+xdrive_t_rwl1 T_RWLB1 T_RWL1 VDD VSS strong_inverter
+xdrive_t_rwl2 T_RWLB2 T_RWL2 VDD VSS strong_inverter
+xdrive_t_rwl3 T_RWLB3 T_RWL3 VDD VSS strong_inverter
+xdrive_t_rwl4 T_RWLB4 T_RWL4 VDD VSS strong_inverter
+xdrive_t_rwl5 T_RWLB5 T_RWL5 VDD VSS strong_inverter
+xdrive_t_rwl6 T_RWLB6 T_RWL6 VDD VSS strong_inverter
+xdrive_t_rwl7 T_RWLB7 T_RWL7 VDD VSS strong_inverter
+xdrive_t_rwld T_RWLBD T_RWLD VDD VSS strong_inverter
 
 * bottom word lines
 xdrive_b_wwl0 B_WWL0_IN VSS VSS VDD VDD B_WWL0 sky130_fd_sc_hd__inv_1
@@ -168,15 +177,15 @@ xdrive_b_rwlb5 B_RWLB5_IN VSS VSS VDD VDD B_RWLB5 sky130_fd_sc_hd__inv_1
 xdrive_b_rwlb6 B_RWLB6_IN VSS VSS VDD VDD B_RWLB6 sky130_fd_sc_hd__inv_1
 xdrive_b_rwlb7 B_RWLB7_IN VSS VSS VDD VDD B_RWLB7 sky130_fd_sc_hd__inv_1
 xdrive_b_rwlbd B_RWLBD_IN VSS VSS VDD VDD B_RWLBD sky130_fd_sc_hd__inv_1
-xdrive_b_rwl0 B_RWLB0 VSS VSS VDD VDD B_RWL0 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl1 B_RWLB1 VSS VSS VDD VDD B_RWL1 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl2 B_RWLB2 VSS VSS VDD VDD B_RWL2 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl3 B_RWLB3 VSS VSS VDD VDD B_RWL3 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl4 B_RWLB4 VSS VSS VDD VDD B_RWL4 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl5 B_RWLB5 VSS VSS VDD VDD B_RWL5 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl6 B_RWLB6 VSS VSS VDD VDD B_RWL6 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl7 B_RWLB7 VSS VSS VDD VDD B_RWL7 sky130_fd_sc_hd__inv_2
-xdrive_b_rwld B_RWLBD VSS VSS VDD VDD B_RWLD sky130_fd_sc_hd__inv_2
+xdrive_b_rwl0 B_RWLB0 B_RWL0 VDD VSS strong_inverter
+xdrive_b_rwl1 B_RWLB1 B_RWL1 VDD VSS strong_inverter
+xdrive_b_rwl2 B_RWLB2 B_RWL2 VDD VSS strong_inverter
+xdrive_b_rwl3 B_RWLB3 B_RWL3 VDD VSS strong_inverter
+xdrive_b_rwl4 B_RWLB4 B_RWL4 VDD VSS strong_inverter
+xdrive_b_rwl5 B_RWLB5 B_RWL5 VDD VSS strong_inverter
+xdrive_b_rwl6 B_RWLB6 B_RWL6 VDD VSS strong_inverter
+xdrive_b_rwl7 B_RWLB7 B_RWL7 VDD VSS strong_inverter
+xdrive_b_rwld B_RWLBD B_RWLD VDD VSS strong_inverter
 
 .control
 set num_threads=1
