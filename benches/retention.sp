@@ -7,6 +7,7 @@
 
 .param vdd=1.98
 .csparam supply={vdd}
+* The default gmin across each junction would leak more than a storage node's own junction.
 .option gmin=1e-15
 
 * supplies
@@ -28,11 +29,13 @@ xarray_bottom B_RBL0 B_RBL1 B_WBL0 B_WBL1
 xbitline_bottom B_RBL0 B_RBL1 B_WBL0 B_WBL1 W0 W1 PRE_N POPENB WEN CLR HB HT VDD VSS fendram_bitline_pair
 
 * sense amplifiers between the halves
-xsense T_RBL0 T_RBL1 B_RBL0 B_RBL1 Q0 Q1 SAE ISO PRE_N HB QEN VDD VSS fendram_sense_pair
+xsense T_RBL0 T_RBL1 B_RBL0 B_RBL1 Q0 Q1 SAE ISO ISO_N PRE_N RDT RDB VDD VSS fendram_sense_pair
 
-* next stage
-xload0 VSS Q0 VSS VSS VDD VDD LOAD0 sky130_fd_sc_hd__dfxtp_1
-xload1 VSS Q1 VSS VSS VDD VDD LOAD1 sky130_fd_sc_hd__dfxtp_1
+* next stage: the host's first gate and 15 fF of route on each Q
+xload0 Q0 VSS VSS VDD VDD LOAD0 sky130_fd_sc_hd__inv_1
+xload1 Q1 VSS VSS VDD VDD LOAD1 sky130_fd_sc_hd__inv_1
+cq0 Q0 VSS 15f
+cq1 Q1 VSS 15f
 
 * wire loads of the floorplan
 ct_rbl0 T_RBL0 VSS 6f
@@ -98,21 +101,32 @@ cb_wwl6 B_WWL6 VSS 13f
 cb_wwl7 B_WWL7 VSS 13f
 cb_wwld B_WWLD VSS 13f
 
+* inverter for the heavily loaded lines
+* Every line has the smallest inverter that gives it a clean edge, because each driver device
+* costs as much run time as a device of the slice. This one has the two-finger devices of
+* sky130_fd_sc_hd__inv_2, each as one instance with nf=2, so ngspice evaluates two devices
+* where the kit cell has four.
+.subckt strong_inverter A Y VDD VSS
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+.ends strong_inverter
+
 * control lines
-* Every line has the smallest kit inverter that gives it a clean edge, because the driver
-* devices cost as much run time as the slice itself.
-xdrive_pre_n PRE_N_IN VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__inv_2
+xdrive_pre_n PRE_N_IN PRE_N VDD VSS strong_inverter
 xdrive_popent POPENT_IN VSS VSS VDD VDD POPENT sky130_fd_sc_hd__inv_1
 xdrive_popenb POPENB_IN VSS VSS VDD VDD POPENB sky130_fd_sc_hd__inv_1
-xdrive_wen WEN_IN VSS VSS VDD VDD WEN sky130_fd_sc_hd__inv_2
-xdrive_clr CLR_IN VSS VSS VDD VDD CLR sky130_fd_sc_hd__inv_2
+xdrive_wen WEN_IN WEN VDD VSS strong_inverter
+xdrive_clr CLR_IN CLR VDD VSS strong_inverter
 xdrive_ht HT_IN VSS VSS VDD VDD HT sky130_fd_sc_hd__inv_1
 xdrive_hb HB_IN VSS VSS VDD VDD HB sky130_fd_sc_hd__inv_1
 xdrive_w0 W0_IN VSS VSS VDD VDD W0 sky130_fd_sc_hd__inv_1
 xdrive_w1 W1_IN VSS VSS VDD VDD W1 sky130_fd_sc_hd__inv_1
-xdrive_sae SAE_IN VSS VSS VDD VDD SAE sky130_fd_sc_hd__inv_2
+xdrive_sae SAE_IN SAE VDD VSS strong_inverter
 xdrive_iso ISO_IN VSS VSS VDD VDD ISO sky130_fd_sc_hd__inv_1
-xdrive_qen QEN_IN VSS VSS VDD VDD QEN sky130_fd_sc_hd__inv_1
+* ISO_N follows ISO one gate later, as in the replica, so the latch's header opens after its tail
+xdrive_iso_n ISO VSS VSS VDD VDD ISO_N sky130_fd_sc_hd__inv_1
+xdrive_rdt RDT_IN VSS VSS VDD VDD RDT sky130_fd_sc_hd__inv_1
+xdrive_rdb RDB_IN VSS VSS VDD VDD RDB sky130_fd_sc_hd__inv_1
 
 * top word lines
 xdrive_t_wwl0 T_WWL0_IN VSS VSS VDD VDD T_WWL0 sky130_fd_sc_hd__inv_1
@@ -134,15 +148,15 @@ xdrive_t_rwlb6 T_RWLB6_IN VSS VSS VDD VDD T_RWLB6 sky130_fd_sc_hd__inv_1
 xdrive_t_rwlb7 T_RWLB7_IN VSS VSS VDD VDD T_RWLB7 sky130_fd_sc_hd__inv_1
 xdrive_t_rwlbd T_RWLBD_IN VSS VSS VDD VDD T_RWLBD sky130_fd_sc_hd__inv_1
 * Each RWL is driven from its own RWLB, as in the decoder, so RWLB always leads.
-xdrive_t_rwl0 T_RWLB0 VSS VSS VDD VDD T_RWL0 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl1 T_RWLB1 VSS VSS VDD VDD T_RWL1 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl2 T_RWLB2 VSS VSS VDD VDD T_RWL2 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl3 T_RWLB3 VSS VSS VDD VDD T_RWL3 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl4 T_RWLB4 VSS VSS VDD VDD T_RWL4 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl5 T_RWLB5 VSS VSS VDD VDD T_RWL5 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl6 T_RWLB6 VSS VSS VDD VDD T_RWL6 sky130_fd_sc_hd__inv_2
-xdrive_t_rwl7 T_RWLB7 VSS VSS VDD VDD T_RWL7 sky130_fd_sc_hd__inv_2
-xdrive_t_rwld T_RWLBD VSS VSS VDD VDD T_RWLD sky130_fd_sc_hd__inv_2
+xdrive_t_rwl0 T_RWLB0 T_RWL0 VDD VSS strong_inverter
+xdrive_t_rwl1 T_RWLB1 T_RWL1 VDD VSS strong_inverter
+xdrive_t_rwl2 T_RWLB2 T_RWL2 VDD VSS strong_inverter
+xdrive_t_rwl3 T_RWLB3 T_RWL3 VDD VSS strong_inverter
+xdrive_t_rwl4 T_RWLB4 T_RWL4 VDD VSS strong_inverter
+xdrive_t_rwl5 T_RWLB5 T_RWL5 VDD VSS strong_inverter
+xdrive_t_rwl6 T_RWLB6 T_RWL6 VDD VSS strong_inverter
+xdrive_t_rwl7 T_RWLB7 T_RWL7 VDD VSS strong_inverter
+xdrive_t_rwld T_RWLBD T_RWLD VDD VSS strong_inverter
 
 * bottom word lines
 xdrive_b_wwl0 B_WWL0_IN VSS VSS VDD VDD B_WWL0 sky130_fd_sc_hd__inv_1
@@ -163,15 +177,15 @@ xdrive_b_rwlb5 B_RWLB5_IN VSS VSS VDD VDD B_RWLB5 sky130_fd_sc_hd__inv_1
 xdrive_b_rwlb6 B_RWLB6_IN VSS VSS VDD VDD B_RWLB6 sky130_fd_sc_hd__inv_1
 xdrive_b_rwlb7 B_RWLB7_IN VSS VSS VDD VDD B_RWLB7 sky130_fd_sc_hd__inv_1
 xdrive_b_rwlbd B_RWLBD_IN VSS VSS VDD VDD B_RWLBD sky130_fd_sc_hd__inv_1
-xdrive_b_rwl0 B_RWLB0 VSS VSS VDD VDD B_RWL0 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl1 B_RWLB1 VSS VSS VDD VDD B_RWL1 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl2 B_RWLB2 VSS VSS VDD VDD B_RWL2 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl3 B_RWLB3 VSS VSS VDD VDD B_RWL3 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl4 B_RWLB4 VSS VSS VDD VDD B_RWL4 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl5 B_RWLB5 VSS VSS VDD VDD B_RWL5 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl6 B_RWLB6 VSS VSS VDD VDD B_RWL6 sky130_fd_sc_hd__inv_2
-xdrive_b_rwl7 B_RWLB7 VSS VSS VDD VDD B_RWL7 sky130_fd_sc_hd__inv_2
-xdrive_b_rwld B_RWLBD VSS VSS VDD VDD B_RWLD sky130_fd_sc_hd__inv_2
+xdrive_b_rwl0 B_RWLB0 B_RWL0 VDD VSS strong_inverter
+xdrive_b_rwl1 B_RWLB1 B_RWL1 VDD VSS strong_inverter
+xdrive_b_rwl2 B_RWLB2 B_RWL2 VDD VSS strong_inverter
+xdrive_b_rwl3 B_RWLB3 B_RWL3 VDD VSS strong_inverter
+xdrive_b_rwl4 B_RWLB4 B_RWL4 VDD VSS strong_inverter
+xdrive_b_rwl5 B_RWLB5 B_RWL5 VDD VSS strong_inverter
+xdrive_b_rwl6 B_RWLB6 B_RWL6 VDD VSS strong_inverter
+xdrive_b_rwl7 B_RWLB7 B_RWL7 VDD VSS strong_inverter
+xdrive_b_rwld B_RWLBD B_RWLD VDD VSS strong_inverter
 
 .control
 set num_threads=1
@@ -180,128 +194,126 @@ save v(q0) v(sae) v(t_rbl0) v(b_rbl0)
 * fine, and a 50 ns limit gave the same splits within 0.1 mV at ff.
 tran 0.1n $&t_stop 0 500n
 
-* check each read of column 0 against the value written
+* Write traffic is not simulated. Traffic as long as a trimmed refresh interval, 20 us at least,
+* is 1,000 write cycles, about ten times the run time of the quiet waits and their reads.
+
+* check each read of column 0 against the bit stored
 let threshold = supply / 2
-foreach block quiet10_one quiet10_zero quiet40_one quiet40_zero traffic
-  let start = start_$block
-  * A missing schedule leaves count at 0, which stops the run below.
-  let count = 0
-  let count = count_$block
-  let top = top_$block
-  let written = bit_$block
-  if count < 1
-    echo "error: no reads in $block"
-    quit 1
-  end
-  let wrong_$block = 0
-  let read_$block = 0
-  let split_$block = 1e9
-  let index = 0
-  while index < count
-    * find the cycle, one later in the bottom half for its own refresh
-    let cycle = start + (index + 1) * period
-    if index ge top
-      let cycle = cycle + period
+foreach wait quiet10 quiet40
+  let wrong_$wait = 0
+  let read_$wait = 0
+  let split_$wait = 1e9
+  foreach part top_zero bottom_one top_one bottom_zero
+    set block = {$wait}_{$part}
+    let start = start_$block
+    * A missing schedule leaves count at 0, which stops the run below.
+    let count = 0
+    let count = count_$block
+    let top = top_$block
+    let expected = bit_$block
+    if count < 1
+      echo "error: no reads in $block"
+      quit 1
     end
-    let early = cycle - period / 4
-    let sample = cycle + period / 2
+    let wrong = 0
+    let read = 0
+    let block_split = 1e9
+    let index = 0
+    while index < count
+      * find the cycle, after the refresh that opens the block
+      let cycle = start + (index + 1) * period
+      let early = cycle - period / 4
+      let sample = cycle + period / 2
 
-    * take both bitlines as SAE crosses mid-rail
-    * A failed meas keeps the value before it, so each starts from an impossible one.
-    let sense_time = -1
-    let top_level = 1e3
-    let bottom_level = 1e3
-    meas tran sense_time when v(sae)=$&threshold rise=1 td=$&early > /dev/null
-    meas tran top_level find v(t_rbl0) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
-    meas tran bottom_level find v(b_rbl0) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
-    if sense_time < early
-      echo "error: no sense enable in the read at $&cycle s of $block"
-      quit 1
-    end
-    if sense_time > cycle + period / 4
-      echo "error: sense enable late in the read at $&cycle s of $block"
-      quit 1
-    end
-    if top_level > 100
-      echo "error: no top bitline level in the read at $&cycle s of $block"
-      quit 1
-    end
-    if bottom_level > 100
-      echo "error: no bottom bitline level in the read at $&cycle s of $block"
-      quit 1
-    end
-
-    * score the split toward the written value
-    if index < top
-      let data = top_level
-      let reference = bottom_level
-    else
-      let data = bottom_level
-      let reference = top_level
-    end
-    if written
-      let split = (reference - data) * 1000
-    else
-      let split = (data - reference) * 1000
-    end
-    if split < split_$block
-      let split_$block = split
-    end
-
-    * sample the held Q0 before the next cycle
-    let level = 1e3
-    meas tran level find v(q0) at=$&sample > /dev/null
-    if level > 100
-      echo "error: no Q0 sample at $&sample s of $block"
-      quit 1
-    end
-    if level < 0.2 * supply
-      let read_$block = read_$block + 1
-      if written
-        let wrong_$block = wrong_$block + 1
+      * take both bitlines as SAE crosses mid-rail
+      * A failed meas keeps the value before it, so each starts from an impossible one.
+      let sense_time = -1
+      let top_level = 1e3
+      let bottom_level = 1e3
+      meas tran sense_time when v(sae)=$&threshold rise=1 td=$&early > /dev/null
+      meas tran top_level find v(t_rbl0) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
+      meas tran bottom_level find v(b_rbl0) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
+      if sense_time < early
+        echo "error: no sense enable in the read at $&cycle s of $block"
+        quit 1
       end
-    else
-      if level > 0.8 * supply
-        let read_$block = read_$block + 1
-        if written eq 0
-          let wrong_$block = wrong_$block + 1
+      if sense_time > cycle + period / 4
+        echo "error: sense enable late in the read at $&cycle s of $block"
+        quit 1
+      end
+      if top_level > 100
+        echo "error: no top bitline level in the read at $&cycle s of $block"
+        quit 1
+      end
+      if bottom_level > 100
+        echo "error: no bottom bitline level in the read at $&cycle s of $block"
+        quit 1
+      end
+
+      * score the split toward the stored bit
+      if top
+        let data = top_level
+        let reference = bottom_level
+      else
+        let data = bottom_level
+        let reference = top_level
+      end
+      if expected
+        let split = (reference - data) * 1000
+      else
+        let split = (data - reference) * 1000
+      end
+      if split < block_split
+        let block_split = split
+      end
+
+      * sample the held Q0 before the next cycle
+      let level = 1e3
+      meas tran level find v(q0) at=$&sample > /dev/null
+      if level > 100
+        echo "error: no Q0 sample at $&sample s of $block"
+        quit 1
+      end
+      if level < 0.2 * supply
+        let read = read + 1
+        if expected
+          let wrong = wrong + 1
         end
       else
-        echo "Q0 undecided at $&level V in the read at $&cycle s of $block"
-        let wrong_$block = wrong_$block + 1
+        if level > 0.8 * supply
+          let read = read + 1
+          if expected eq 0
+            let wrong = wrong + 1
+          end
+        else
+          echo "Q0 undecided at $&level V in the read at $&cycle s of $block"
+          let wrong = wrong + 1
+        end
       end
+      let index = index + 1
     end
-    let index = index + 1
+    echo "$block: $&read reads, $&wrong wrong, split $&block_split mV at least"
+
+    * add the block to its wait
+    let wrong_$wait = wrong_$wait + wrong
+    let read_$wait = read_$wait + read
+    if block_split < split_$wait
+      let split_$wait = block_split
+    end
   end
-  let block_reads = read_$block
-  let block_wrong = wrong_$block
-  let block_split = split_$block
-  echo "$block: $&block_reads reads, $&block_wrong wrong, split $&block_split mV at least"
 end
 
-* combine the ones and zeros of each wait
-let errors = wrong_quiet10_one + wrong_quiet10_zero
-let bits_read = read_quiet10_one + read_quiet10_zero
-let errors_40us = wrong_quiet40_one + wrong_quiet40_zero
-let errors_traffic = wrong_traffic
-let worst_split_mv = split_quiet10_one
-if split_quiet10_zero < worst_split_mv
-  let worst_split_mv = split_quiet10_zero
-end
-let worst_split_40us_mv = split_quiet40_one
-if split_quiet40_zero < worst_split_40us_mv
-  let worst_split_40us_mv = split_quiet40_zero
-end
-let worst_split_traffic_mv = split_traffic
-let traffic_length_us = traffic_us
+* figures of each wait
+let errors = wrong_quiet10
+let bits_read = read_quiet10
+let errors_40us = wrong_quiet40
+let worst_split_mv = split_quiet10
+let worst_split_40us_mv = split_quiet40
 echo "errors = $&errors"
 echo "bits_read = $&bits_read"
 echo "errors_40us = $&errors_40us"
-echo "errors_traffic = $&errors_traffic"
 echo "worst_split_mv = $&worst_split_mv"
 echo "worst_split_40us_mv = $&worst_split_40us_mv"
-echo "worst_split_traffic_mv = $&worst_split_traffic_mv"
-echo "traffic_us = $&traffic_length_us"
 .endc
 
 .end

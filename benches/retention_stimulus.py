@@ -10,18 +10,14 @@ HERE = Path(__file__).resolve().parent
 OUTPUT = HERE / "stim" / "retention.sp"
 
 QUIET_WAITS = {"quiet10": 10e-6, "quiet40": 40e-6}
-TRAFFIC_ROW = 0
-
-# Keep the traffic burst short. The quiet part already takes about 40 s of one core and each
-# traffic cycle adds about 0.2 s, so 10 us of traffic would add more than a minute and a half.
-TRAFFIC = 1e-6
 
 # read cycle edges, from the start of the cycle
+# The word lines return at sense enable, as the macro's read enables do, so that edge takes no
+# time steps of its own.
 POPEN_RISE = 0.0
 PRECHARGE_END = 0.3e-9
 RWLB_RISE = 0.4e-9
 SENSE = 1.6e-9
-SENSE_END = 2.5e-9
 READ_END = 2.8e-9
 
 # write cycle edges: clear window, data, then park once WWL is off
@@ -31,11 +27,13 @@ PULSE_END = 2.5e-9
 PARK = 3.0e-9
 
 HALVES = ("T", "B")
+HALF_NAMES = {"T": "top", "B": "bottom"}
+BIT_NAMES = {0: "zero", 1: "one"}
 ROWS = [str(row) for row in range(8)] + ["D"]
 
 # rest levels of the driven lines; each RWL follows its RWLB through an inverter
 REST = {"PRE_N": 0, "POPENT": 0, "POPENB": 0, "WEN": 0, "CLR": 0, "HT": 1, "HB": 0,
-        "W0": 1, "W1": 0, "SAE": 0, "ISO": 0, "QEN": 0}
+        "W0": 1, "W1": 0, "SAE": 0, "ISO": 0, "RDT": 0, "RDB": 0}
 for half in HALVES:
     for row in ROWS:
         REST.update({f"{half}_RWLB{row}": 0, f"{half}_WWL{row}": 0})
@@ -67,22 +65,23 @@ class Schedule:
         self.set(line, 1 - REST[line], self.now + start)
         self.set(line, REST[line], self.now + stop)
 
-    def setup(self, half, bit0, bit1):
-        """Half select and write data, half a period before the cycle."""
-        time = self.now - PERIOD / 2
-        self.set("HT", int(half == "T"), time)
-        self.set("HB", int(half == "B"), time)
-        self.set("W0", bit0, time)
-        self.set("W1", bit1, time)
+    def setup(self, half, bit0, bit1, read):
+        """Half select, write data and output latch enables, all at the start of the cycle."""
+        self.set("HT", int(half == "T"), self.now)
+        self.set("HB", int(half == "B"), self.now)
+        self.set("W0", bit0, self.now)
+        self.set("W1", bit1, self.now)
+        self.set("RDT", int(read and half == "T"), self.now)
+        self.set("RDB", int(read and half == "B"), self.now)
 
-    def write(self, half, row, bit0, bit1):
-        """Write a row and the far half's dummy row together."""
-        self.setup(half, bit0, bit1)
+    def write(self, half, row, bit0, bit1, far_row="D"):
+        """Write a row of this half from W and a row of the far half with the dummy pattern."""
+        self.setup(half, bit0, bit1, read=False)
         self.pulse("WEN", PULSE_START, PARK)
         self.pulse("CLR", PULSE_START, CLEAR_END)
         if row is not None:
             self.pulse(f"{half}_WWL{row}", PULSE_START, PULSE_END)
-        self.pulse(f"{far(half)}_WWLD", PULSE_START, PULSE_END)
+        self.pulse(f"{far(half)}_WWL{far_row}", PULSE_START, PULSE_END)
         self.now += PERIOD
 
     def refresh(self, half):
@@ -90,14 +89,13 @@ class Schedule:
         self.write(half, None, 1, 1)
 
     def read(self, half, row):
-        self.setup(half, self.level["W0"], self.level["W1"])
+        self.setup(half, self.level["W0"], self.level["W1"], read=True)
         self.pulse(f"POPEN{half}", POPEN_RISE, READ_END)
         self.pulse("PRE_N", PRECHARGE_END, READ_END)
-        self.pulse(f"{half}_RWLB{row}", RWLB_RISE, SENSE_END)
-        self.pulse(f"{far(half)}_RWLBD", RWLB_RISE, SENSE_END)
+        self.pulse(f"{half}_RWLB{row}", RWLB_RISE, SENSE)
+        self.pulse(f"{far(half)}_RWLBD", RWLB_RISE, SENSE)
         self.pulse("SAE", SENSE, READ_END)
         self.pulse("ISO", SENSE, READ_END)
-        self.pulse("QEN", SENSE, SENSE_END)
         self.reads.append((self.now, half, row))
         self.now += PERIOD
 
@@ -107,45 +105,37 @@ class Schedule:
         self.now += duration
 
 
-def cells():
-    return [(half, row) for half in HALVES for row in range(8)]
+def write_column(schedule, zero_half):
+    """Write 0 down column 0 of one half and 1 down the other."""
+    # Write a row of both halves in each cycle, which halves the write cycles. The far half's
+    # bitline drivers carry the dummy pattern, the complement of W here, and its data row's WWL
+    # rises in place of its dummy row's.
+    for row in range(8):
+        schedule.write(zero_half, row, 0, 1, far_row=row)
 
 
-def write_column(schedule, bit):
-    for half, row in cells():
-        schedule.write(half, row, bit, 1 - bit)
+def read_half(schedule, half, bit):
+    """Read column 0 of one half after a fresh far dummy row."""
+    start = schedule.now
+    schedule.refresh(half)
+    for row in range(8):
+        schedule.read(half, row)
+    return start, 8, int(half == "T"), bit
 
 
-def read_column(schedule, bit, skip=()):
-    """Read column 0 one half at a time, each half after a fresh far dummy row."""
-    start, before = schedule.now, len(schedule.reads)
-    for half in HALVES:
-        schedule.refresh(half)
-        for row in range(8):
-            if (half, row) not in skip:
-                schedule.read(half, row)
-    reads = schedule.reads[before:]
-    top = sum(1 for read in reads if read[1] == "T")
-    return start, len(reads), top, bit
-
-
-def build(traffic):
+def build():
     schedule = Schedule()
     blocks = {}
 
-    # quiet waits: each state is written once and read after both waits
-    for bit, word in ((1, "one"), (0, "zero")):
-        write_column(schedule, bit)
+    # quiet waits with 0 in the top half, then with 0 in the bottom half
+    for zero_half in HALVES:
+        write_column(schedule, zero_half)
         written = schedule.now
         for name, duration in QUIET_WAITS.items():
             schedule.wait(written + duration - schedule.now)
-            blocks[f"{name}_{word}"] = read_column(schedule, bit)
-
-    # write traffic of 0x0000 on a neighbouring row of the top half
-    write_column(schedule, 1)
-    for _ in range(round(traffic / PERIOD)):
-        schedule.write("T", TRAFFIC_ROW, 0, 0)
-    blocks["traffic"] = read_column(schedule, 1, skip={("T", TRAFFIC_ROW)})
+            for half in HALVES:
+                bit = int(half != zero_half)
+                blocks[f"{name}_{HALF_NAMES[half]}_{BIT_NAMES[bit]}"] = read_half(schedule, half, bit)
 
     schedule.wait(PERIOD)
     return schedule, blocks
@@ -161,12 +151,11 @@ def pwl(changes, rest):
     return f"pwl({text})"
 
 
-def deck(traffic):
-    schedule, blocks = build(traffic)
+def deck():
+    schedule, blocks = build()
     lines = ["* retention stimulus, generated by benches/retention_stimulus.py; do not edit",
              f".csparam t_stop={schedule.now:.9g}",
-             f".csparam period={PERIOD:.9g}",
-             f".csparam traffic_us={traffic * 1e6:.9g}"]
+             f".csparam period={PERIOD:.9g}"]
     for name, (start, count, top, bit) in blocks.items():
         lines += [f".csparam start_{name}={start:.9g}", f".csparam count_{name}={count}",
                   f".csparam top_{name}={top}", f".csparam bit_{name}={bit}"]
@@ -177,9 +166,8 @@ def deck(traffic):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--traffic-us", type=float, default=TRAFFIC * 1e6)
-    arguments = parser.parse_args()
-    text, schedule = deck(arguments.traffic_us * 1e-6)
+    parser.parse_args()
+    text, schedule = deck()
     OUTPUT.write_text(text)
     print(f"wrote {OUTPUT.relative_to(HERE.parent)}: {len(schedule.reads)} reads, "
           f"{schedule.now * 1e6:.3f} us")

@@ -12,8 +12,8 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
 
 
-def build(folder, expect_one=True, stimulus=True):
-    """A copy of the bench at tt, with the expected bit of the first block or the stimulus changed."""
+def build(folder, wrong_blocks=(), stimulus=True):
+    """A copy of the bench at tt, with the expected bit of some blocks inverted or the stimulus left out."""
     (folder / "benches/stim").mkdir(parents=True)
     (folder / "ip").mkdir()
     for name in ("fendram_array", "fendram_bitline", "fendram_sense"):
@@ -23,9 +23,11 @@ def build(folder, expect_one=True, stimulus=True):
         assert deck.count(".include stim/retention.sp\n") == 1
         deck = deck.replace(".include stim/retention.sp\n", "")
     schedule = (ROOT / "benches/stim/retention.sp").read_text()
-    if not expect_one:
-        assert schedule.count(".csparam bit_quiet10_one=1\n") == 1
-        schedule = schedule.replace(".csparam bit_quiet10_one=1\n", ".csparam bit_quiet10_one=0\n")
+    for block in wrong_blocks:
+        found = re.findall(rf"(?m)^\.csparam bit_{block}=([01])$", schedule)
+        assert len(found) == 1
+        bit = found[0]
+        schedule = schedule.replace(f".csparam bit_{block}={bit}\n", f".csparam bit_{block}={1 - int(bit)}\n")
     (folder / "benches/retention.sp").write_text(deck)
     (folder / "benches/stim/retention.sp").write_text(schedule)
     write_spiceinit(folder / "benches")
@@ -40,17 +42,27 @@ def output(case, folder):
 def runs(tmp_path_factory):
     check_tools()
     base = tmp_path_factory.mktemp("retention")
-    folders = {"wrong_expectation": build(base / "wrong", expect_one=False), "no_stimulus": build(base / "none", stimulus=False)}
+    # The first block of the 10 us wait and the last of the 40 us wait are inverted, so the worst
+    # split of one wait comes first in its loop and that of the other comes last.
+    folders = {"wrong_expectation": build(base / "wrong", wrong_blocks=("quiet10_top_zero", "quiet40_bottom_zero")),
+               "no_stimulus": build(base / "none", stimulus=False)}
     with ThreadPoolExecutor(max_workers=2) as pool:
         texts = pool.map(output, folders, folders.values())
     return dict(zip(folders, texts))
 
 
-def test_a_wrong_expectation_counts_every_read_of_its_block(runs):
+def test_a_wrong_expectation_counts_every_read_of_its_block_in_its_own_wait(runs):
     found = figures(runs["wrong_expectation"])
     assert found["bits_read"] == 32
-    assert found["errors"] == 16
-    assert found["worst_split_mv"] < -100
+    assert found["errors"] == 8
+    assert found["errors_40us"] == 8
+
+
+def test_the_worst_split_of_each_wait_is_its_inverted_block(runs):
+    found = figures(runs["wrong_expectation"])
+    # a stored 0 scored as a 1 gives its whole split with the sign swapped, about -920 mV at tt
+    assert -1300 < found["worst_split_mv"] < -600
+    assert -1300 < found["worst_split_40us_mv"] < -600
 
 
 def test_a_missing_stimulus_gives_no_figures(runs):
