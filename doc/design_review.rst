@@ -41,7 +41,7 @@ First review
      - Write traffic drains stored 1s faster than the trimmed interval allows.
      - medium
      - WBLs park at VDD and the WWL pulse is short. The trim's use of write traffic and the model's duty weighting are not built yet.
-     - Not covered yet: the retention bench's traffic case, the model and the trim logic will cover it.
+     - Not covered yet: the retention bench's traffic case was dropped, because traffic as long as a trimmed interval is about ten times the whole run, so the model and the trim logic must cover it. It stands in signoff/pending.
    * - 6
      - A coarse trim step halves to an unsafe code.
      - medium
