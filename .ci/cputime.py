@@ -58,7 +58,7 @@ def folder_of(proc, pid, state):
         if "/spec/" in folder:
             return folder
         environment = (proc / pid / "environ").read_bytes().split(b"\0")
-    except FileNotFoundError:
+    except (FileNotFoundError, ProcessLookupError):
         # a process that exits between two reads loses its folder first
         found = read_stat(proc, pid)
         if found is None or found[1] == "Z":

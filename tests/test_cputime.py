@@ -144,6 +144,24 @@ def test_a_missing_working_directory_fails(tmp_path):
         cputime.Sampler(ancestor=1, proc=proc).poll()
 
 
+@pytest.mark.parametrize("alive, gone", [(False, True), (True, False)])
+def test_a_process_that_ends_while_its_folder_is_read(tmp_path, monkeypatch, alive, gone):
+    print("reading /proc/40/environ raises ESRCH; the process is", "still there" if alive else "gone")
+    proc = tmp_path / "proc"
+    fake_process(proc, 40, tmp_path)
+
+    def vanished(self):
+        raise ProcessLookupError(3, "No such process")
+
+    monkeypatch.setattr(Path, "read_bytes", vanished)
+    monkeypatch.setattr(cputime, "read_stat", lambda proc, pid: ("ngspice", "R", 1, 1.0, 100) if alive else None)
+    if gone:
+        assert cputime.folder_of(proc, "40", "R") is None
+    else:
+        with pytest.raises(cputime.SampleError):
+            cputime.folder_of(proc, "40", "R")
+
+
 def test_a_command_bench_is_placed_by_its_signoff_dir(tmp_path):
     proc, folder = tmp_path / "proc", run_folder(tmp_path, "fendram", "model", "ff_85")
     entry = fake_process(proc, 40, tmp_path)
