@@ -57,8 +57,8 @@ let broken = 0
 while count < 6
   alterparam diff = $&diff
   reset
-  * reset reloads the deck's options, and with them the configuration's bypass=1,
-  * so bypass is turned off after it, before every step (review finding 15)
+  * Turn bypass off after every reset, which reloads the configuration's bypass=1.
+  * With bypass a coarse step once decided a latch that the circuit decides the other way.
   option bypass=0
   echo "step $&count: device bypass $bypass"
   tran 5p 5n 0 20p

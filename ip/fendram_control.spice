@@ -54,7 +54,7 @@ xhb AQ3 VSS VSS VDD VDD HB sky130_fd_sc_hd__buf_8
 xpot ACT HT VSS VSS VDD VDD POPENT sky130_fd_sc_hd__and2_4
 xpob ACT HB VSS VSS VDD VDD POPENB sky130_fd_sc_hd__and2_4
 
-* Precharge ends 0.3 ns after the data half's pair switches have opened, so it absorbs their gate
+* Precharge ends one delay cell (0.18 ns at ss, -40 C) after the data half's pair switches have opened, so it absorbs their gate
 * kick on the data RBLs. Timing it from ACT alone let a late half select open them after the precharge.
 xopen POPENT POPENB VSS VSS VDD VDD OPEN sky130_fd_sc_hd__or2_1
 xpred OPEN VSS VSS VDD VDD ACTD sky130_fd_sc_hd__dlygate4sd1_1
