@@ -124,7 +124,7 @@ The first whole-macro netlists were reviewed by reading them and by short simula
      - At ss, -40 C the clear window ended 0.2 to 0.58 ns before the row and dummy WWLs rose, so no cell was cleared, a dummy 1 sat above a data 1 and 0xFFFF read as 0x0000 or 0xAAAA.
      - high
      - The clear ends two clkdlybuf4s50 cells (1.26 ns at ss, -40 C) after the far dummy WWL has risen, and the replica's clear ends the same way after its own WWL (doc/notes/clear-window.md).
-     - clear bench and row clear (at most 100 mV at every corner; 10.28 mV from `signoff sim ... clear --corner ss`), and the fault clear_from_pulse_start, which gave 1382 mV at ff in a copy of the project.
+     - clear bench and row clear (at most 100 mV at every corner; 54.9 mV at worst, at fs, in the .ci/run of commit 4d555c9), and the fault clear_from_pulse_start, which fails that row (1382 mV at ff in a copy of the project).
    * - 12
      - RDEN and RRDEN rose again at the end of every read, because SAE fell before ACTD, so the row was read a second time while the precharge started.
      - high
@@ -134,12 +134,12 @@ The first whole-macro netlists were reviewed by reading them and by short simula
      - CLR toggled in every cycle, about 0.6 pJ a cycle.
      - medium
      - CLR is gated by WR and held by P3, so it moves only in write and refresh cycles.
-     - power bench at tt.
+     - power bench at tt. p_active is still missed (0.681 mW in the .ci/run of commit 4d555c9), because the later repairs added more than the clear saved (doc/notes/active-power.md).
    * - 14
      - The standard-Vt isolation pfets stopped passing below about 1.1 V at ss, -40 C, so the sense nodes held 58 to 79 mV of an RBL split of 260 to 320 mV.
      - high
      - Low-Vt transmission-gate isolation, and the latch's cross pfets behind a header that opens at sense enable (doc/notes/sense-isolation.md).
-     - split bench, which prints the split at the sense nodes (node_split_mv) beside the RBL split.
+     - split bench, which prints the split at the sense nodes (node_split_mv) beside the RBL split: 410 mV at ss and 168 mV at fs, at worst, in the .ci/run of commit 4d555c9.
    * - 15
      - A whole-macro bench resolved a latch by the simulator's step, not by the circuit, with device bypass on.
      - medium
@@ -149,17 +149,17 @@ The first whole-macro netlists were reviewed by reading them and by short simula
      - Clock to Q was 6.11 to 6.71 ns at ss, -40 C.
      - high
      - Per-half read enables that go straight into the decode gates, a trim tap select of two gate levels after a static one-hot decode, the replica row matched to a data row, and an output set-reset latch that follows the resolved sense latch (doc/notes/replica-row.md, doc/notes/sense-output-stage.md).
-     - access bench and row t_access: 5.40 ns at -40 C and 5.01 ns at 85 C from `signoff sim ... access --corner ss`.
+     - access bench and row t_access: 5.23 ns at -40 C and 5.00 ns at 85 C in the .ci/run of commit 4d555c9.
    * - 17
      - The first read after SLEEP took its SAE from the fallback delay and was wrong at ss, sf and fs.
      - high
      - The replica cells are rewritten by a pulse as soon as SLEEP falls, and the fallback uses clkdlybuf4s50 cells, which stay slower than the replica at every corner (doc/notes/replica-fallback.md).
-     - wake bench at every corner, starting with the replica at 0 V.
+     - wake bench at every corner, starting with the replica at 0 V: 24.6 ns at worst, at ss, in the .ci/run of commit 4d555c9.
    * - 18
      - CI did not fit a machine with 2 cores.
      - medium
      - A march of 64 active cycles, a split of 20, a power run of 16, the decoder and bitline gates written with one device per stack position (3,720 MOSFETs in the macro against 4,572), the Q loads of the host's first gate, data registers clocked only in writes, and a CPU report in CI.
-     - .ci/run prints each run's CPU time, each bench's and the total.
+     - .ci/run prints each run's CPU time, each bench's and the total. The run of commit 4d555c9 took 323 CPU-minutes, so the budget is still missed and stands in signoff/pending.
    * - 19
      - The trim's 0.64 us steps reach only 163 us, far short of a typical part's retention at 85 C.
      - medium

@@ -2,11 +2,11 @@
 
 ## Failure
 
-The power bench (alternating read and write with seeded random data, tt, 1.8 V, 27 C) gave 0.676 mW against the specification's 0.6 mW, up from 0.6007 mW for the first cut. Gating CLR with the write took about 15 uW away, and the repairs of the clear window, the replica row, the isolation and the output stage added more than that.
+The power bench (alternating read and write with seeded random data, tt, 1.8 V, 27 C) gave 0.681 mW in the .ci/run of commit 4d555c9 against the specification's 0.6 mW, up from 0.6007 mW for the first cut. Gating CLR with the write took about 15 uW away, and the repairs of the clear window, the replica row, the isolation and the output stage added more than that.
 
 ## Breakdown
 
-A copy of the top level with a 0 V source in the VDD pin of each block instance, run on the power bench at tt (`signoff sim` on a scratch copy of the project, not kept), split the 0.676 mW as follows.
+A copy of the top level with a 0 V source in the VDD pin of each block instance, run on the power bench at tt (`signoff sim` on a scratch copy of the project before the decoder's replica gates were changed, not kept), split its 0.676 mW as follows.
 
 | Block | Power |
 |---|---|

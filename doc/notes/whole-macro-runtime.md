@@ -29,6 +29,21 @@ The table gives the CPU time of `signoff sim signoff/fendram.toml BENCH --corner
 | access | | 11.3 min, both temperatures | | | |
 | power | 7.5 min | | | | |
 
-The march alone comes to about 160 CPU-minutes. Each active cycle costs 20 to 35 s of CPU, of which about 68% is the evaluation of the devices (ngspice's `rusage` on a four-cycle probe at tt), and bypass saves only a third of that, because most devices move in every cycle. The march at sf ran past the bench's former limit of 40 minutes, so the limit is now 120.
+The .ci/run of commit 4d555c9 on a clean clone took 66 minutes on 8 cores and 323 CPU-minutes, which its sampler filed as follows.
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| march | 5 | 156.5 |
+| split | 5 | 48.3 |
+| retention | 40 | 31.9 |
+| clear | 5 | 17.9 |
+| fault clear_from_pulse_start | 5 | 15.8 |
+| wake | 5 | 15.5 |
+| offset | 150 | 15.0 |
+| access | 2 | 10.6 |
+| power | 1 | 7.3 |
+| pytest and other processes | | 4.5 |
+
+The march alone takes about 160 CPU-minutes. Each active cycle costs 20 to 35 s of CPU, of which about 68% is the evaluation of the devices (ngspice's `rusage` on a four-cycle probe at tt), and bypass saves only a third of that, because most devices move in every cycle. The march at sf ran past the bench's former limit of 40 minutes, so the limit is now 120.
 
 Every run at sf starts from a false operating point. ngspice's dynamic gmin stepping fails and true gmin stepping ends on a solution in which the clock buffer's output sits at 0.76 V with its input at 0 V and VDD supplies about 1 A. The transient recovers and every figure at sf was correct, but each run at sf costs several CPU-minutes more than at ss. The cause is not found yet.
