@@ -11,11 +11,11 @@ Sensing is differential against a reference from dummy cells. The array is open-
 ```
               CLK EN WE REF A[3:0] D[15:0] SLEEP        TRIM[2:0]
                           |                                |
-                 +-----------------+   SAE, ISO   +------------------+
+                 +-----------------+     SAE      +------------------+
                  | fendram_control |<-------------| fendram_replica  |
                  | registers,      |------------->| replica bitline, |
                  | clock gate,     |  RRDEN, ACT, | trip, trim chain |
-                 | cycle phases    |  PW, PCLR    +------------------+
+                 | cycle phases    |  PW, AWAKE   +------------------+
                  +-----------------+
                    |  phases, address, write data W[15:0]
    +---------------+----------------------------------------------+

@@ -6,4 +6,4 @@ In the first whole-macro runs at ss, 1.62 V, -40 C a read of the bottom half ret
 
 ## Fix
 
-The precharge now ends 0.3 ns after whichever pair-switch gate has risen (an OR of POPENT and POPENB into the precharge delay cell), so the precharge always absorbs the kick, and the read word lines follow the end of the precharge. HT and HB come from an inv_8 and a buf_8 straight off the A[3] register.
+The precharge now ends one delay cell (a dlygate4sd1, 0.18 ns at ss, -40 C in a scratch run of the cell alone) after whichever pair-switch gate has risen (an OR of POPENT and POPENB into the precharge delay cell), so the precharge always absorbs the kick, and the read word lines follow the end of the precharge. HT and HB come from an inv_8 and a buf_8 straight off the A[3] register.
