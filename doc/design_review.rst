@@ -88,7 +88,7 @@ Second review
    * - 2
      - Replica cells held in precharge charge throughout standby, so after a long sleep the replica runs several times faster than a real cell and the first read fails.
      - high
-     - The replica cells are written only during each cycle's WWL pulse, from 0 V, like a data 1, and rest isolated in standby. A replica that has lost its charge ends the cycle through a fallback delay from ACT, late but safe.
+     - The replica cells are written only during each cycle's WWL pulse, from 0 V, like a data 1, and rest isolated in standby. A replica that has lost its charge ends the cycle at the falling clock edge, late but safe.
      - wake bench: the run starts asleep with the replica storage nodes at 0 V and reads the first word after SLEEP is released.
    * - 3
      - Cell mismatch at ss and sf, -40 C leaves the weakest of 256 cells below the midpoint reference, and no row reads fresh cells under mismatch at the cold corners.
@@ -123,7 +123,7 @@ The first whole-macro netlists were reviewed by reading them and by short simula
    * - 11
      - At ss, -40 C the clear window ended 0.2 to 0.58 ns before the row and dummy WWLs rose, so no cell was cleared, a dummy 1 sat above a data 1 and 0xFFFF read as 0x0000 or 0xAAAA.
      - high
-     - The clear ends two clkdlybuf4s50 cells (1.26 ns at ss, -40 C) after the far dummy WWL has risen, and the replica's clear ends the same way after its own WWL (doc/notes/clear-window.md).
+     - The clear ends three clkdlybuf4s50 cells (1.9 ns at ss, -40 C) after the far dummy WWL has risen, and the replica's clear ends the same way after its own WWL (doc/notes/clear-window.md). The third cell came with the crossing at ff with the MIM high (doc/crossings.md).
      - clear bench and row clear (at most 100 mV at every corner; 54.9 mV at worst, at fs, in the .ci/run of commit 4d555c9), and the fault clear_from_pulse_start, which fails that row (1382 mV at ff in a copy of the project).
    * - 12
      - RDEN and RRDEN rose again at the end of every read, because SAE fell before ACTD, so the row was read a second time while the precharge started.
@@ -153,7 +153,7 @@ The first whole-macro netlists were reviewed by reading them and by short simula
    * - 17
      - The first read after SLEEP took its SAE from the fallback delay and was wrong at ss, sf and fs.
      - high
-     - The replica cells are rewritten by a pulse as soon as SLEEP falls, and the fallback uses clkdlybuf4s50 cells, which stay slower than the replica at every corner (doc/notes/replica-fallback.md).
+     - The replica cells are rewritten by a pulse as soon as SLEEP falls, and the fallback waits for the falling clock edge, later than the replica at every corner (doc/notes/replica-fallback.md).
      - wake bench at every corner, starting with the replica at 0 V: 24.6 ns at worst, at ss, in the .ci/run of commit 4d555c9.
    * - 18
      - CI did not fit a machine with 2 cores.

@@ -3,7 +3,7 @@
 .subckt fendram_control CLK EN WE REF A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + SLEEP SAE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + AQ0 AQ1 AQ2 HT HB RDENT RDENB RDT RDB WPUL PRE_N POPENT POPENB WEN CLR W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15
-+ ACT RRDEN PW AWAKE T_WWLD B_WWLD VDD VSS
++ ACT RRDEN PW AWAKE T_WWLD B_WWLD RD VDD VSS
 
 * clock gate: SLEEP is latched while CLK is low, so the clock stops and restarts at a low phase
 xslpn SLEEP VSS VSS VDD VDD AWAKE sky130_fd_sc_hd__inv_2
@@ -84,7 +84,8 @@ xpc5 PY2 VSS VSS VDD VDD PY3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xpc6 PY3 VSS VSS VDD VDD PY4 sky130_fd_sc_hd__clkdlybuf4s50_1
 xpc7 PY4 VSS VSS VDD VDD PY5 sky130_fd_sc_hd__clkdlybuf4s50_1
 xpc8 PY5 VSS VSS VDD VDD PY6 sky130_fd_sc_hd__clkdlybuf4s50_1
-xpc9 PY6 VSS VSS VDD VDD P3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xpc9 PY6 VSS VSS VDD VDD PY7 sky130_fd_sc_hd__clkdlybuf4s50_1
+xpc10 PY7 VSS VSS VDD VDD P3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xp3n P3 VSS VSS VDD VDD P3_N sky130_fd_sc_hd__inv_2
 xdone P3_N VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__buf_2
 
@@ -101,13 +102,16 @@ xactw ACT VSS VSS VDD VDD ACTW sky130_fd_sc_hd__dlygate4sd3_1
 xwena ACTW P1 WR VSS VSS VDD VDD WENI sky130_fd_sc_hd__and3_1
 xwen WENI VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_8
 
-* The clear ends two delay cells (1.26 ns at ss, -40 C) after the far dummy WWL has risen, so a
-* cell that starts at 0.7 VDD is below 0.1 V when its 1 is written. A fixed delay from the pulse
-* chain ended it before the word lines were up at ss, -40 C. P3 holds the clear off until ACT has
-* fallen, and WR keeps CLR still in read cycles.
+* The clear ends three delay cells (1.9 ns at ss, -40 C, 0.8 ns at ff, 85 C) after the far dummy
+* WWL has risen, so a cell that starts at 0.7 VDD is below 0.1 V when its 1 is written. A fixed
+* delay from the pulse chain ended it before the word lines were up at ss, -40 C, and two cells
+* left 119 mV at ff with the MIM high, where the data WWL rises 0.14 ns after the dummy's. The
+* pulse chain has one cell more to give that time back to the write. P3 holds the clear off
+* until ACT has fallen, and WR keeps CLR still in read cycles.
 xwup T_WWLD B_WWLD VSS VSS VDD VDD WUP sky130_fd_sc_hd__or2_1
 xwupd1 WUP VSS VSS VDD VDD WUPD1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xwupd2 WUPD1 VSS VSS VDD VDD WUPD sky130_fd_sc_hd__clkdlybuf4s50_1
+xwupd2 WUPD1 VSS VSS VDD VDD WUPD2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwupd3 WUPD2 VSS VSS VDD VDD WUPD sky130_fd_sc_hd__clkdlybuf4s50_1
 xclrn WUPD P3 WR VSS VSS VDD VDD CLR_N sky130_fd_sc_hd__o21a_1
 xclr CLR_N VSS VSS VDD VDD CLR sky130_fd_sc_hd__inv_8
 

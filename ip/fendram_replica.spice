@@ -1,6 +1,6 @@
 * fendram replica timing
 
-.subckt fendram_replica RRDEN ACT PRE_N PW AWAKE TRIM0 TRIM1 TRIM2 SAE ISO ISO_N VDD VSS
+.subckt fendram_replica RRDEN ACT PRE_N PW AWAKE RD TRIM0 TRIM1 TRIM2 SAE_TIMING SAE ISO ISO_N VDD VSS
 
 * replica read word line: the decode gate and driver of a decoder row, so it falls with the data rows
 xrsel RRDEN VDD VDD VDD SELECT_N VDD VSS fendram_decoder_nand4_2
@@ -16,8 +16,9 @@ xwk4 WK3 VSS VSS VDD VDD WK4 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwk5 WK4 VSS VSS VDD VDD WK5 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwk6 WK5 VSS VSS VDD VDD WK6 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwk7 WK6 VSS VSS VDD VDD WK7 sky130_fd_sc_hd__clkdlybuf4s50_1
-xwkn WK7 VSS VSS VDD VDD WK7_N sky130_fd_sc_hd__inv_1
-xwake AWAKE WK7_N VSS VSS VDD VDD WAKE sky130_fd_sc_hd__and2_1
+xwk8 WK7 VSS VSS VDD VDD WK8 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwkn WK8 VSS VSS VDD VDD WK8_N sky130_fd_sc_hd__inv_1
+xwake AWAKE WK8_N VSS VSS VDD VDD WAKE sky130_fd_sc_hd__and2_1
 
 * replica write word line, once in every cycle and once on wake, through a row's write driver
 * The replica is rewritten as soon as SLEEP falls, so the first read after a long sleep takes
@@ -26,11 +27,12 @@ xwsel PW WAKE VSS VSS VDD VDD WSEL sky130_fd_sc_hd__or2_1
 xwdec WSEL VDD VDD VDD WRITE_SELECT_N VDD VSS fendram_decoder_nand4_4
 xwdrv WRITE_SELECT_N WWLR VDD VSS fendram_decoder_write
 
-* replica clear: ends two delay cells after WWLR has risen, as in the array
+* replica clear: ends three delay cells after WWLR has risen, as in the array
 xwwd1 WWLR VSS VSS VDD VDD WWLR1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwwd2 WWLR1 VSS VSS VDD VDD WWLR2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xwwdn WWLR2 VSS VSS VDD VDD WWLR2_N sky130_fd_sc_hd__inv_1
-xwbl WSEL WWLR2_N VSS VSS VDD VDD WBLR sky130_fd_sc_hd__nand2_2
+xwwd3 WWLR2 VSS VSS VDD VDD WWLR3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwwdn WWLR3 VSS VSS VDD VDD WWLR3_N sky130_fd_sc_hd__inv_1
+xwbl WSEL WWLR3_N VSS VSS VDD VDD WBLR sky130_fd_sc_hd__nand2_2
 
 * replica cells: ordinary cells, cleared and rewritten to 1 by every replica write
 xr0 WBLR RBLR WWLR RWLR RWLBR VSS fendram_cell
@@ -88,6 +90,7 @@ xmtn TRIP RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * fallback: a replica that lost its charge (power-up) still ends the cycle, late
 * Ten clkdlybuf4s50 cells (6.3 ns at ss, -40 C, 2.7 ns at ff, 85 C). Ten dlygate4sd3 cells came
 * within 0.01 ns of the replica's own SAE at ss, -40 C, because that cell is faster there than at tt.
+* The falling clock edge, tried in its place, ended the pulse chain after the next rising edge.
 xto1 ACT VSS VSS VDD VDD TO1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xto2 TO1 VSS VSS VDD VDD TO2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xto3 TO2 VSS VSS VDD VDD TO3 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -126,10 +129,18 @@ xg01 TRIP S0 T1 S1 VSS VSS VDD VDD G01_N sky130_fd_sc_hd__a22oi_1
 xg23 T2 S2 T3 S3 VSS VSS VDD VDD G23_N sky130_fd_sc_hd__a22oi_1
 xg45 T4 S4 T5 S5 VSS VSS VDD VDD G45_N sky130_fd_sc_hd__a22oi_1
 xg67 T6 S6 T7 S7 VSS VSS VDD VDD G67_N sky130_fd_sc_hd__a22oi_1
-xtsel G01_N G23_N G45_N G67_N VSS VSS VDD VDD TSEL sky130_fd_sc_hd__nand4_1
+* TSEL drives the sense and the cycle-timing gates, so it is the x2 cell
+xtsel G01_N G23_N G45_N G67_N VSS VSS VDD VDD TSEL sky130_fd_sc_hd__nand4_2
 
-* sense enable and isolation, from the selected tap or the fallback, cleared with ACT
-xsa TSEL TO10 ACT VSS VSS VDD VDD SAEI_N sky130_fd_sc_hd__o21ai_2
+* cycle timing: the control's pulse chain and read enables take SAE in every cycle
+xst TSEL TO10 ACT VSS VSS VDD VDD TIMING_N sky130_fd_sc_hd__o21ai_1
+xsat TIMING_N VSS VSS VDD VDD SAE_TIMING sky130_fd_sc_hd__inv_2
+
+* sense enable and isolation, in reads and refreshes only, cleared with ACT
+* RD gates the cycle flag, which settles long before the trip, so the path from the tap to SAE
+* keeps its one o21ai and the sense amplifiers and their 280 fF of enables stay still in writes.
+xactrd ACT RD VSS VSS VDD VDD ACT_READ sky130_fd_sc_hd__and2_1
+xsa TSEL TO10 ACT_READ VSS VSS VDD VDD SAEI_N sky130_fd_sc_hd__o21ai_2
 xsae SAEI_N VSS VSS VDD VDD SAE sky130_fd_sc_hd__inv_8
 xiso SAEI_N VSS VSS VDD VDD ISO sky130_fd_sc_hd__inv_8
 * ISO_N falls one stage after ISO rises, so the latch's header opens just after its tail

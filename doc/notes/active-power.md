@@ -18,9 +18,10 @@ A copy of the top level with a 0 V source in the VDD pin of each block instance,
 
 A kit clkdlybuf4s50_1 draws 30 fC for each rise and fall at tt (a scratch run of one cell), about 53 fJ a cycle. The replica's fallback chain of ten such cells toggles in every cycle, which is about 30 uW, and SAE, ISO and ISO_N together switch about 280 fF in every cycle, writes included, which is about 46 uW. The sense latches also resolve in write cycles, on nothing.
 
-## Next steps
+## Fix
 
-Not done yet. The changes below are expected to take about 100 uW away and must each be shown on the power, access and split benches:
-- end a replica without charge at the falling clock edge instead of through ten delay cells;
-- fire the sense amplifiers, ISO and ISO_N only in read and refresh cycles, and take RDT and RDB straight from the half selects, which the output latch then no longer needs to see gated;
-- a shorter tap for the bench's TRIM code, because the split at SAE is far above what the latch needs (401 mV at ss, -40 C).
+Two changes took the power bench from 0.681 mW to 0.543 mW at tt (`signoff sim signoff/fendram.toml power --corner tt` on the working tree of this change).
+- A replica without charge now ends its cycle at the falling clock edge, through one inverter of the gated clock, in place of ten clkdlybuf4s50 cells that toggled in every cycle. The replica's tap fires within 4.6 ns of the rising edge at ss, -40 C (a probe of the access bench), so the clock must stay high for at least 6 ns, which the port table of the README states.
+- SAE, ISO and ISO_N fire only in reads and refreshes. RD gates the cycle flag into the o21ai that drives them, so the path from the replica's tap to SAE keeps one gate, and a separate small gate gives the control the SAE timing that its pulse chain needs in every cycle. The sense latches and their 280 fF of enables stay still in write cycles.
+
+Taking RDT and RDB straight from the half selects was tried and dropped. The output latches added about 75 fF to HT and HB, whose edges then reached the pair switches and the end of precharge later, and clock to Q at ss, -40 C grew by 0.3 ns.

@@ -14,6 +14,8 @@ The margin is set by the write device, which pulls a storage node down with a ti
 
 The replica cells are cleared the same way, two clkdlybuf4s50 cells after their own word line has risen, and the write pulse was made longer (seven clkdlybuf4s50 cells from P1 to P3), so that the time left for writing the 1 after the clear stays near 2 ns at ss.
 
+The crossing of ff transistors with the MIM capacitors high (doc/crossings.md) left a data cell at 119 mV when the clear ended, because the data row's WWL rises 0.14 ns after the far dummy's and the larger storage capacitor slows the node. The clear, the replica's clear and the write pulse now each have one clkdlybuf4s50 cell more (three, three and eight), and the wake pulse that rewrites the replica has eight cells to match.
+
 ## Check
 
 The clear bench writes 0xFFFF to word 0 and to word 8, with every cell of both rows and of both dummy rows starting at 0.7 VDD, and prints the highest storage level of a written 1 when CLR falls (clear_mv, at most 100 mV at every corner). `signoff sim signoff/fendram.toml clear --corner ss` gave 10.28 mV. The fault clear_from_pulse_start ends the clear at the start of the pulse and must fail this row.

@@ -10,4 +10,4 @@ In a whole-macro probe at ss, 1.62 V, -40 C of the first reworked netlist, the r
 
 ## Fix
 
-The replica row now has the decode gate and the read and write word-line drivers of a data row (fendram_decoder_read and fendram_decoder_write), 11 more cells that hold 0 and only load its word lines, the row's estimated wire (20 fF on RWLR, 13 fF on RWLBR and WWLR) and 45 fF on RRDEN for the other decode inputs and the wire of a half's read enable. RRDEN comes from an and4_4, the gate that drives RDENT and RDENB. The replica's clear ends two clkdlybuf4s50 cells after its own WWL has risen, as the array's does after the dummy WWL (clear-window.md). In a probe at ss, -40 C with the row's cells, drivers and clear in place, but before the load on RRDEN was added, a data 1 held 0.72 to 0.74 V, a dummy 1 0.71 V and a replica cell 0.74 to 0.76 V, and the replica's RWL still fell 0.23 ns ahead of the data rows'.
+The replica row now has the decode gate and the read and write word-line drivers of a data row (fendram_decoder_read and fendram_decoder_write), 11 more cells that hold 0 and only load its word lines, the row's estimated wire (20 fF on RWLR, 13 fF on RWLBR and WWLR) and 45 fF on RRDEN for the other decode inputs and the wire of a half's read enable. RRDEN comes from an and4_4, the gate that drives RDENT and RDENB. The replica's clear ends three clkdlybuf4s50 cells after its own WWL has risen, as the array's does after the dummy WWL (clear-window.md). In a probe at ss, -40 C with the row's cells, drivers and clear in place, but before the load on RRDEN was added, a data 1 held 0.72 to 0.74 V, a dummy 1 0.71 V and a replica cell 0.74 to 0.76 V, and the replica's RWL still fell 0.23 ns ahead of the data rows'.
