@@ -9,7 +9,7 @@ JOBS := $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 3145
 endif
 CONFIG = signoff/fendram.toml
 
-.PHONY: all stimulus sizing march test pytest signoff pending clean
+.PHONY: all stimulus sizing march crossings test pytest signoff pending clean
 
 all: stimulus
 
@@ -23,6 +23,25 @@ sizing:
 # checkerboard and its inverse over the whole macro at the typical corner
 march: stimulus
 	$(SIGNOFF) sim $(CONFIG) march --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS = crossings/fendram_crossings.toml
+CROSSING_CORNERS = ss_hot,ff_low_supply,fs,ff_cap_high,ss_cap_low
+CROSSING_JOBS ?= 2
+
+crossings: stimulus
+	$(PYTHON) crossings/decks.py build/crossings
+	@$(PYTHON) .ci/cputime.py watch $$$$ build/crossings/cputime.jsonl & sampler=$$!; status=0; \
+	echo "signoff sim offset at $(CROSSING_CORNERS)"; \
+	$(SIGNOFF) sim $(CROSSINGS) offset --corner $(CROSSING_CORNERS) --samples 5 -j $(CROSSING_JOBS) \
+	  --out build/signoff/crossings_offset || status=1; \
+	echo "signoff sim retention, clear and wake at $(CROSSING_CORNERS)"; \
+	$(SIGNOFF) sim $(CROSSINGS) crossing_retention crossing_clear crossing_wake --corner $(CROSSING_CORNERS) \
+	  -j $(CROSSING_JOBS) --out build/signoff/crossings_blocks || status=1; \
+	kill -TERM $$sampler; wait $$sampler || status=1; \
+	$(PYTHON) .ci/cputime.py report build/crossings/cputime.jsonl || status=1; \
+	$(PYTHON) crossings/table.py $(CROSSINGS) build/signoff/crossings_offset build/signoff/crossings_blocks || status=1; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
