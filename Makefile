@@ -40,7 +40,7 @@ crossings: stimulus
 	  -j $(CROSSING_JOBS) --out build/signoff/crossings_blocks || status=1; \
 	kill -TERM $$sampler; wait $$sampler || status=1; \
 	$(PYTHON) .ci/cputime.py report build/crossings/cputime.jsonl || status=1; \
-	$(PYTHON) crossings/table.py $(CROSSINGS) build/signoff/crossings_offset build/signoff/crossings_blocks || status=1; \
+	$(PYTHON) crossings/table.py $(CROSSINGS) $(CROSSING_CORNERS) build/signoff/crossings_offset build/signoff/crossings_blocks || status=1; \
 	exit $$status
 
 pytest:

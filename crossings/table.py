@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Tables of the corner crossings"""
+
+import csv
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class TableError(Exception):
+    pass
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files it includes."""
+    path = ROOT / config
+    if not path.is_file():
+        raise TableError(f"{config} is missing")
+    data = tomllib.loads(path.read_text())
+    rows = []
+    includes = data.get("include", [])
+    for included in [includes] if isinstance(includes, str) else includes:
+        rows += rows_of(included)
+    return rows + data.get("spec", [])
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = " and ".join(parts) if row.get("min") != row.get("max") else f"exactly {row['min']:g}"
+    return text + (f" {row['unit']}" if "unit" in row else "") + (" (stretch)" if row.get("stretch") else "")
+
+
+def worst(row, values):
+    if row.get("statistic") == "sigma":
+        # signoff writes one sigma for each corner
+        return statistics.pstdev(values) if len(values) > 1 else values[0]
+    return min(values) if "min" in row and "max" not in row else max(values)
+
+
+def verdict(row, value):
+    met = row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+    return ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
+
+
+def corner_of(where, corners):
+    found = [corner for corner in corners if re.match(rf"{re.escape(corner)}(\b|_sample)", where)]
+    if not found:
+        raise TableError(f"{where!r} names none of the corners {', '.join(corners)}")
+    return max(found, key=len)
+
+
+def row_values(folder, corners):
+    """Values of each row at each corner, from a run's values.csv."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    found = {}
+    for entry in csv.DictReader(path.open()):
+        try:
+            value = float(entry["value"])
+        except (KeyError, TypeError, ValueError):
+            raise TableError(f"{path}: no number in {entry}") from None
+        found.setdefault((entry["row"], corner_of(entry["where"], corners)), []).append(value)
+    return found
+
+
+def printed_figures(folder, corners):
+    """Every "name = number" line of each run's logs, by bench and corner."""
+    found = {}
+    logs = [*Path(folder).glob("spec/*/*/run.log"), *Path(folder).glob("spec/*/*/post.log")]
+    for log in sorted(logs):
+        bench, corner = log.parent.parent.name, corner_of(log.parent.name, corners)
+        for line in log.read_text(errors="replace").split("\n"):
+            match = FIGURE.match(line)
+            if match:
+                found.setdefault((bench, corner, match[1]), []).append(float(match[2]))
+    return found
+
+
+def tables(config, corners, folders):
+    rows = {row["name"]: row for row in rows_of(config)}
+    values, printed = {}, {}
+    for folder in folders:
+        values.update(row_values(folder, corners))
+        printed.update(printed_figures(folder, corners))
+    if not values:
+        raise TableError("no row has a value")
+
+    lines = ["| Bench | Crossing | Row | Figure | Limit | Result |", "|---|---|---|---|---|---|"]
+    missing = []
+    ran = sorted({name for name, _ in values}, key=list(rows).index)
+    for name in ran:
+        row = rows[name]
+        bench = row["figure"].split(".")[0]
+        for corner in corners:
+            found = values.get((name, corner))
+            if not found:
+                missing.append(f"{name} at {corner}")
+                lines.append(f"| {bench} | {corner} | {name} | no value | {limit(row)} | not run |")
+                continue
+            figure = worst(row, found)
+            lines.append(f"| {bench} | {corner} | {name} | {figure:.4g} | {limit(row)} | {verdict(row, figure)} |")
+
+    lines += ["", "| Bench | Crossing | Printed figure | Least | Greatest | Runs |", "|---|---|---|---|---|---|"]
+    for (bench, corner, figure), numbers in sorted(printed.items(), key=lambda item: (item[0][0], corners.index(item[0][1]), item[0][2])):
+        lines.append(f"| {bench} | {corner} | {figure} | {min(numbers):.4g} | {max(numbers):.4g} | {len(numbers)} |")
+    return "\n".join(lines), missing
+
+
+def main(config, corners, *folders):
+    print(f"tables of {', '.join(folders)}", flush=True)
+    text, missing = tables(config, corners.split(","), folders)
+    print(text)
+    if missing:
+        sys.exit("table.py: no value for " + ", ".join(missing))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 4:
+        sys.exit("usage: table.py CONFIG CORNERS OUT_FOLDER ...")
+    try:
+        main(*sys.argv[1:])
+    except TableError as error:
+        sys.exit(f"table.py: {error}")
