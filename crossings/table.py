@@ -86,33 +86,51 @@ def printed_figures(folder, corners):
     return found
 
 
+def cell(numbers):
+    low, high = min(numbers), max(numbers)
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+
+
 def tables(config, corners, folders):
     rows = {row["name"]: row for row in rows_of(config)}
-    values, printed = {}, {}
+    values, printed, benches = {}, {}, set()
     for folder in folders:
         values.update(row_values(folder, corners))
         printed.update(printed_figures(folder, corners))
+        benches |= {path.name for path in Path(folder).glob("spec/*") if path.is_dir()}
     if not values:
         raise TableError("no row has a value")
 
-    lines = ["| Bench | Crossing | Row | Figure | Limit | Result |", "|---|---|---|---|---|---|"]
-    missing = []
-    ran = sorted({name for name, _ in values}, key=list(rows).index)
-    for name in ran:
+    # judged rows, one line each
+    header = "| " + " | ".join(corners) + " |"
+    lines = ["| Bench | Row | Limit " + header, "|---|---|---|" + "---|" * len(corners)]
+    missing, judged = [], set()
+    # a row whose bench ran but that signoff left without a value is listed too
+    ran = {name for name, _ in values} | {name for name, row in rows.items() if row["figure"].split(".")[0] in benches}
+    for name in sorted(ran, key=list(rows).index):
         row = rows[name]
-        bench = row["figure"].split(".")[0]
+        bench, figure_name = row["figure"].split(".")
+        judged.add((bench, figure_name))
+        cells = []
         for corner in corners:
             found = values.get((name, corner))
             if not found:
                 missing.append(f"{name} at {corner}")
-                lines.append(f"| {bench} | {corner} | {name} | no value | {limit(row)} | not run |")
+                cells.append("no value")
                 continue
             figure = worst(row, found)
-            lines.append(f"| {bench} | {corner} | {name} | {figure:.4g} | {limit(row)} | {verdict(row, figure)} |")
+            result = verdict(row, figure)
+            cells.append(f"{figure:.4g}" + ("" if result.startswith("met") else f" ({result})"))
+        lines.append(f"| {bench} | {name} | {limit(row)} | " + " | ".join(cells) + " |")
 
-    lines += ["", "| Bench | Crossing | Printed figure | Least | Greatest | Runs |", "|---|---|---|---|---|---|"]
-    for (bench, corner, figure), numbers in sorted(printed.items(), key=lambda item: (item[0][0], corners.index(item[0][1]), item[0][2])):
-        lines.append(f"| {bench} | {corner} | {figure} | {min(numbers):.4g} | {max(numbers):.4g} | {len(numbers)} |")
+    # other printed figures, least to greatest over the samples
+    lines += ["", "| Bench | Printed figure " + header, "|---|---|" + "---|" * len(corners)]
+    for bench, figure_name in sorted({(bench, figure) for bench, _, figure in printed}):
+        if (bench, figure_name) in judged:
+            continue
+        cells = [cell(printed[(bench, corner, figure_name)]) if (bench, corner, figure_name) in printed else ""
+                 for corner in corners]
+        lines.append(f"| {bench} | {figure_name} | " + " | ".join(cells) + " |")
     return "\n".join(lines), missing
 
 

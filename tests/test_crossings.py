@@ -76,19 +76,28 @@ def test_table_takes_the_worst_sample(tmp_path):
     write_run(tmp_path, [
         ("crossing_retention_bits", "ss_hot, sample 1", 32), ("crossing_retention_bits", "ss_hot, sample 2", 30),
         ("crossing_retention_bits", "ff_cap_high, sample 1", 32), ("crossing_retention_bits", "ff_cap_high, sample 2", 32),
-    ], [("crossing_retention", "ff_cap_high_sample_1", "worst_split_mv = 41.5\nwire_scale = 1.2\n")])
+    ], [("crossing_retention", "ff_cap_high_sample_1", "worst_split_mv = 41.5\nbits_read = 32\n"),
+        ("crossing_retention", "ff_cap_high_sample_2", "worst_split_mv = 38\nbits_read = 32\n")])
     text, missing = table.tables("crossings/fendram_crossings.toml", CORNERS, [tmp_path])
-    assert missing == []
-    assert "| crossing_retention | ss_hot | crossing_retention_bits | 30 | at least 32 | missed |" in text
-    assert "| crossing_retention | ff_cap_high | crossing_retention_bits | 32 | at least 32 | met |" in text
-    assert "| crossing_retention | ff_cap_high | worst_split_mv | 41.5 | 41.5 | 1 |" in text
+    assert sorted({name.split(" at ")[0] for name in missing}) == ["crossing_retention_10us", "crossing_retention_40us"]
+    assert "| crossing_retention | crossing_retention_bits | at least 32 | 30 (missed) | 32 |" in text
+    assert "| crossing_retention | worst_split_mv |  | 38 to 41.5 |" in text
+    assert "| crossing_retention | bits_read |" not in text
 
 
 def test_table_lists_a_missing_corner(tmp_path):
     write_run(tmp_path, [("crossing_clear", "ss_hot", 120.5)])
     text, missing = table.tables("crossings/fendram_crossings.toml", CORNERS, [tmp_path])
-    assert "| crossing_clear | ss_hot | crossing_clear | 120.5 | at most 100 mV | missed |" in text
+    assert "| crossing_clear | crossing_clear | at most 100 mV | 120.5 (missed) | no value |" in text
     assert missing == ["crossing_clear at ff_cap_high"]
+
+
+def test_table_lists_a_row_without_values(tmp_path):
+    write_run(tmp_path, [("crossing_clear", "ss_hot", 20.5), ("crossing_clear", "ff_cap_high", 30)],
+              [("crossing_wake", "ss_hot", "t_wake_ns = 24.4\n")])
+    text, missing = table.tables("crossings/fendram_crossings.toml", CORNERS, [tmp_path])
+    assert "| crossing_wake | crossing_t_wake | at most 40 ns | no value | no value |" in text
+    assert missing == ["crossing_t_wake at ss_hot", "crossing_t_wake at ff_cap_high"]
 
 
 def test_table_needs_its_values(tmp_path):
