@@ -110,7 +110,8 @@ def tables(config, corners, folders):
     for name in sorted(ran, key=list(rows).index):
         row = rows[name]
         bench, figure_name = row["figure"].split(".")
-        judged.add((bench, figure_name))
+        if "statistic" not in row:
+            judged.add((bench, figure_name))
         cells = []
         for corner in corners:
             found = values.get((name, corner))
