@@ -119,6 +119,14 @@ make test
 
 `make test` runs as many simulations at once as there are cores, but no more than one for every 3 GB of available memory, which is about what a whole-macro run holds. You can set the number yourself, for example with `make test JOBS=2`.
 
+Run each block's shortest bench at the crossings of the supply, temperature and capacitance ranges, which CI leaves out (about 31 CPU-minutes, and 25 minutes with the default two simulations at a time):
+
+```
+make crossings
+```
+
+doc/crossings.md describes the crossings and holds their results.
+
 `.ci/run` installs what the project uses and runs `make test`. It prints the wall-clock time of every bench run, followed by the CPU time of every bench run, of every bench and of the whole run, which must stay under 200 CPU-minutes so that CI fits a machine with 2 cores. The CPU times come from .ci/cputime.py, which reads every process under `make test` from /proc once a second and files it under its run folder in build/signoff/. It misses up to one second of every process, and all of a process that ends within a second, so the report also gives the CPU time that bash's `times` counts for `make test` and all its children. The sampler's record is left in build/cputime.jsonl.
 
 ## Layout of the repository
@@ -129,5 +137,6 @@ make test
 | benches/ | ngspice decks, the stimulus generator and the measurements of the whole-macro benches |
 | sizing/ | the device sweeps and the tables they generate |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the list of open items |
+| crossings/ | the configuration of the corner crossings, and the scripts that write their decks and tables |
 | tests/ | pytest tests, with their decks in tests/cases/ |
 | doc/ | the design review and the design notes |
