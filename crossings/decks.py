@@ -30,7 +30,7 @@ def value_of(text):
 
 
 def statements(path):
-    """Lines of a netlist with continuations joined and comments dropped, each with the folder it came from."""
+    """Lines of a netlist with continuations joined and comments dropped."""
     if not path.is_file():
         raise DeckError(f"{path} is missing")
     joined = []
