@@ -5,6 +5,8 @@
 .param vdd=1.8
 .ic v(xdut.act)=0
 
+* Keeps device bypass, because every latch input of the split bench, which runs without it, is
+* far above 100 mV at every corner.
 .control
 set num_threads=1
 set wr_singlescale

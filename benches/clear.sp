@@ -15,6 +15,8 @@
 .ic v(xdut.xarrb.xp4.xc00.sn)={0.7*vdd} v(xdut.xarrb.xp4.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp4.xc01.sn)={0.7*vdd} v(xdut.xarrb.xp4.xcd1.sn)={0.7*vdd} v(xdut.xarrb.xp5.xc00.sn)={0.7*vdd} v(xdut.xarrb.xp5.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp5.xc01.sn)={0.7*vdd} v(xdut.xarrb.xp5.xcd1.sn)={0.7*vdd}
 .ic v(xdut.xarrb.xp6.xc00.sn)={0.7*vdd} v(xdut.xarrb.xp6.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp6.xc01.sn)={0.7*vdd} v(xdut.xarrb.xp6.xcd1.sn)={0.7*vdd} v(xdut.xarrb.xp7.xc00.sn)={0.7*vdd} v(xdut.xarrb.xp7.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp7.xc01.sn)={0.7*vdd} v(xdut.xarrb.xp7.xcd1.sn)={0.7*vdd}
 
+* Keeps device bypass, because every latch input of the split bench, which runs without it, is
+* far above 100 mV at every corner.
 .control
 set num_threads=1
 set wr_singlescale

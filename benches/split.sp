@@ -8,8 +8,11 @@
 * Dummy 1s start well above the written level. Reads pass only if every pulse writes its 1 from 0 V.
 .ic v(xdut.xarrt.xp0.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp1.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp2.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp3.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp4.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp5.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp6.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp7.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp0.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp1.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp2.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp3.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp4.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp5.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp6.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp7.xcd0.sn)={0.7*vdd}
 
+* Runs without device bypass. With bypass a read device at sf, -40 C once stopped discharging its
+* RBL halfway, which gave a split of -46 mV where the circuit gives 457 mV.
 .control
 set num_threads=1
+option bypass=0
 set wr_singlescale
 set wr_vecnames
 save xdut.xsa.xpair0.st0 xdut.xsa.xpair0.sb0 xdut.xsa.xpair0.st1 xdut.xsa.xpair0.sb1 xdut.xsa.xpair1.st0 xdut.xsa.xpair1.sb0 xdut.xsa.xpair1.st1 xdut.xsa.xpair1.sb1 xdut.xsa.xpair2.st0 xdut.xsa.xpair2.sb0 xdut.xsa.xpair2.st1 xdut.xsa.xpair2.sb1 xdut.xsa.xpair3.st0 xdut.xsa.xpair3.sb0 xdut.xsa.xpair3.st1 xdut.xsa.xpair3.sb1 xdut.xsa.xpair4.st0 xdut.xsa.xpair4.sb0 xdut.xsa.xpair4.st1 xdut.xsa.xpair4.sb1 xdut.xsa.xpair5.st0 xdut.xsa.xpair5.sb0 xdut.xsa.xpair5.st1 xdut.xsa.xpair5.sb1 xdut.xsa.xpair6.st0 xdut.xsa.xpair6.sb0 xdut.xsa.xpair6.st1 xdut.xsa.xpair6.sb1 xdut.xsa.xpair7.st0 xdut.xsa.xpair7.sb0 xdut.xsa.xpair7.st1 xdut.xsa.xpair7.sb1 vdd clk xdut.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.t_rbl0 xdut.t_rbl1 xdut.t_rbl2 xdut.t_rbl3 xdut.t_rbl4 xdut.t_rbl5 xdut.t_rbl6 xdut.t_rbl7 xdut.t_rbl8 xdut.t_rbl9 xdut.t_rbl10 xdut.t_rbl11 xdut.t_rbl12 xdut.t_rbl13 xdut.t_rbl14 xdut.t_rbl15 xdut.b_rbl0 xdut.b_rbl1 xdut.b_rbl2 xdut.b_rbl3 xdut.b_rbl4 xdut.b_rbl5 xdut.b_rbl6 xdut.b_rbl7 xdut.b_rbl8 xdut.b_rbl9 xdut.b_rbl10 xdut.b_rbl11 xdut.b_rbl12 xdut.b_rbl13 xdut.b_rbl14 xdut.b_rbl15

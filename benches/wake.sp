@@ -8,6 +8,8 @@
 * replica cells that lost their charge in a long sleep
 .ic v(xdut.xrep.xr0.sn)=0 v(xdut.xrep.xr1.sn)=0 v(xdut.xrep.xr2.sn)=0 v(xdut.xrep.xr3.sn)=0 v(xdut.xrep.xr4.sn)=0
 
+* Keeps device bypass, because every latch input of the split bench, which runs without it, is
+* far above 100 mV at every corner.
 .control
 set num_threads=1
 set wr_singlescale

@@ -88,7 +88,7 @@ Second review
    * - 2
      - Replica cells held in precharge charge throughout standby, so after a long sleep the replica runs several times faster than a real cell and the first read fails.
      - high
-     - The replica cells are written only during each cycle's WWL pulse, from 0 V, like a data 1, and rest isolated in standby. A replica that has lost its charge ends the cycle at the falling clock edge, late but safe.
+     - The replica cells are written only during each cycle's WWL pulse, from 0 V, like a data 1, and rest isolated in standby. A replica that has lost its charge ends the cycle through a fallback delay from ACT, late but safe.
      - wake bench: the run starts asleep with the replica storage nodes at 0 V and reads the first word after SLEEP is released.
    * - 3
      - Cell mismatch at ss and sf, -40 C leaves the weakest of 256 cells below the midpoint reference, and no row reads fresh cells under mismatch at the cold corners.
@@ -153,7 +153,7 @@ The first whole-macro netlists were reviewed by reading them and by short simula
    * - 17
      - The first read after SLEEP took its SAE from the fallback delay and was wrong at ss, sf and fs.
      - high
-     - The replica cells are rewritten by a pulse as soon as SLEEP falls, and the fallback waits for the falling clock edge, later than the replica at every corner (doc/notes/replica-fallback.md).
+     - The replica cells are rewritten by a pulse as soon as SLEEP falls, and the fallback uses clkdlybuf4s50 cells, which stay slower than the replica at every corner (doc/notes/replica-fallback.md).
      - wake bench at every corner, starting with the replica at 0 V: 24.6 ns at worst, at ss, in the .ci/run of commit 4d555c9.
    * - 18
      - CI did not fit a machine with 2 cores.

@@ -16,8 +16,8 @@
 xctl CLK EN WE REF A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + SLEEP SAE_TIMING Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + AQ0 AQ1 AQ2 HT HB RDENT RDENB RDT RDB WPUL PRE_N POPENT POPENB WEN CLR W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15
-+ ACT RRDEN PW AWAKE T_WWLD B_WWLD RD VDD VSS fendram_control
-xrep RRDEN ACT PRE_N PW AWAKE RD TRIM0 TRIM1 TRIM2 SAE_TIMING SAE ISO ISO_N VDD VSS fendram_replica
++ ACT ACTD RRDEN PW AWAKE T_WWLD B_WWLD RD VDD VSS fendram_control
+xrep RRDEN ACT ACTD PW AWAKE RD TRIM0 TRIM1 TRIM2 SAE_TIMING SAE ISO ISO_N VDD VSS fendram_replica
 
 * top half
 xdecT AQ0 AQ1 AQ2 HT HB RDENT RDENB WPUL

@@ -3,7 +3,7 @@
 .subckt fendram_control CLK EN WE REF A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + SLEEP SAE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + AQ0 AQ1 AQ2 HT HB RDENT RDENB RDT RDB WPUL PRE_N POPENT POPENB WEN CLR W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15
-+ ACT RRDEN PW AWAKE T_WWLD B_WWLD RD VDD VSS
++ ACT ACTD RRDEN PW AWAKE T_WWLD B_WWLD RD VDD VSS
 
 * clock gate: SLEEP is latched while CLK is low, so the clock stops and restarts at a low phase
 xslpn SLEEP VSS VSS VDD VDD AWAKE sky130_fd_sc_hd__inv_2
@@ -58,7 +58,10 @@ xpob ACT HB VSS VSS VDD VDD POPENB sky130_fd_sc_hd__and2_4
 * kick on the data RBLs. Timing it from ACT alone let a late half select open them after the precharge.
 xopen POPENT POPENB VSS VSS VDD VDD OPEN sky130_fd_sc_hd__or2_1
 xpred OPEN VSS VSS VDD VDD ACTD sky130_fd_sc_hd__dlygate4sd1_1
-xpre ACTD VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_8
+* The bitlines stay precharged through write cycles, where nothing reads them, so PRE_N and its
+* 170 fF move only in reads and refreshes. The replica takes ACTD itself.
+xpren ACTD RD VSS VSS VDD VDD PRE_GATE_N sky130_fd_sc_hd__nand2_2
+xpre PRE_GATE_N VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__inv_8
 
 * read windows, after the precharge has ended, and cleared with ACT itself
 * Clearing them with SAE alone let the late ACTD raise them again after SAE fell at the end of the cycle.

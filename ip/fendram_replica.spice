@@ -1,6 +1,6 @@
 * fendram replica timing
 
-.subckt fendram_replica RRDEN ACT PRE_N PW AWAKE RD TRIM0 TRIM1 TRIM2 SAE_TIMING SAE ISO ISO_N VDD VSS
+.subckt fendram_replica RRDEN ACT ACTD PW AWAKE RD TRIM0 TRIM1 TRIM2 SAE_TIMING SAE ISO ISO_N VDD VSS
 
 * replica read word line: the decode gate and driver of a decoder row, so it falls with the data rows
 xrsel RRDEN VDD VDD VDD SELECT_N VDD VSS fendram_decoder_nand4_2
@@ -66,7 +66,8 @@ xl2 VDD RBLR VSS VDD VSS VSS fendram_cell
 xl3 VDD RBLR VSS VDD VSS VSS fendram_cell
 
 * bitline periphery as on a real RBL: precharge, an open pair switch, isolation into a sense node
-xmpre RBLR PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The replica is read in every cycle, so its precharge ends with ACTD and not with PRE_N.
+xmpre RBLR ACTD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpair RBLR VDD PAIRD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmprd PAIRD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmisop RBLR VSS RSN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -88,8 +89,9 @@ xmtp TRIP RBLR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xmtn TRIP RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * fallback: a replica that lost its charge (power-up) still ends the cycle, late
-* Ten clkdlybuf4s50 cells (6.3 ns at ss, -40 C, 2.7 ns at ff, 85 C). Ten dlygate4sd3 cells came
-* within 0.01 ns of the replica's own SAE at ss, -40 C, because that cell is faster there than at tt.
+* Eight clkdlybuf4s50 cells (5.0 ns at ss, -40 C, 2.2 ns at ff, 85 C), about 1.5 times the path
+* from ACT to the replica's tap at both. Ten dlygate4sd3 cells came within 0.01 ns of the replica's
+* own SAE at ss, -40 C, because that cell is faster there than at tt.
 * The falling clock edge, tried in its place, ended the pulse chain after the next rising edge.
 xto1 ACT VSS VSS VDD VDD TO1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xto2 TO1 VSS VSS VDD VDD TO2 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -99,8 +101,6 @@ xto5 TO4 VSS VSS VDD VDD TO5 sky130_fd_sc_hd__clkdlybuf4s50_1
 xto6 TO5 VSS VSS VDD VDD TO6 sky130_fd_sc_hd__clkdlybuf4s50_1
 xto7 TO6 VSS VSS VDD VDD TO7 sky130_fd_sc_hd__clkdlybuf4s50_1
 xto8 TO7 VSS VSS VDD VDD TO8 sky130_fd_sc_hd__clkdlybuf4s50_1
-xto9 TO8 VSS VSS VDD VDD TO9 sky130_fd_sc_hd__clkdlybuf4s50_1
-xto10 TO9 VSS VSS VDD VDD TO10 sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * trim chain: seven buffer steps after the trip, taps T0 to T7
 xt1 TRIP VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
@@ -133,14 +133,14 @@ xg67 T6 S6 T7 S7 VSS VSS VDD VDD G67_N sky130_fd_sc_hd__a22oi_1
 xtsel G01_N G23_N G45_N G67_N VSS VSS VDD VDD TSEL sky130_fd_sc_hd__nand4_2
 
 * cycle timing: the control's pulse chain and read enables take SAE in every cycle
-xst TSEL TO10 ACT VSS VSS VDD VDD TIMING_N sky130_fd_sc_hd__o21ai_1
+xst TSEL TO8 ACT VSS VSS VDD VDD TIMING_N sky130_fd_sc_hd__o21ai_1
 xsat TIMING_N VSS VSS VDD VDD SAE_TIMING sky130_fd_sc_hd__inv_2
 
 * sense enable and isolation, in reads and refreshes only, cleared with ACT
 * RD gates the cycle flag, which settles long before the trip, so the path from the tap to SAE
 * keeps its one o21ai and the sense amplifiers and their 280 fF of enables stay still in writes.
 xactrd ACT RD VSS VSS VDD VDD ACT_READ sky130_fd_sc_hd__and2_1
-xsa TSEL TO10 ACT_READ VSS VSS VDD VDD SAEI_N sky130_fd_sc_hd__o21ai_2
+xsa TSEL TO8 ACT_READ VSS VSS VDD VDD SAEI_N sky130_fd_sc_hd__o21ai_2
 xsae SAEI_N VSS VSS VDD VDD SAE sky130_fd_sc_hd__inv_8
 xiso SAEI_N VSS VSS VDD VDD ISO sky130_fd_sc_hd__inv_8
 * ISO_N falls one stage after ISO rises, so the latch's header opens just after its tail

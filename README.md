@@ -41,7 +41,7 @@ Sensing is differential against a reference from dummy cells. The array is open-
 | fendram_array | fendram_cell, and 9 rows by 16 columns built from fendram_array_pair |
 | fendram_bitline | RBL precharge, pair switches, WBL drivers built from fendram_bitline_pair |
 | fendram_sense | 16 latch sense amplifiers with transmission-gate isolation and set-reset output latches, built from fendram_sense_pair |
-| fendram_replica | replica row, bitline and cells, trip inverter, trim chain, fallback at the falling clock edge, wake rewrite, SAE, ISO and ISO_N drivers |
+| fendram_replica | replica row, bitline and cells, trip inverter, trim chain, fallback delay, wake rewrite, SAE, ISO and ISO_N drivers |
 | fendram_decoder | 3-to-8 row decode with the read, boost and write word-line drivers of one half |
 | fendram_control | input registers, SLEEP clock gate, cycle flag, read enables, pulse chain, clear timing, write-data select |
 | fendram_wires | the floorplan's estimated wire loads, as capacitors, until the blocks are drawn |
@@ -51,7 +51,7 @@ Sensing is differential against a reference from dummy cells. The array is open-
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | input | 50 MHz clock. Inputs are captured on the rising edge. CLK must stay high for at least 6 ns, because a replica without charge (after power-up) ends its cycle at the falling edge. |
+| CLK | input | 50 MHz clock. Inputs are captured on the rising edge. |
 | EN | input | 1 starts an operation in this cycle. |
 | WE | input | 1 writes D to word A, 0 reads word A. |
 | REF | input | 1 reads word A and writes it back in the same cycle. It overrides WE. |
@@ -64,7 +64,7 @@ Sensing is differential against a reference from dummy cells. The array is open-
 
 ## Cycle
 
-A rising clock edge with EN high sets the cycle flag ACT. The data half's pair switches open, and the precharge ends one delay cell after they have opened, so it absorbs their gate charge. For a read or a refresh the read enable of the addressed half and that of the far half's dummy row then rise, the addressed row's RWL and the far dummy RWL fall, and the replica's RWL falls in every cycle. The replica bitline trips its inverter, and after the trim delay SAE and ISO rise and ISO_N falls, the RWLs return to VDD and the latches resolve. The output set-reset latch takes Q from the reference-side node as soon as its latch has resolved, and holds it until the next read. The read enables are cleared with ACT itself, so they cannot rise again when SAE falls. The sense amplifiers fire only in reads and refreshes, and in a write the same tap times only the write pulse. The replica cells are rewritten when SLEEP falls, and a replica that holds no charge at power-up ends the cycle at the falling clock edge instead.
+A rising clock edge with EN high sets the cycle flag ACT. The data half's pair switches open, and the precharge ends one delay cell after they have opened, so it absorbs their gate charge. For a read or a refresh the read enable of the addressed half and that of the far half's dummy row then rise, the addressed row's RWL and the far dummy RWL fall, and the replica's RWL falls in every cycle. The replica bitline trips its inverter, and after the trim delay SAE and ISO rise and ISO_N falls, the RWLs return to VDD and the latches resolve. The output set-reset latch takes Q from the reference-side node as soon as its latch has resolved, and holds it until the next read. The read enables are cleared with ACT itself, so they cannot rise again when SAE falls. The sense amplifiers, their enables and the bitline precharge move only in reads and refreshes, and in a write the same tap times only the write pulse. The replica cells are rewritten when SLEEP falls, and a replica that holds no charge at power-up ends the cycle through a fallback delay from ACT instead.
 
 A chain of delay cells from SAE then times the write pulse, which is the same for a write and a refresh. At its start every WBL of both halves is driven low, and the clear ends three delay cells (1.9 ns at ss, -40 C) after the far dummy WWL has risen, so that every 1 is written from 0 V for the same time. CLR moves only in write and refresh cycles. The WBLs then carry the data (D, or Q for a refresh) in the addressed half and the dummy pattern in the far half, while the addressed row's WWL and the far dummy row's WWL are high. The replica cells are rewritten by the same pulse. At the end of the pulse ACT is cleared, and the precharge, the WBL park at VDD and the sense-node precharge follow.
 

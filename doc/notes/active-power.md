@@ -20,8 +20,15 @@ A kit clkdlybuf4s50_1 draws 30 fC for each rise and fall at tt (a scratch run of
 
 ## Fix
 
-Two changes took the power bench from 0.681 mW to 0.543 mW at tt (`signoff sim signoff/fendram.toml power --corner tt` on the working tree of this change).
-- A replica without charge now ends its cycle at the falling clock edge, through one inverter of the gated clock, in place of ten clkdlybuf4s50 cells that toggled in every cycle. The replica's tap fires within 4.6 ns of the rising edge at ss, -40 C (a probe of the access bench), so the clock must stay high for at least 6 ns, which the port table of the README states.
+Three changes took the power bench from 0.681 mW to 0.570 mW at tt (`signoff sim signoff/fendram.toml power --corner tt` on the netlists of this change).
 - SAE, ISO and ISO_N fire only in reads and refreshes. RD gates the cycle flag into the o21ai that drives them, so the path from the replica's tap to SAE keeps one gate, and a separate small gate gives the control the SAE timing that its pulse chain needs in every cycle. The sense latches and their 280 fF of enables stay still in write cycles.
+- The RBLs and the sense nodes stay precharged through write cycles, so PRE_N and its 170 fF move only in reads and refreshes. The replica, which is read in every cycle, takes the ungated ACTD for its own precharge.
+- The replica's fallback chain has eight clkdlybuf4s50 cells in place of ten (doc/notes/replica-fallback.md).
 
-Taking RDT and RDB straight from the half selects was tried and dropped. The output latches added about 75 fF to HT and HB, whose edges then reached the pair switches and the end of precharge later, and clock to Q at ss, -40 C grew by 0.3 ns.
+A breakdown run of the same netlists before the last two changes (0 V sources in each block's VDD, as above) gave 0.590 mW: control 205 uW, replica 149 uW, sense 63 uW, bitlines 89 uW and decoders 85 uW for both halves.
+
+Two more changes were tried and dropped.
+- Ending a replica without charge at the falling clock edge saved the fallback chain's 40 uW, but at sf, -40 C the next cycle was lost (doc/notes/replica-fallback.md).
+- Taking RDT and RDB straight from the half selects added about 75 fF of output-latch inputs to HT and HB, whose edges then reached the pair switches and the end of precharge later, and clock to Q at ss, -40 C grew by 0.3 ns.
+
+The 0.45 mW that the design aims at is not reached. The largest remaining parts are the half selects, the precharge and write-enable drivers and the pulse chain in the control, and the replica row's word lines and fallback chain, which move in every cycle.

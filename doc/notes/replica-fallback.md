@@ -10,6 +10,8 @@ The first read after a long sleep also took its SAE from the fallback, which mat
 
 ## Fix
 
-The trip of the replica was first ORed with ACT delayed by ten clkdlybuf4s50 cells, 6.3 ns at ss, -40 C and 2.7 ns at ff, 85 C, at least twice the time from ACT to the replica's SAE at both corners. That chain toggled in every cycle and drew about 30 uW (doc/notes/active-power.md), so the trip is now ORed with the low phase of the gated clock instead. A replica without charge ends its first cycle at the falling clock edge, and that cycle's pulse writes it. The clock must therefore stay high for at least 6 ns, longer than the 4.6 ns from the rising edge to the replica's tap at ss, -40 C.
+The trip of the replica is ORed with ACT delayed by clkdlybuf4s50 cells, whose delay follows the read path across corners. Ten cells gave 6.3 ns at ss, -40 C and 2.7 ns at ff, 85 C, at least twice the time from ACT to the replica's SAE at both corners. The chain toggles in every cycle and drew about 40 uW of the power bench (doc/notes/active-power.md), so it now has eight cells (5.0 ns and 2.2 ns, about 1.5 times that path). A replica without charge ends its first cycle late, and that cycle's pulse writes it.
+
+The falling clock edge was tried in place of the chain, through one inverter of the gated clock. At sf, -40 C the first cycle after the operating point then took its SAE at 10.9 ns, the pulse chain fell back only after the next rising edge, its end of cycle still held the cycle flag in reset there, and the next cycle's write was lost (split bench, word 1 read as 0x0000).
 
 The replica cells are also rewritten as soon as SLEEP falls. AWAKE rising starts a pulse of eight clkdlybuf4s50 cells, as long as a cycle's write pulse, that writes the replica through its own word-line driver, so the first read after a sleep takes its SAE from the replica. SLEEP must therefore fall at least 6 ns before the rising edge of the first operation, which a host meets when it releases SLEEP at least one clock period ahead. The wake bench starts with the replica storage nodes at 0 V and releases SLEEP 0.5 ns after a clock edge.
