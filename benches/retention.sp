@@ -28,114 +28,125 @@ foreach wait quiet10 quiet40 aged10
   let wrong_$wait = 0
   let read_$wait = 0
   let split_$wait = 1e9
+  * A missing schedule leaves the counts at 0, which stops the run below. A part that the
+  * wait does not read is scheduled with no reads.
+  let expected_blocks = 0
+  let expected_blocks = blocks_$wait
+  let found_blocks = 0
   foreach part top_zero bottom_one top_one bottom_zero
     set block = {$wait}_{$part}
-    * A missing schedule leaves count at 0, which stops the run below.
     let count = 0
     let count = count_$block
-    if count < 1
-      echo "error: no reads in $block"
-      quit 1
-    end
-    let first = first_$block
-    let top = top_$block
-    let stored = bit_$block
-    let columns = columns_$block
-    let wrong = 0
-    let read = 0
-    let block_split = 1e9
-    let index = 0
-    while index < count
-      let cycle = first + index * period
-      let early = cycle - period / 4
-      let sample = cycle + period / 2
+    if count > 0
+      let found_blocks = found_blocks + 1
+      let first = first_$block
+      let top = top_$block
+      let stored = bit_$block
+      let columns = columns_$block
+      let wrong = 0
+      let read = 0
+      let block_split = 1e9
+      let index = 0
+      while index < count
+        let cycle = first + index * period
+        let early = cycle - period / 4
+        let sample = cycle + period / 2
 
-      * find sense enable in this cycle
-      * A failed meas keeps the value before it, so each starts from an impossible one.
-      let sense_time = -1
-      meas tran sense_time when v(sae)=$&threshold rise=1 td=$&early > /dev/null
-      if sense_time < early
-        echo "error: no sense enable in the read at $&cycle s of $block"
-        quit 1
-      end
-      if sense_time > cycle + period / 4
-        echo "error: sense enable late in the read at $&cycle s of $block"
-        quit 1
-      end
+        * find sense enable in this cycle
+        * A failed meas keeps the value before it, so each starts from an impossible one.
+        let sense_time = -1
+        meas tran sense_time when v(sae)=$&threshold rise=1 td=$&early > /dev/null
+        if sense_time < early
+          echo "error: no sense enable in the read at $&cycle s of $block"
+          quit 1
+        end
+        if sense_time > cycle + period / 4
+          echo "error: sense enable late in the read at $&cycle s of $block"
+          quit 1
+        end
 
-      foreach column 0 1
-        let column_index = $column
-        if column_index < columns
-          * take both bitlines as SAE crosses mid-rail
-          let top_level = 1e3
-          let bottom_level = 1e3
-          meas tran top_level find v(t_rbl$column) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
-          meas tran bottom_level find v(b_rbl$column) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
-          if top_level > 100
-            echo "error: no top bitline level in column $column at $&cycle s of $block"
-            quit 1
-          end
-          if bottom_level > 100
-            echo "error: no bottom bitline level in column $column at $&cycle s of $block"
-            quit 1
-          end
-
-          * score the split toward the stored bit; column 1 holds the complement
-          let expected = stored
-          if column_index > 0
-            let expected = 1 - stored
-          end
-          if top
-            let data = top_level
-            let reference = bottom_level
-          else
-            let data = bottom_level
-            let reference = top_level
-          end
-          if expected
-            let split = (reference - data) * 1000
-          else
-            let split = (data - reference) * 1000
-          end
-          if split < block_split
-            let block_split = split
-          end
-
-          * sample the held Q before the next cycle
-          let level = 1e3
-          meas tran level find v(q$column) at=$&sample > /dev/null
-          if level > 100
-            echo "error: no Q$column sample at $&sample s of $block"
-            quit 1
-          end
-          if level < 0.2 * supply
-            let read = read + 1
-            if expected
-              let wrong = wrong + 1
+        foreach column 0 1
+          let column_index = $column
+          if column_index < columns
+            * take both bitlines as SAE crosses mid-rail
+            let top_level = 1e3
+            let bottom_level = 1e3
+            meas tran top_level find v(t_rbl$column) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
+            meas tran bottom_level find v(b_rbl$column) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
+            if top_level > 100
+              echo "error: no top bitline level in column $column at $&cycle s of $block"
+              quit 1
             end
-          else
-            if level > 0.8 * supply
+            if bottom_level > 100
+              echo "error: no bottom bitline level in column $column at $&cycle s of $block"
+              quit 1
+            end
+
+            * score the split toward the stored bit; column 1 holds the complement
+            let expected = stored
+            if column_index > 0
+              let expected = 1 - stored
+            end
+            if top
+              let data = top_level
+              let reference = bottom_level
+            else
+              let data = bottom_level
+              let reference = top_level
+            end
+            if expected
+              let split = (reference - data) * 1000
+            else
+              let split = (data - reference) * 1000
+            end
+            if split < block_split
+              let block_split = split
+            end
+
+            * sample the held Q before the next cycle
+            let level = 1e3
+            meas tran level find v(q$column) at=$&sample > /dev/null
+            if level > 100
+              echo "error: no Q$column sample at $&sample s of $block"
+              quit 1
+            end
+            if level < 0.2 * supply
               let read = read + 1
-              if expected eq 0
+              if expected
                 let wrong = wrong + 1
               end
             else
-              echo "Q$column undecided at $&level V in the read at $&cycle s of $block"
-              let wrong = wrong + 1
+              if level > 0.8 * supply
+                let read = read + 1
+                if expected eq 0
+                  let wrong = wrong + 1
+                end
+              else
+                echo "Q$column undecided at $&level V in the read at $&cycle s of $block"
+                let wrong = wrong + 1
+              end
             end
           end
         end
+        let index = index + 1
       end
-      let index = index + 1
-    end
-    echo "$block: $&read reads, $&wrong wrong, split $&block_split mV at least"
+      echo "$block: $&read reads, $&wrong wrong, split $&block_split mV at least"
 
-    * add the block to its wait
-    let wrong_$wait = wrong_$wait + wrong
-    let read_$wait = read_$wait + read
-    if block_split < split_$wait
-      let split_$wait = block_split
+      * add the block to its wait
+      let wrong_$wait = wrong_$wait + wrong
+      let read_$wait = read_$wait + read
+      if block_split < split_$wait
+        let split_$wait = block_split
+      end
     end
+  end
+  if expected_blocks < 1
+    echo "error: no blocks scheduled for $wait"
+    quit 1
+  end
+  if found_blocks ne expected_blocks
+    echo "error: $&found_blocks of $&expected_blocks blocks of $wait found"
+    quit 1
   end
 end
 

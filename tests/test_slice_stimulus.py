@@ -59,15 +59,23 @@ def test_the_aged_reads_come_before_any_dummy_write_after_the_data():
     assert dummy_writes == rises(schedule, "B_WWLD")
     # one refresh after each write of the column and one before each fresh wait's reads
     assert len(dummy_writes) == 6
-    for bits in (("top_zero", "bottom_one"), ("top_one", "bottom_zero")):
-        aged = [blocks[f"aged10_{name}"] for name in bits]
-        fresh = [blocks[f"quiet10_{name}"] for name in bits]
-        written = max(time for time in dummy_writes if time < aged[0][0])
-        end = aged[1][0] + 8 * PERIOD
-        assert all(not aged[0][0] < time < end for time in dummy_writes)
-        assert aged[0][0] - written >= 10e-6
-        assert fresh[0][0] > end
-        assert all(block[4] == 2 for block in aged) and all(block[4] == 1 for block in fresh)
+    assert sorted(name for name in blocks if name.startswith("aged")) == ["aged10_bottom_zero", "aged10_top_zero"]
+    for half in ("top", "bottom"):
+        aged = blocks[f"aged10_{half}_zero"]
+        fresh = blocks[f"quiet10_{half}_zero"]
+        assert aged[1:5] == (8, int(half == "top"), 0, 2)
+        written = max(time for time in dummy_writes if time < aged[0])
+        end = aged[0] + 8 * PERIOD
+        assert aged[0] - written >= 10e-6
+        assert all(not aged[0] < time < end for time in dummy_writes)
+        assert fresh[0] > end and fresh[4] == 1
+
+
+def test_the_deck_gives_the_parts_without_aged_reads_no_reads():
+    text, _schedule = slice_stimulus.deck("retention")
+    assert ".csparam blocks_aged10=2\n" in text and ".csparam blocks_quiet10=4\n" in text
+    assert ".csparam count_aged10_top_one=0\n" in text and ".csparam count_aged10_bottom_one=0\n" in text
+    assert ".csparam count_aged10_top_zero=8\n" in text
 
 
 def test_the_fresh_reads_keep_their_waits():
