@@ -10,7 +10,7 @@ The macro's replica fires SAE later than the slice does at ss and sf, so the sli
 
 ## Aged reference
 
-The retention bench writes both dummy rows in the cycle after the data and reads both halves 10 us later before any refresh, so the reference is as old as the data. These reads count both columns, which gives every cell of the slice as a 1 and as a 0 against an aged reference, 64 bits a sample. A refresh of both dummy rows then precedes the fresh reads of the 10 us and 40 us waits, which therefore start 0.34 us and 0.02 us after their nominal wait.
+The retention bench writes both dummy rows in the cycle after the data. 10 us later, before any refresh, it reads the half that holds 0 in column 0 and 1 in column 1, so the reference is as old as the data. These reads count both columns, so each aged reference meets a 1 and a 0, and over the bench's two passes (0 in the top half, then in the bottom half) each latch resolves toward either node. A sample reads 32 bits this way. A refresh of both dummy rows then precedes the fresh reads of the 10 us and 40 us waits, which therefore start 0.18 us and 0.02 us after their nominal wait.
 
 ## Results
 
