@@ -149,11 +149,12 @@ def build_retention():
         for name, duration in QUIET_WAITS.items():
             schedule.wait(written + duration - schedule.now)
 
-            # read the zero half against the dummy rows written with the data, before any refresh
+            # read the half with 1 in column 0 against the dummy rows written with the data
             # Both columns count, so each aged reference meets a 1 and a 0, and over both passes
-            # each latch resolves toward either node.
+            # each latch resolves toward either node. Column 0's 1s give the smallest splits.
             if name == AGED_WAIT:
-                blocks[f"aged{name[5:]}_{HALF_NAMES[zero_half]}_zero"] = read_half(schedule, zero_half, 0, columns=2)
+                one_half = far(zero_half)
+                blocks[f"aged{name[5:]}_{HALF_NAMES[one_half]}_one"] = read_half(schedule, one_half, 1, columns=2)
 
             schedule.refresh()
             read_both(schedule, blocks, name, zero_half, columns=1)

@@ -30,7 +30,7 @@ def runs(tmp_path_factory):
     # The first block of the 10 us wait and the last of the 40 us wait are inverted, so the worst
     # split of one wait comes first in its loop and that of the other comes last. One aged block
     # is inverted too, in both of its columns.
-    wrong = inverted("quiet10_top_zero", "quiet40_bottom_zero", "aged10_bottom_zero")
+    wrong = inverted("quiet10_top_zero", "quiet40_bottom_zero", "aged10_top_one")
     folders = {"wrong_expectation": copy_slice(base / "wrong", "retention", changes=wrong),
                "no_stimulus": copy_slice(base / "none", "retention", stimulus=False)}
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -56,7 +56,7 @@ def test_the_worst_split_of_each_wait_is_its_inverted_block(runs):
     # a stored 0 scored as a 1 gives its whole split with the sign swapped, about -920 mV at tt
     assert -1300 < found["worst_split_mv"] < -600
     assert -1300 < found["worst_split_40us_mv"] < -600
-    # a stored 0 scored as a 1 in column 0, or a 1 as a 0 in column 1
+    # a stored 1 scored as a 0 in column 0, or a 0 as a 1 in column 1
     assert -1300 < found["worst_split_aged_mv"] < -400
 
 

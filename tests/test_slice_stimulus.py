@@ -59,11 +59,11 @@ def test_the_aged_reads_come_before_any_dummy_write_after_the_data():
     assert dummy_writes == rises(schedule, "B_WWLD")
     # one refresh after each write of the column and one before each fresh wait's reads
     assert len(dummy_writes) == 6
-    assert sorted(name for name in blocks if name.startswith("aged")) == ["aged10_bottom_zero", "aged10_top_zero"]
+    assert sorted(name for name in blocks if name.startswith("aged")) == ["aged10_bottom_one", "aged10_top_one"]
     for half in ("top", "bottom"):
-        aged = blocks[f"aged10_{half}_zero"]
-        fresh = blocks[f"quiet10_{half}_zero"]
-        assert aged[1:5] == (8, int(half == "top"), 0, 2)
+        aged = blocks[f"aged10_{half}_one"]
+        fresh = blocks[f"quiet10_{half}_one"]
+        assert aged[1:5] == (8, int(half == "top"), 1, 2)
         written = max(time for time in dummy_writes if time < aged[0])
         end = aged[0] + 8 * PERIOD
         assert aged[0] - written >= 10e-6
@@ -74,8 +74,8 @@ def test_the_aged_reads_come_before_any_dummy_write_after_the_data():
 def test_the_deck_gives_the_parts_without_aged_reads_no_reads():
     text, _schedule = slice_stimulus.deck("retention")
     assert ".csparam blocks_aged10=2\n" in text and ".csparam blocks_quiet10=4\n" in text
-    assert ".csparam count_aged10_top_one=0\n" in text and ".csparam count_aged10_bottom_one=0\n" in text
-    assert ".csparam count_aged10_top_zero=8\n" in text
+    assert ".csparam count_aged10_top_zero=0\n" in text and ".csparam count_aged10_bottom_zero=0\n" in text
+    assert ".csparam count_aged10_top_one=8\n" in text
 
 
 def test_the_fresh_reads_keep_their_waits():
