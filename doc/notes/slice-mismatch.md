@@ -22,13 +22,13 @@ The retention bench writes both dummy rows in the cycle after the data. 10 us la
 | retention_10us | ff | 40 | 0 of 32 | 595.8 to 692.8 mV (sigma 23.2 mV) |
 | retention_40us | ff | 40 | 0 of 32 | 595.6 to 693.2 mV (sigma 23.3 mV) |
 
-The cold splits are at the latch's nodes and the retention splits at the RBLs. The cold figures are from `signoff sim signoff/fendram.toml cold_read -j 2` on commit f3bdaf9, and the retention figures from `signoff sim signoff/fendram.toml retention -j 3` on commit 734b327. A run of the retention bench on commit f3bdaf9, which read both halves against the aged reference (64 bits a sample), gave 599.9 to 698.3 mV for those reads, the same smallest split as the half with 1 in column 0 alone.
+The cold splits are at the latch's nodes and the retention splits at the RBLs. The cold figures are from `signoff sim signoff/fendram.toml cold_read -j 3` on commit d211a14 (commit f3bdaf9 gave the same), and the retention figures from `signoff sim signoff/fendram.toml retention -j 3` on commit 734b327. A run of the retention bench on commit f3bdaf9, which read both halves against the aged reference (64 bits a sample), gave 599.9 to 698.3 mV for those reads, the same smallest split as the half with 1 in column 0 alone.
 
 The cold bench keeps the configuration's device bypass. The worst ss sample (seed 13) run again without bypass read the same 32 bits and gave a smallest split of 50.2 mV against 50.1 mV.
 
 ## Run time
 
-A cold read run takes about 16 s of CPU, and the row's 40 runs took 656 s in the run above. The retention row's 40 samples took 2,355 s of CPU in the run above, 59 s a sample, with about eight other simulations on the 8 cores. Against the former bench (commit af99b08) a sample needs 32,857 Newton iterations instead of 28,526 (7,276 time points instead of 6,306), 15% more, because the aged reads add 16 cycles and one refresh of both dummy rows replaces two refreshes of one. Two pairs of single samples run side by side took 52 and 42 s for the former bench and 49 and 52 s for this one, so the machine's load moves the CPU time more than the change does. A sample still misses the plan's 30 s, as the former bench did.
+A cold read run takes about 15 s of CPU, and the row's 40 runs took 611 s in the run above. The retention row's 40 samples took 2,355 s of CPU in the run above, 59 s a sample, with about eight other simulations on the 8 cores. Against the former bench (commit af99b08) a sample needs 32,857 Newton iterations instead of 28,526 (7,276 time points instead of 6,306), 15% more, because the aged reads add 16 cycles and one refresh of both dummy rows replaces two refreshes of one. Two pairs of single samples run side by side took 52 and 42 s for the former bench and 49 and 52 s for this one, so the machine's load moves the CPU time more than the change does. A sample still misses the plan's 30 s, as the former bench did.
 
 Each active cycle costs about 70 time points of 4.5 Newton iterations. Most of the points follow the edges of the PWL sources, because ngspice restarts with a step of a tenth of the edge after every breakpoint. Two cheaper forms were tried on sample 1 at ff and not taken:
 
