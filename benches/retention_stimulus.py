@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stimulus of the retention bench."""
+"""Stimulus of the column-pair slice benches: retention and cold read."""
 
 import argparse
 from pathlib import Path
@@ -7,9 +7,11 @@ from pathlib import Path
 PERIOD = 20e-9
 EDGE = 100e-12
 HERE = Path(__file__).resolve().parent
-OUTPUT = HERE / "stim" / "retention.sp"
+OUTPUTS = {"retention": HERE / "stim" / "retention.sp", "cold_read": HERE / "stim" / "cold_read.sp"}
 
 QUIET_WAITS = {"quiet10": 10e-6, "quiet40": 40e-6}
+AGED_WAIT = "quiet10"
+RETENTION_PARTS = ("top_zero", "bottom_one", "top_one", "bottom_zero")
 
 # read cycle edges, from the start of the cycle
 # The word lines return at sense enable, as the macro's read enables do, so that edge takes no
@@ -84,9 +86,16 @@ class Schedule:
         self.pulse(f"{far(half)}_WWL{far_row}", PULSE_START, PULSE_END)
         self.now += PERIOD
 
-    def refresh(self, half):
-        """Rewrite the far dummy row alone, ahead of a read of this half."""
-        self.write(half, None, 1, 1)
+    def refresh(self):
+        """Rewrite both dummy rows in one cycle."""
+        # The top half is addressed with W at the dummy pattern (1 in column 0, 0 in column 1),
+        # so both halves' WBLs carry that pattern and both dummy WWLs can rise together.
+        self.setup("T", 1, 0, read=False)
+        self.pulse("WEN", PULSE_START, PARK)
+        self.pulse("CLR", PULSE_START, CLEAR_END)
+        self.pulse("T_WWLD", PULSE_START, PULSE_END)
+        self.pulse("B_WWLD", PULSE_START, PULSE_END)
+        self.now += PERIOD
 
     def read(self, half, row):
         self.setup(half, self.level["W0"], self.level["W1"], read=True)
@@ -106,24 +115,30 @@ class Schedule:
 
 
 def write_column(schedule, zero_half):
-    """Write 0 down column 0 of one half and 1 down the other."""
+    """Write 0 down column 0 of one half and 1 down the other, then both dummy rows."""
     # Write a row of both halves in each cycle, which halves the write cycles. The far half's
     # bitline drivers carry the dummy pattern, the complement of W here, and its data row's WWL
-    # rises in place of its dummy row's.
+    # rises in place of its dummy row's. Column 1 holds the complement of column 0 in every row.
     for row in range(8):
         schedule.write(zero_half, row, 0, 1, far_row=row)
+    schedule.refresh()
 
 
-def read_half(schedule, half, bit):
-    """Read column 0 of one half after a fresh far dummy row."""
-    start = schedule.now
-    schedule.refresh(half)
+def read_half(schedule, half, bit, columns, alternate=0):
+    """Read the 8 rows of one half in turn; bit is the level stored in column 0 of row 0."""
+    first = schedule.now
     for row in range(8):
         schedule.read(half, row)
-    return start, 8, int(half == "T"), bit
+    return first, 8, int(half == "T"), bit, columns, alternate
 
 
-def build():
+def read_both(schedule, blocks, name, zero_half, columns):
+    for half in HALVES:
+        bit = int(half != zero_half)
+        blocks[f"{name}_{HALF_NAMES[half]}_{BIT_NAMES[bit]}"] = read_half(schedule, half, bit, columns)
+
+
+def build_retention():
     schedule = Schedule()
     blocks = {}
 
@@ -133,12 +148,41 @@ def build():
         written = schedule.now
         for name, duration in QUIET_WAITS.items():
             schedule.wait(written + duration - schedule.now)
-            for half in HALVES:
-                bit = int(half != zero_half)
-                blocks[f"{name}_{HALF_NAMES[half]}_{BIT_NAMES[bit]}"] = read_half(schedule, half, bit)
+
+            # read the half with 1 in column 0 against the dummy rows written with the data
+            # Both columns count, so each aged reference meets a 1 and a 0, and over both passes
+            # each latch resolves toward either node. Column 0's 1s give the smallest splits.
+            if name == AGED_WAIT:
+                one_half = far(zero_half)
+                blocks[f"aged{name[5:]}_{HALF_NAMES[one_half]}_one"] = read_half(schedule, one_half, 1, columns=2)
+
+            schedule.refresh()
+            read_both(schedule, blocks, name, zero_half, columns=1)
 
     schedule.wait(PERIOD)
     return schedule, blocks
+
+
+def build_cold_read():
+    schedule = Schedule()
+    blocks = {}
+
+    # write a checkerboard of rows and columns in both halves, then both dummy rows
+    # Even rows are written from the top half and odd rows from the bottom, so every latch
+    # reads a 1 and a 0 on each side and each column.
+    for row in range(8):
+        schedule.write(HALVES[row % 2], row, 0, 1, far_row=row)
+    schedule.refresh()
+
+    # read both halves back at once
+    for half in HALVES:
+        blocks[f"cold_{HALF_NAMES[half]}"] = read_half(schedule, half, int(half == "B"), columns=2, alternate=1)
+
+    schedule.wait(PERIOD)
+    return schedule, blocks
+
+
+BUILDERS = {"retention": build_retention, "cold_read": build_cold_read}
 
 
 def pwl(changes, rest):
@@ -151,14 +195,25 @@ def pwl(changes, rest):
     return f"pwl({text})"
 
 
-def deck():
-    schedule, blocks = build()
-    lines = ["* retention stimulus, generated by benches/retention_stimulus.py; do not edit",
+def deck(bench):
+    schedule, blocks = BUILDERS[bench]()
+    lines = [f"* {bench} stimulus, generated by benches/retention_stimulus.py; do not edit",
              f".csparam t_stop={schedule.now:.9g}",
              f".csparam period={PERIOD:.9g}"]
-    for name, (start, count, top, bit) in blocks.items():
-        lines += [f".csparam start_{name}={start:.9g}", f".csparam count_{name}={count}",
-                  f".csparam top_{name}={top}", f".csparam bit_{name}={bit}"]
+
+    # count the blocks of each wait, and give the parts that a wait leaves out no reads
+    waits = {}
+    for name in blocks:
+        wait, part = name.split("_", 1)
+        waits.setdefault(wait, []).append(part)
+    for wait, parts in waits.items():
+        lines.append(f".csparam blocks_{wait}={len(parts)}")
+        if bench == "retention":
+            lines += [f".csparam count_{wait}_{part}=0" for part in RETENTION_PARTS if part not in parts]
+    for name, (first, count, top, bit, columns, alternate) in blocks.items():
+        lines += [f".csparam first_{name}={first:.9g}", f".csparam count_{name}={count}",
+                  f".csparam top_{name}={top}", f".csparam bit_{name}={bit}",
+                  f".csparam columns_{name}={columns}", f".csparam alternate_{name}={alternate}"]
     for line, changes in schedule.changes.items():
         lines.append(f"v{line.lower()} {line}_IN VSS {pwl(changes, REST[line])}")
     return "\n".join(lines) + "\n", schedule
@@ -167,10 +222,11 @@ def deck():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args()
-    text, schedule = deck()
-    OUTPUT.write_text(text)
-    print(f"wrote {OUTPUT.relative_to(HERE.parent)}: {len(schedule.reads)} reads, "
-          f"{schedule.now * 1e6:.3f} us")
+    for bench, output in OUTPUTS.items():
+        text, schedule = deck(bench)
+        output.write_text(text)
+        print(f"wrote {output.relative_to(HERE.parent)}: {len(schedule.reads)} reads, "
+              f"{schedule.now * 1e6:.3f} us")
 
 
 if __name__ == "__main__":
