@@ -94,12 +94,12 @@ Second review
      - Cell mismatch at ss and sf, -40 C leaves the weakest of 256 cells below the midpoint reference, and no row reads fresh cells under mismatch at the cold corners.
      - high
      - The read boost raises the overdrive after both coupling steps to 251 mV at ss and 388 mV at sf, -40 C, and the read device is 0.84/0.3 um, which the kit's mismatch model gives about 7 mV of threshold sigma. Four sigma is then about a tenth of the overdrive.
-     - Not covered yet: a fixed-seed mismatch row on the column-pair slice at ss and sf, -40 C stands in signoff/pending.
+     - Row cold_mismatch_read: 20 fixed-seed mismatch samples of the column-pair slice at ss and sf, -40 C write and read a 1 and a 0 in every row against the dummy reference with the real sense pair. No errors, and a smallest latch input of 50.1 mV at ss and 210.4 mV at sf (`signoff sim signoff/fendram.toml cold_read` on commit d211a14).
    * - 4
      - Trim and the retention bench always refresh the dummies before reading, so a leaky dummy cell ships, and the 10 us figure is never taken against a reference as old as the data.
      - medium
-     - Not built yet: the trim logic must add passes that write one half during the wait and read the other half without a REF. The retention bench must add samples whose dummies are as old as the data.
-     - Not covered yet: both stand in signoff/pending.
+     - The retention bench reads one half 10 us after its data and both dummy rows were written, with no refresh or write between, in each of its 40 samples. Not built yet: the trim logic must add passes that write one half during the wait and read the other half without a REF.
+     - Row aged_reference: no errors and a smallest split of 599.9 mV at ff (`signoff sim signoff/fendram.toml retention` on commit 734b327). The trim passes stand in signoff/pending with the trim logic.
    * - 5
      - Trim writes 0x0000 to the halves alternately, which gives even columns half the stress of a host writing zeros to one half every cycle.
      - medium
