@@ -9,25 +9,29 @@ JOBS := $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 3145
 endif
 CONFIG = signoff/fendram.toml
 
-.PHONY: all stimulus sizing march test pytest signoff pending clean
+.PHONY: all stimulus layout sizing march test pytest signoff pending clean
 
-all: stimulus
+all: stimulus layout
 
 stimulus:
 	$(PYTHON) benches/stimulus.py
 	$(PYTHON) benches/retention_stimulus.py
 
+# array GDS under build/gds and its picture in doc/
+layout:
+	$(PYTHON) layout/fendram_array.py
+
 sizing:
 	$(PYTHON) sizing/sweep.py
 
 # checkerboard and its inverse over the whole macro at the typical corner
-march: stimulus
+march: stimulus layout
 	$(SIGNOFF) sim $(CONFIG) march --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimulus
+signoff: stimulus layout
 	@test -n "$(JOBS)" || { echo "JOBS is empty: no MemAvailable in /proc/meminfo, so give JOBS=N"; exit 1; }
 	@echo "signoff with $(JOBS) runs at once"
 	@for config in signoff/*.toml; do \

@@ -1,7 +1,8 @@
 * fendram wire loads
 
-* Estimated from a floorplan of 4.6 um by 3.6 um cells, 16 columns by 9 rows in each half, and a
-* sense and control row of 20 um between the halves. Each capacitor goes once its block is drawn and extracted.
+* Estimated from a floorplan with a sense and control row of 20 um between the halves and 10 um
+* from each decoder to its array. The drawn array brings its own wiring in its extraction, so only
+* the routes outside it stay here. Each capacitor goes once its block is drawn and extracted.
 .subckt fendram_wires T_RBL0 T_RBL1 T_RBL2 T_RBL3 T_RBL4 T_RBL5 T_RBL6 T_RBL7 T_RBL8 T_RBL9 T_RBL10 T_RBL11
 + T_RBL12 T_RBL13 T_RBL14 T_RBL15 T_WBL0 T_WBL1 T_WBL2 T_WBL3 T_WBL4 T_WBL5 T_WBL6 T_WBL7
 + T_WBL8 T_WBL9 T_WBL10 T_WBL11 T_WBL12 T_WBL13 T_WBL14 T_WBL15 T_RWL0 T_RWL1 T_RWL2 T_RWL3
@@ -17,131 +18,131 @@
 + W8 W9 W10 W11 W12 W13 W14 W15 Q0 Q1 Q2 Q3
 + Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VSS
 
-* top bitlines: 32 um over the array and 10 um into the sense row, metal2
-ct_rbl0 T_RBL0 VSS 6f
-ct_rbl1 T_RBL1 VSS 6f
-ct_rbl2 T_RBL2 VSS 6f
-ct_rbl3 T_RBL3 VSS 6f
-ct_rbl4 T_RBL4 VSS 6f
-ct_rbl5 T_RBL5 VSS 6f
-ct_rbl6 T_RBL6 VSS 6f
-ct_rbl7 T_RBL7 VSS 6f
-ct_rbl8 T_RBL8 VSS 6f
-ct_rbl9 T_RBL9 VSS 6f
-ct_rbl10 T_RBL10 VSS 6f
-ct_rbl11 T_RBL11 VSS 6f
-ct_rbl12 T_RBL12 VSS 6f
-ct_rbl13 T_RBL13 VSS 6f
-ct_rbl14 T_RBL14 VSS 6f
-ct_rbl15 T_RBL15 VSS 6f
-ct_wbl0 T_WBL0 VSS 5f
-ct_wbl1 T_WBL1 VSS 5f
-ct_wbl2 T_WBL2 VSS 5f
-ct_wbl3 T_WBL3 VSS 5f
-ct_wbl4 T_WBL4 VSS 5f
-ct_wbl5 T_WBL5 VSS 5f
-ct_wbl6 T_WBL6 VSS 5f
-ct_wbl7 T_WBL7 VSS 5f
-ct_wbl8 T_WBL8 VSS 5f
-ct_wbl9 T_WBL9 VSS 5f
-ct_wbl10 T_WBL10 VSS 5f
-ct_wbl11 T_WBL11 VSS 5f
-ct_wbl12 T_WBL12 VSS 5f
-ct_wbl13 T_WBL13 VSS 5f
-ct_wbl14 T_WBL14 VSS 5f
-ct_wbl15 T_WBL15 VSS 5f
-* read word lines: 84 um of wide metal1 strap
-ct_rwl0 T_RWL0 VSS 20f
-ct_rwl1 T_RWL1 VSS 20f
-ct_rwl2 T_RWL2 VSS 20f
-ct_rwl3 T_RWL3 VSS 20f
-ct_rwl4 T_RWL4 VSS 20f
-ct_rwl5 T_RWL5 VSS 20f
-ct_rwl6 T_RWL6 VSS 20f
-ct_rwl7 T_RWL7 VSS 20f
-ct_rwld T_RWLD VSS 20f
-* boost and write word lines: 84 um of metal1
-ct_rwlb0 T_RWLB0 VSS 13f
-ct_rwlb1 T_RWLB1 VSS 13f
-ct_rwlb2 T_RWLB2 VSS 13f
-ct_rwlb3 T_RWLB3 VSS 13f
-ct_rwlb4 T_RWLB4 VSS 13f
-ct_rwlb5 T_RWLB5 VSS 13f
-ct_rwlb6 T_RWLB6 VSS 13f
-ct_rwlb7 T_RWLB7 VSS 13f
-ct_rwlbd T_RWLBD VSS 13f
-ct_wwl0 T_WWL0 VSS 13f
-ct_wwl1 T_WWL1 VSS 13f
-ct_wwl2 T_WWL2 VSS 13f
-ct_wwl3 T_WWL3 VSS 13f
-ct_wwl4 T_WWL4 VSS 13f
-ct_wwl5 T_WWL5 VSS 13f
-ct_wwl6 T_WWL6 VSS 13f
-ct_wwl7 T_WWL7 VSS 13f
-ct_wwld T_WWLD VSS 13f
+* top bitlines: 10 um of metal2 from the array's edge into the sense row
+ct_rbl0 T_RBL0 VSS 1.4f
+ct_rbl1 T_RBL1 VSS 1.4f
+ct_rbl2 T_RBL2 VSS 1.4f
+ct_rbl3 T_RBL3 VSS 1.4f
+ct_rbl4 T_RBL4 VSS 1.4f
+ct_rbl5 T_RBL5 VSS 1.4f
+ct_rbl6 T_RBL6 VSS 1.4f
+ct_rbl7 T_RBL7 VSS 1.4f
+ct_rbl8 T_RBL8 VSS 1.4f
+ct_rbl9 T_RBL9 VSS 1.4f
+ct_rbl10 T_RBL10 VSS 1.4f
+ct_rbl11 T_RBL11 VSS 1.4f
+ct_rbl12 T_RBL12 VSS 1.4f
+ct_rbl13 T_RBL13 VSS 1.4f
+ct_rbl14 T_RBL14 VSS 1.4f
+ct_rbl15 T_RBL15 VSS 1.4f
+ct_wbl0 T_WBL0 VSS 1.2f
+ct_wbl1 T_WBL1 VSS 1.2f
+ct_wbl2 T_WBL2 VSS 1.2f
+ct_wbl3 T_WBL3 VSS 1.2f
+ct_wbl4 T_WBL4 VSS 1.2f
+ct_wbl5 T_WBL5 VSS 1.2f
+ct_wbl6 T_WBL6 VSS 1.2f
+ct_wbl7 T_WBL7 VSS 1.2f
+ct_wbl8 T_WBL8 VSS 1.2f
+ct_wbl9 T_WBL9 VSS 1.2f
+ct_wbl10 T_WBL10 VSS 1.2f
+ct_wbl11 T_WBL11 VSS 1.2f
+ct_wbl12 T_WBL12 VSS 1.2f
+ct_wbl13 T_WBL13 VSS 1.2f
+ct_wbl14 T_WBL14 VSS 1.2f
+ct_wbl15 T_WBL15 VSS 1.2f
+* read word lines: 10 um of wide metal1 strap from the decoder to the array's edge
+ct_rwl0 T_RWL0 VSS 2.5f
+ct_rwl1 T_RWL1 VSS 2.5f
+ct_rwl2 T_RWL2 VSS 2.5f
+ct_rwl3 T_RWL3 VSS 2.5f
+ct_rwl4 T_RWL4 VSS 2.5f
+ct_rwl5 T_RWL5 VSS 2.5f
+ct_rwl6 T_RWL6 VSS 2.5f
+ct_rwl7 T_RWL7 VSS 2.5f
+ct_rwld T_RWLD VSS 2.5f
+* boost and write word lines: 10 um of metal1 from the decoder to the array's edge
+ct_rwlb0 T_RWLB0 VSS 1.6f
+ct_rwlb1 T_RWLB1 VSS 1.6f
+ct_rwlb2 T_RWLB2 VSS 1.6f
+ct_rwlb3 T_RWLB3 VSS 1.6f
+ct_rwlb4 T_RWLB4 VSS 1.6f
+ct_rwlb5 T_RWLB5 VSS 1.6f
+ct_rwlb6 T_RWLB6 VSS 1.6f
+ct_rwlb7 T_RWLB7 VSS 1.6f
+ct_rwlbd T_RWLBD VSS 1.6f
+ct_wwl0 T_WWL0 VSS 1.6f
+ct_wwl1 T_WWL1 VSS 1.6f
+ct_wwl2 T_WWL2 VSS 1.6f
+ct_wwl3 T_WWL3 VSS 1.6f
+ct_wwl4 T_WWL4 VSS 1.6f
+ct_wwl5 T_WWL5 VSS 1.6f
+ct_wwl6 T_WWL6 VSS 1.6f
+ct_wwl7 T_WWL7 VSS 1.6f
+ct_wwld T_WWLD VSS 1.6f
 
-* bottom bitlines: 32 um over the array and 10 um into the sense row, metal2
-cb_rbl0 B_RBL0 VSS 6f
-cb_rbl1 B_RBL1 VSS 6f
-cb_rbl2 B_RBL2 VSS 6f
-cb_rbl3 B_RBL3 VSS 6f
-cb_rbl4 B_RBL4 VSS 6f
-cb_rbl5 B_RBL5 VSS 6f
-cb_rbl6 B_RBL6 VSS 6f
-cb_rbl7 B_RBL7 VSS 6f
-cb_rbl8 B_RBL8 VSS 6f
-cb_rbl9 B_RBL9 VSS 6f
-cb_rbl10 B_RBL10 VSS 6f
-cb_rbl11 B_RBL11 VSS 6f
-cb_rbl12 B_RBL12 VSS 6f
-cb_rbl13 B_RBL13 VSS 6f
-cb_rbl14 B_RBL14 VSS 6f
-cb_rbl15 B_RBL15 VSS 6f
-cb_wbl0 B_WBL0 VSS 5f
-cb_wbl1 B_WBL1 VSS 5f
-cb_wbl2 B_WBL2 VSS 5f
-cb_wbl3 B_WBL3 VSS 5f
-cb_wbl4 B_WBL4 VSS 5f
-cb_wbl5 B_WBL5 VSS 5f
-cb_wbl6 B_WBL6 VSS 5f
-cb_wbl7 B_WBL7 VSS 5f
-cb_wbl8 B_WBL8 VSS 5f
-cb_wbl9 B_WBL9 VSS 5f
-cb_wbl10 B_WBL10 VSS 5f
-cb_wbl11 B_WBL11 VSS 5f
-cb_wbl12 B_WBL12 VSS 5f
-cb_wbl13 B_WBL13 VSS 5f
-cb_wbl14 B_WBL14 VSS 5f
-cb_wbl15 B_WBL15 VSS 5f
-* read word lines: 84 um of wide metal1 strap
-cb_rwl0 B_RWL0 VSS 20f
-cb_rwl1 B_RWL1 VSS 20f
-cb_rwl2 B_RWL2 VSS 20f
-cb_rwl3 B_RWL3 VSS 20f
-cb_rwl4 B_RWL4 VSS 20f
-cb_rwl5 B_RWL5 VSS 20f
-cb_rwl6 B_RWL6 VSS 20f
-cb_rwl7 B_RWL7 VSS 20f
-cb_rwld B_RWLD VSS 20f
-* boost and write word lines: 84 um of metal1
-cb_rwlb0 B_RWLB0 VSS 13f
-cb_rwlb1 B_RWLB1 VSS 13f
-cb_rwlb2 B_RWLB2 VSS 13f
-cb_rwlb3 B_RWLB3 VSS 13f
-cb_rwlb4 B_RWLB4 VSS 13f
-cb_rwlb5 B_RWLB5 VSS 13f
-cb_rwlb6 B_RWLB6 VSS 13f
-cb_rwlb7 B_RWLB7 VSS 13f
-cb_rwlbd B_RWLBD VSS 13f
-cb_wwl0 B_WWL0 VSS 13f
-cb_wwl1 B_WWL1 VSS 13f
-cb_wwl2 B_WWL2 VSS 13f
-cb_wwl3 B_WWL3 VSS 13f
-cb_wwl4 B_WWL4 VSS 13f
-cb_wwl5 B_WWL5 VSS 13f
-cb_wwl6 B_WWL6 VSS 13f
-cb_wwl7 B_WWL7 VSS 13f
-cb_wwld B_WWLD VSS 13f
+* bottom bitlines: 10 um of metal2 from the array's edge into the sense row
+cb_rbl0 B_RBL0 VSS 1.4f
+cb_rbl1 B_RBL1 VSS 1.4f
+cb_rbl2 B_RBL2 VSS 1.4f
+cb_rbl3 B_RBL3 VSS 1.4f
+cb_rbl4 B_RBL4 VSS 1.4f
+cb_rbl5 B_RBL5 VSS 1.4f
+cb_rbl6 B_RBL6 VSS 1.4f
+cb_rbl7 B_RBL7 VSS 1.4f
+cb_rbl8 B_RBL8 VSS 1.4f
+cb_rbl9 B_RBL9 VSS 1.4f
+cb_rbl10 B_RBL10 VSS 1.4f
+cb_rbl11 B_RBL11 VSS 1.4f
+cb_rbl12 B_RBL12 VSS 1.4f
+cb_rbl13 B_RBL13 VSS 1.4f
+cb_rbl14 B_RBL14 VSS 1.4f
+cb_rbl15 B_RBL15 VSS 1.4f
+cb_wbl0 B_WBL0 VSS 1.2f
+cb_wbl1 B_WBL1 VSS 1.2f
+cb_wbl2 B_WBL2 VSS 1.2f
+cb_wbl3 B_WBL3 VSS 1.2f
+cb_wbl4 B_WBL4 VSS 1.2f
+cb_wbl5 B_WBL5 VSS 1.2f
+cb_wbl6 B_WBL6 VSS 1.2f
+cb_wbl7 B_WBL7 VSS 1.2f
+cb_wbl8 B_WBL8 VSS 1.2f
+cb_wbl9 B_WBL9 VSS 1.2f
+cb_wbl10 B_WBL10 VSS 1.2f
+cb_wbl11 B_WBL11 VSS 1.2f
+cb_wbl12 B_WBL12 VSS 1.2f
+cb_wbl13 B_WBL13 VSS 1.2f
+cb_wbl14 B_WBL14 VSS 1.2f
+cb_wbl15 B_WBL15 VSS 1.2f
+* read word lines: 10 um of wide metal1 strap from the decoder to the array's edge
+cb_rwl0 B_RWL0 VSS 2.5f
+cb_rwl1 B_RWL1 VSS 2.5f
+cb_rwl2 B_RWL2 VSS 2.5f
+cb_rwl3 B_RWL3 VSS 2.5f
+cb_rwl4 B_RWL4 VSS 2.5f
+cb_rwl5 B_RWL5 VSS 2.5f
+cb_rwl6 B_RWL6 VSS 2.5f
+cb_rwl7 B_RWL7 VSS 2.5f
+cb_rwld B_RWLD VSS 2.5f
+* boost and write word lines: 10 um of metal1 from the decoder to the array's edge
+cb_rwlb0 B_RWLB0 VSS 1.6f
+cb_rwlb1 B_RWLB1 VSS 1.6f
+cb_rwlb2 B_RWLB2 VSS 1.6f
+cb_rwlb3 B_RWLB3 VSS 1.6f
+cb_rwlb4 B_RWLB4 VSS 1.6f
+cb_rwlb5 B_RWLB5 VSS 1.6f
+cb_rwlb6 B_RWLB6 VSS 1.6f
+cb_rwlb7 B_RWLB7 VSS 1.6f
+cb_rwlbd B_RWLBD VSS 1.6f
+cb_wwl0 B_WWL0 VSS 1.6f
+cb_wwl1 B_WWL1 VSS 1.6f
+cb_wwl2 B_WWL2 VSS 1.6f
+cb_wwl3 B_WWL3 VSS 1.6f
+cb_wwl4 B_WWL4 VSS 1.6f
+cb_wwl5 B_WWL5 VSS 1.6f
+cb_wwl6 B_WWL6 VSS 1.6f
+cb_wwl7 B_WWL7 VSS 1.6f
+cb_wwld B_WWLD VSS 1.6f
 
 * control lines along the sense row and into both halves
 csae SAE VSS 25f
