@@ -6,7 +6,7 @@
 .ic v(xdut.act)=0
 
 * Dummy 1s start well above the written level. Reads pass only if every pulse writes its 1 from 0 V.
-.ic v(xdut.xarrt.xp0.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp1.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp2.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp3.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp4.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp5.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp6.xcd0.sn)={0.7*vdd} v(xdut.xarrt.xp7.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp0.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp1.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp2.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp3.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp4.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp5.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp6.xcd0.sn)={0.7*vdd} v(xdut.xarrb.xp7.xcd0.sn)={0.7*vdd}
+.ic v(xdut.xarrt.xp0_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp1_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp2_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp3_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp4_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp5_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp6_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp7_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp0_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp1_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp2_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp3_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp4_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp5_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp6_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp7_xcd0_sn)={0.7*vdd}
 
 .control
 set num_threads=1

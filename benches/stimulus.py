@@ -118,11 +118,11 @@ def initial_conditions(words):
         half, row = "tb"[addr >> 3], addr & 7
         for bit in range(16):
             level = f"{{{ONE_LEVEL}*vdd}}" if word >> bit & 1 else "0"
-            lines.append(f".ic v(xdut.xarr{half}.xp{bit // 2}.xc{row}{bit % 2}.sn)={level}")
+            lines.append(f".ic v(xdut.xarr{half}.xp{bit // 2}_xc{row}{bit % 2}_sn)={level}")
     for half in "tb":
         for bit in range(16):
             level = "0" if bit % 2 else f"{{{ONE_LEVEL}*vdd}}"
-            lines.append(f".ic v(xdut.xarr{half}.xp{bit // 2}.xcd{bit % 2}.sn)={level}")
+            lines.append(f".ic v(xdut.xarr{half}.xp{bit // 2}_xcd{bit % 2}_sn)={level}")
     first = next(iter(words.values()))
     lines += [f".ic v(q{bit})={'0' if first >> bit & 1 else '{vdd}'}" for bit in range(16)]
     return lines
