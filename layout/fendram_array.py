@@ -31,7 +31,7 @@ VIA3 = (70, 44)
 MET4 = (71, 20)
 PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 
-# cell pitch: the MIM plates set both
+# cell pitch, set by the MIM plates
 WIDTH = 3.44
 HEIGHT = 6.2
 COLUMNS = 16
@@ -40,8 +40,7 @@ ROWS = DATA_ROWS + 1
 
 # cell shapes, in um from the cell's lower left corner
 CELL = {
-    # read device M2, 0.84/0.3, source on RWL
-    DIFF: [(0.6, 0.2, 1.44, 1.6), (1.9, 1.25, 2.32, 3.35)],
+    DIFF: [(0.6, 0.2, 1.44, 1.6), (1.9, 1.25, 2.32, 3.35)],    # M2 0.84/0.3, M1 0.42/1
     POLY: [(0.47, 0.75, 2.03, 1.05), (1.77, 1.8, 2.45, 2.8), (1.3, 2.135, 1.9, 2.465)],
     NSDM: [(0.475, 0.075, 2.445, 3.475)],
     NPC: [(1.68, 0.715, 2.05, 1.085), (1.28, 2.115, 1.65, 2.485)],
@@ -110,7 +109,7 @@ CELL = {
     MET4: [(1.93, 2.03, 2.67, 4.5), (0.76, 4.335, 3.185, 5.07)],
 }
 
-# right-hand VSS bar: 1.34 um clear of the last boost capacitor, as Magic's capm.11 asks
+# VSS bar on the right edge, 1.34 um clear of the last boost capacitor (Magic's capm.11)
 VSS_BAR = (0.93, 1.93)
 # drawing order and colour of the picture
 PICTURE = [
