@@ -20,7 +20,7 @@ The storage node is the top plate of both capacitors, as in the schematic. It co
 
 ## Array
 
-Column 2k+1 is column 2k mirrored about their common edge, and the pairs repeat without a flip. Every cell boundary is therefore a mirror line, and the two columns of a pair, which the dummy row's pair switch shorts, see the same wiring on either side. Only the outer columns (0 and 15) have no neighbour on one side, and their RBLs carry 0.25 fF less wiring than the inner ones. Data row r lies at y = 6.2 um times r, counted from the sense side, and the dummy row is the farthest row. The VSS plates of all rows join in a metal3 bar on the right edge, 1.34 um clear of the last boost capacitor.
+Column 2k+1 is column 2k mirrored about their common edge, and the pairs repeat without a flip. Every cell boundary is therefore a mirror line, and the two columns of a pair, which the dummy row's pair switch shorts, see the same wiring on either side. Only the outer columns (0 and 15) have no neighbour on one side, and their RBLs carry 0.24 fF less wiring than the inner ones. Data row r lies at y = 6.2 um times r, counted from the sense side, and the dummy row is the farthest row. The VSS plates of all rows join in a metal3 bar on the right edge, 1.34 um clear of the last boost capacitor.
 
 | Port | Layer | Edge |
 |---|---|---|
@@ -37,23 +37,22 @@ signoff/fendram.toml lists fendram_array with its layout, so every whole-macro b
 
 ## Results
 
-The array's own sign-off, `signoff run signoff/fendram_array.toml` at commit 8d98fb0 (36 s of CPU, the planted fault included), is clean in DRC, matched in LVS and gives these RBL capacitances:
+The array's own sign-off, `signoff run signoff/fendram_array.toml` at commit bff733a (33 s of CPU, the planted fault included), is clean in DRC, matched in LVS and gives these RBL capacitances:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| rbl_cap, column 2 with its periphery (at most 30 fF) | 24.67 fF | 25.28 fF | 25.77 fF |
-| rbl_array_ff, column 4 alone | 17.68 fF | 18.40 fF | 16.90 fF |
+| rbl_cap, column 2 with its periphery (at most 30 fF) | 22.82 fF | 23.16 fF | 24.22 fF |
+| rbl_array_ff, column 4 alone | 15.84 fF | 16.28 fF | 15.36 fF |
 
-On the schematic of the array (`signoff sim signoff/fendram_array.toml rbl --corner tt --schematic`), with no wiring, the same figures are 11.77 fF and 4.79 fF. The extracted column carries about 11 fF of wiring, of which 3.6 fF is to VSS, 2.3 fF to its own WBL and 1.4 fF to the RBL of the next pair, and its read devices have drains of 0.46 um2 where the schematic assumed 0.24 um2.
+On the schematic of the array (`signoff sim signoff/fendram_array.toml rbl --corner tt --schematic`), with no wiring, the same figures are 11.77 fF and 4.79 fF. The extracted column carries about 11 fF of wiring, of which 3.6 fF is to VSS, 2.3 fF to its own WBL and 1.4 fF to the RBL of the neighbouring pair.
 
-The whole macro reads correctly on the extracted array. These runs used commit 8d98fb0 or 23c0cc5, which draw the same GDS and run the same benches:
+The whole macro reads correctly on the extracted array (commit bff733a):
 
 | Run | Figures | CPU time |
 |---|---|---|
-| `signoff sim signoff/fendram.toml split --corner tt` | split_mv 329.7, node_split_mv 333.6, bits_correct 160 | 11.2 min |
-| `signoff sim signoff/fendram.toml split --corner ss` | split_mv 257.1, node_split_mv 263.6, bits_correct 160 | 13.9 min |
-| `signoff sim signoff/fendram.toml split --corner fs` | split_mv 121.6, node_split_mv 116.0, bits_correct 160 | 10.4 min |
-| `signoff sim signoff/fendram.toml access --corner ss --at temp=-40` | t_clk_q_ns 5.29, bits_correct 112 | 7.7 min |
-| `signoff sim signoff/fendram.toml access --corner ss --at temp=85` | t_clk_q_ns 5.04, bits_correct 112 | 5.4 min |
+| `signoff sim signoff/fendram.toml split --corner tt` | split_mv 348.3, node_split_mv 372.9, bits_correct 160 | 11.6 min |
+| `signoff sim signoff/fendram.toml split --corner fs` | split_mv 136.0, node_split_mv 124.9, bits_correct 160 | 9.7 min |
+| `signoff sim signoff/fendram.toml access --corner ss --at temp=-40` | t_clk_q_ns 5.32, bits_correct 112 | 7.0 min |
+| `signoff sim signoff/fendram.toml access --corner ss --at temp=85` | t_clk_q_ns 5.04, bits_correct 112 | 5.5 min |
 
-The split at sense enable is about a third smaller than on the schematic with estimated wire loads (504, 394 and 188 mV at tt, ss and fs), because the data RBLs now carry their extracted wiring while the replica bitline in ip/fendram_replica.spice still carries none.
+The split at sense enable is about 30% smaller than on the schematic with estimated wire loads (504 mV at tt and 188 mV at fs), because the data RBLs now carry their extracted wiring while the replica bitline in ip/fendram_replica.spice still carries none.
