@@ -31,7 +31,7 @@ Column 2k+1 is column 2k mirrored about their common edge, and the pairs repeat 
 
 ## Sign-off
 
-signoff/fendram_array.toml checks fendram_cell and fendram_array in Magic's and KLayout's DRC, matches both against ip/fendram_array.spice in netgen, and extracts their capacitance. Its one row, rbl_cap, holds the RBL of an inner column (column 2) to the 30 fF budget. benches/rbl.sp loads that RBL with its periphery in the state before sense enable (precharge off, pair switch open, isolation off), adds the 1.4 fF route into the sense row from ip/fendram_wires.spice, holds every other bitline at VDD and measures the capacitance in a 1 MHz AC run. It also prints the capacitance of column 4 alone (rbl_array_ff). The replica cells in ip/fendram_replica.spice use the schematic fendram_cell, which LVS holds to the drawn one.
+signoff/fendram_array.toml checks fendram_cell and fendram_array in Magic's and KLayout's DRC, matches both against ip/fendram_array.spice in netgen, and extracts their capacitance. Its one row, rbl_cap, holds the RBL of an inner column (column 2) to the 30 fF budget. benches/rbl.sp loads that RBL with its periphery in the state before sense enable (precharge off, pair switch open, isolation off), adds the 1.4 fF route into the sense row from ip/fendram_wires.spice, holds every other bitline at VDD and measures the capacitance in a 1 MHz AC run. It also prints the capacitance of column 4 alone (rbl_array_ff). The replica cells in ip/fendram_replica.spice use the schematic fendram_cell, which LVS holds to the drawn one. The planted fault tests/faults/missing_rbl_via.patch leaves the RBL via out of the cell, and LVS must catch it.
 
 signoff/fendram.toml lists fendram_array with its layout, so every whole-macro bench simulates the extracted array. ip/fendram_wires.spice keeps only the routes outside it.
 
