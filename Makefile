@@ -9,19 +9,23 @@ JOBS := $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 3145
 endif
 CONFIG = signoff/fendram.toml
 
-.PHONY: all stimulus sizing march crossings test pytest signoff pending clean
+.PHONY: all stimulus layout sizing march crossings test pytest signoff pending clean
 
-all: stimulus
+all: stimulus layout
 
 stimulus:
 	$(PYTHON) benches/stimulus.py
 	$(PYTHON) benches/retention_stimulus.py
 
+# array GDS under build/gds and its picture in doc/
+layout:
+	$(PYTHON) layout/fendram_array.py
+
 sizing:
 	$(PYTHON) sizing/sweep.py
 
 # checkerboard and its inverse over the whole macro at the typical corner
-march: stimulus
+march: stimulus layout
 	$(SIGNOFF) sim $(CONFIG) march --corner tt
 
 # each block's shortest bench at the crossings of the ranges, outside CI
@@ -29,7 +33,7 @@ CROSSINGS = crossings/fendram_crossings.toml
 CROSSING_CORNERS = ss_hot,ff_low_supply,fs,ff_cap_high,ss_cap_low
 CROSSING_JOBS ?= 2
 
-crossings: stimulus
+crossings: stimulus layout
 	$(PYTHON) crossings/decks.py build/crossings
 	@$(PYTHON) .ci/cputime.py watch $$$$ build/crossings/cputime.jsonl & sampler=$$!; status=0; \
 	echo "signoff sim offset at $(CROSSING_CORNERS)"; \
@@ -46,7 +50,7 @@ crossings: stimulus
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimulus
+signoff: stimulus layout
 	@test -n "$(JOBS)" || { echo "JOBS is empty: no MemAvailable in /proc/meminfo, so give JOBS=N"; exit 1; }
 	@echo "signoff with $(JOBS) runs at once"
 	@for config in signoff/*.toml; do \
