@@ -54,10 +54,13 @@ xf8 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
 xf9 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
 xf10 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
 
-* estimated word-line wire of a row, as in fendram_wires
-cwire_rwlr RWLR VSS 20f
-cwire_rwlbr RWLBR VSS 13f
-cwire_wwlr WWLR VSS 13f
+* word-line wire of a row: the drawn array's extracted row and 10 um of route from the decoder
+cwire_rwlr RWLR VSS 15.8f
+cwire_rwlbr RWLBR VSS 16.2f
+cwire_wwlr WWLR VSS 16.5f
+
+* bitline wire: the drawn array's extracted RBL wiring and the route into the sense row
+cwire_rblr RBLR VSS 12.4f
 
 * idle cells, so the bitline carries nine read-device drains as a real RBL does
 xl0 VDD RBLR VSS VDD VSS VSS fendram_cell
