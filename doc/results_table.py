@@ -11,9 +11,20 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 
+# what each bench simulates: the whole macro on the drawn array's extraction, or schematic slices
+NETLISTS = {
+    "march": "extracted array", "access": "extracted array", "split": "extracted array",
+    "wake": "extracted array", "power": "extracted array", "clear": "extracted array",
+    "rbl": "extracted array", "retention": "schematic slice", "cold_read": "schematic slice",
+    "offset": "schematic sense pair",
+}
 
-def rows(limits):
-    return tomllib.loads(Path(limits).read_text())["spec"]
+
+def rows(*limits):
+    found = []
+    for path in limits:
+        found += tomllib.loads(Path(path).read_text()).get("spec", [])
+    return found
 
 
 def worst(row, values):
@@ -33,18 +44,27 @@ def limit(row):
     return text + (f" {row['unit']}" if "unit" in row else "") + (" (stretch)" if row.get("stretch") else "")
 
 
-def table(limits, values_csv, run):
+def netlist(row):
+    bench = row["figure"].split(".")[0]
+    return NETLISTS.get(bench, "not built")
+
+
+def table(limits, values, run):
+    """Limits and values are a path each, or lists of paths."""
+    limits = [limits] if isinstance(limits, (str, Path)) else limits
+    values = [values] if isinstance(values, (str, Path)) else values
     found = {}
-    for entry in csv.DictReader(Path(values_csv).open()):
-        corner = re.match(r"\w+", entry["where"])[0]
-        found.setdefault((entry["row"], corner), []).append(float(entry["value"]))
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
-    for row in rows(limits):
+    for path in values:
+        for entry in csv.DictReader(Path(path).open()):
+            corner = re.match(r"\w+", entry["where"])[0]
+            found.setdefault((entry["row"], corner), []).append(float(entry["value"]))
+    lines = ["| Row | Limit | Netlist | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
+    for row in rows(*limits):
         cells = []
         for corner in CORNERS:
             values = found.get((row["name"], corner))
             cells.append(f"{worst(row, values):.4g}" if values else "")
-        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + " |")
+        lines.append(f"| {row['name']} | {limit(row)} | {netlist(row)} | " + " | ".join(cells) + " |")
     lines.append("")
     lines.append(f"Figures from {run}. An empty cell is a corner where the row was not run or gave no value.")
     return "\n".join(lines)
@@ -52,5 +72,5 @@ def table(limits, values_csv, run):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        sys.exit("usage: results_table.py LIMITS VALUES_CSV RUN")
-    print(table(*sys.argv[1:]))
+        sys.exit("usage: results_table.py LIMITS[,LIMITS...] VALUES_CSV[,VALUES_CSV...] RUN")
+    print(table(sys.argv[1].split(","), sys.argv[2].split(","), sys.argv[3]))

@@ -60,3 +60,17 @@ def test_garbled_values_fail(tmp_path):
 def test_a_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         results_table.table(CASES / "results_limits.toml", tmp_path / "none.csv", "run")
+
+
+def test_rows_and_values_come_from_several_files(tmp_path):
+    first = write(tmp_path, ["delay,tt,4.0,ns,schematic"])
+    second = tmp_path / "more.csv"
+    second.write_text("row,where,value,unit,netlist\nsplit,ff,55.0,mV,layout\n")
+    text = results_table.table([CASES / "results_limits.toml"], [first, second], "run")
+    assert cell(text, "delay", "tt") == "4" and cell(text, "split", "ff") == "55"
+
+
+def test_each_row_names_the_netlist_of_its_bench():
+    assert results_table.netlist({"figure": "split.split_mv"}) == "extracted array"
+    assert results_table.netlist({"figure": "retention.errors"}) == "schematic slice"
+    assert results_table.netlist({"figure": "model.p_standby_uw"}) == "not built"
