@@ -3,12 +3,13 @@
 
 import csv
 import re
-import statistics
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+from results_table import limit, worst  # noqa: E402
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -27,23 +28,6 @@ def rows_of(config):
     for included in [includes] if isinstance(includes, str) else includes:
         rows += rows_of(included)
     return rows + data.get("spec", [])
-
-
-def limit(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    text = " and ".join(parts) if row.get("min") != row.get("max") else f"exactly {row['min']:g}"
-    return text + (f" {row['unit']}" if "unit" in row else "") + (" (stretch)" if row.get("stretch") else "")
-
-
-def worst(row, values):
-    if row.get("statistic") == "sigma":
-        # signoff writes one sigma for each corner
-        return statistics.pstdev(values) if len(values) > 1 else values[0]
-    return min(values) if "min" in row and "max" not in row else max(values)
 
 
 def verdict(row, value):

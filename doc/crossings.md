@@ -77,7 +77,7 @@ A whole-macro run holds about 2.7 GB. In an earlier run (commit d59fbe5, with th
 
 ## Failure at ff_cap_high
 
-The clear bench printed clear_mv = 119.28 mV at ff_cap_high, against 100 mV. The written data row's WWL rises 0.14 ns after the far dummy WWL that times the end of the clear, and with the high MIM corner its storage nodes fall with a time constant of about 0.29 ns, so a node that starts at 0.7 VDD is still at 119 mV when CLR falls. The far dummy row of the same pulse ends at 75 mV. A copy of the run with the wire loads at nominal gave 119.25 mV and one with the MIM at nominal and the wires high gave 82.50 mV, so the MIM corner is the cause. doc/notes/clear-window-cap-high.md has the waveforms and the options for a fix. The circuit is unchanged and the case is listed in signoff/pending.
+The clear bench printed clear_mv = 119.28 mV at ff_cap_high, against 100 mV. The written data row's WWL rises 0.14 ns after the far dummy WWL that times the end of the clear, and with the high MIM corner its storage nodes fall with a time constant of about 0.29 ns, so a node that starts at 0.7 VDD is still at 119 mV when CLR falls. The far dummy row of the same pulse ends at 75 mV. A copy of the run with the wire loads at nominal gave 119.25 mV and one with the MIM at nominal and the wires high gave 82.50 mV, so the MIM corner is the cause. doc/notes/clear-window-cap-high.md has the waveforms and the options for a fix. The clear has since been given a third delay cell, which brought this case to 45.3 mV (doc/notes/clear-window-cap-high.md).
 
 ## Not run
 

@@ -22,4 +22,4 @@ By the same time constant, a cell that holds a real written 1 (0.95 V at this co
 
 ## Fix
 
-Not made yet. The clear's end can be triggered from the later of the data row's WWL and the far dummy WWL, which removes the 0.14 ns that the data row loses, or the clear can be given a third delay cell (about 0.27 ns at ff, 85 C). A third cell also lengthens the clear at ss, -40 C by about 0.6 ns, which the write pulse must then give back so that the time for writing a 1 stays near 2 ns at ss.
+The clear now has a third clkdlybuf4s50 cell (about 0.27 ns at ff, 85 C and 0.63 ns at ss, -40 C), and the write pulse has one cell more to give that time back, so that the time for writing a 1 stays near 2 ns at ss. The replica's clear and the wake pulse follow. On the netlists of commit 21fcc2b, `signoff sim crossings/fendram_crossings.toml crossing_clear --corner ff_cap_high,ss_hot` gave 45.3 mV at ff_cap_high and 28.0 mV at ss_hot, and the locked clear row gave 7.7 mV at ff and -4.8 mV at ss (`signoff sim signoff/fendram.toml clear`). Ending the clear from the later of the two word lines was not tried. The tables of doc/crossings.md are those of the run before the fix.
