@@ -92,9 +92,9 @@ xmtp TRIP RBLR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xmtn TRIP RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * fallback: a replica that lost its charge (power-up) still ends the cycle, late
-* Eight clkdlybuf4s50 cells (5.0 ns at ss, -40 C, 2.2 ns at ff, 85 C), about 1.5 times the path
-* from ACT to the replica's tap at both. Ten dlygate4sd3 cells came within 0.01 ns of the replica's
-* own SAE at ss, -40 C, because that cell is faster there than at tt.
+* Eight clkdlybuf4s50 cells (5.0 ns at ss, -40 C, 2.2 ns at ff, 85 C), 1.5 times the 3.4 ns
+* from ACT to the replica's tap at ss, -40 C. Ten dlygate4sd3 cells came within 0.01 ns of the
+* replica's own SAE there, because that cell is faster at ss, -40 C than at tt.
 * The falling clock edge, tried in its place, ended the pulse chain after the next rising edge.
 xto1 ACT VSS VSS VDD VDD TO1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xto2 TO1 VSS VSS VDD VDD TO2 sky130_fd_sc_hd__clkdlybuf4s50_1
