@@ -13,6 +13,7 @@ from pathlib import Path
 
 TICK = os.sysconf("SC_CLK_TCK")
 BUDGET_MINUTES = 200
+EXIT_POLLS, EXIT_WAIT = 5, 0.05
 
 
 class SampleError(Exception):
@@ -59,10 +60,13 @@ def folder_of(proc, pid, state):
             return folder
         environment = (proc / pid / "environ").read_bytes().split(b"\0")
     except (FileNotFoundError, ProcessLookupError):
-        # a process that exits between two reads loses its folder first
-        found = read_stat(proc, pid)
-        if found is None or found[1] == "Z":
-            return None
+        # A process that is exiting loses its folder before its stat entry shows it as a zombie,
+        # so give it a few polls to finish before calling the folder missing.
+        for _ in range(EXIT_POLLS):
+            found = read_stat(proc, pid)
+            if found is None or found[1] in ("Z", "X"):
+                return None
+            time.sleep(EXIT_WAIT)
         raise SampleError(f"{proc / pid} has no working directory") from None
     except OSError as error:
         raise SampleError(f"{proc / pid}: {error}") from None

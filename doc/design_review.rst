@@ -133,28 +133,28 @@ The first whole-macro netlists were reviewed by reading them and by short simula
    * - 13
      - CLR toggled in every cycle, about 0.6 pJ a cycle.
      - medium
-     - CLR is gated by WR and held by P3, so it moves only in write and refresh cycles.
-     - power bench at tt. p_active is still missed (0.681 mW in the .ci/run of commit 4d555c9), because the later repairs added more than the clear saved (doc/notes/active-power.md).
+     - CLR is gated by WR and held by P3, so it moves only in write and refresh cycles. The sense amplifiers, their enables and the bitline precharge also move only in reads and refreshes, and the replica's fallback chain is two cells shorter (doc/notes/active-power.md).
+     - power bench and row p_active at tt: P_ACTIVE in the .ci/run of commit 13d3258, on the extracted array. The 0.45 mW aimed at is not reached.
    * - 14
      - The standard-Vt isolation pfets stopped passing below about 1.1 V at ss, -40 C, so the sense nodes held 58 to 79 mV of an RBL split of 260 to 320 mV.
      - high
      - Low-Vt transmission-gate isolation, and the latch's cross pfets behind a header that opens at sense enable (doc/notes/sense-isolation.md).
-     - split bench, which prints the split at the sense nodes (node_split_mv) beside the RBL split: 410 mV at ss and 168 mV at fs, at worst, in the .ci/run of commit 4d555c9.
+     - split bench, which prints the split at the sense nodes (node_split_mv) beside the RBL split: 351.3 mV at ss and 137.6 mV at fs, at worst, in the .ci/run of commit 13d3258, on the extracted array.
    * - 15
      - A whole-macro bench resolved a latch by the simulator's step, not by the circuit, with device bypass on.
      - medium
-     - The offset search runs with device bypass off. The whole-macro decisions keep a split far above the latch offset.
-     - offset bench; split bench (split_mv and node_split_mv).
+     - The offset search runs with device bypass off. The split bench runs without it too, because with bypass a read device at sf, -40 C once stopped discharging its RBL halfway (doc/notes/split-bypass.md). The other whole-macro benches keep bypass and say so in their decks, because every latch input of the split bench stays above 100 mV.
+     - offset bench; split bench: smallest latch input (node_split_mv) 137.6 mV at fs and 351.3 mV at ss in the .ci/run of commit 13d3258.
    * - 16
      - Clock to Q was 6.11 to 6.71 ns at ss, -40 C.
      - high
      - Per-half read enables that go straight into the decode gates, a trim tap select of two gate levels after a static one-hot decode, the replica row matched to a data row, and an output set-reset latch that follows the resolved sense latch (doc/notes/replica-row.md, doc/notes/sense-output-stage.md).
-     - access bench and row t_access: 5.23 ns at -40 C and 5.00 ns at 85 C in the .ci/run of commit 4d555c9.
+     - access bench and row t_access: 5.35 ns at -40 C and 5.11 ns at 85 C in the .ci/run of commit 13d3258, on the extracted array.
    * - 17
      - The first read after SLEEP took its SAE from the fallback delay and was wrong at ss, sf and fs.
      - high
      - The replica cells are rewritten by a pulse as soon as SLEEP falls, and the fallback uses clkdlybuf4s50 cells, which stay slower than the replica at every corner (doc/notes/replica-fallback.md).
-     - wake bench at every corner, starting with the replica at 0 V: 24.6 ns at worst, at ss, in the .ci/run of commit 4d555c9.
+     - wake bench at every corner, starting with the replica at 0 V: 24.7 ns at worst, at ss, in the .ci/run of commit 13d3258.
    * - 18
      - CI did not fit a machine with 2 cores.
      - medium

@@ -162,6 +162,16 @@ def test_a_process_that_ends_while_its_folder_is_read(tmp_path, monkeypatch, ali
             cputime.folder_of(proc, "40", "R")
 
 
+def test_a_process_that_loses_its_folder_while_exiting_is_skipped(tmp_path, monkeypatch):
+    print("/proc/40/cwd is gone while stat still says R, and says Z at the next poll")
+    proc, folder = tmp_path / "proc", run_folder(tmp_path, "fendram", "march", "tt")
+    entry = fake_process(proc, 40, folder)
+    (entry / "cwd").unlink()
+    states = iter(["R", "Z"])
+    monkeypatch.setattr(cputime, "read_stat", lambda proc, pid: ("ngspice", next(states), 1, 1.0, 100))
+    assert cputime.folder_of(proc, "40", "R") is None
+
+
 def test_a_command_bench_is_placed_by_its_signoff_dir(tmp_path):
     proc, folder = tmp_path / "proc", run_folder(tmp_path, "fendram", "model", "ff_85")
     entry = fake_process(proc, 40, tmp_path)
