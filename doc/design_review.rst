@@ -124,7 +124,7 @@ The first whole-macro netlists were reviewed by reading them and by short simula
      - At ss, -40 C the clear window ended 0.2 to 0.58 ns before the row and dummy WWLs rose, so no cell was cleared, a dummy 1 sat above a data 1 and 0xFFFF read as 0x0000 or 0xAAAA.
      - high
      - The clear ends three clkdlybuf4s50 cells (1.9 ns at ss, -40 C) after the far dummy WWL has risen, and the replica's clear ends the same way after its own WWL (doc/notes/clear-window.md). The third cell came with the crossing at ff with the MIM high (doc/crossings.md).
-     - clear bench and row clear (at most 100 mV at every corner; 54.9 mV at worst, at fs, in the .ci/run of commit 4d555c9), and the fault clear_from_pulse_start, which fails that row (1382 mV at ff in a copy of the project).
+     - clear bench and row clear (at most 100 mV at every corner; 36.3 mV at worst, at fs, in the .ci/run of commit 13d3258, on the extracted array), the crossing of ff with the MIM high (45.3 mV, doc/crossings.md), and the fault clear_from_pulse_start, which fails that row in the same run.
    * - 12
      - RDEN and RRDEN rose again at the end of every read, because SAE fell before ACTD, so the row was read a second time while the precharge started.
      - high
@@ -134,7 +134,7 @@ The first whole-macro netlists were reviewed by reading them and by short simula
      - CLR toggled in every cycle, about 0.6 pJ a cycle.
      - medium
      - CLR is gated by WR and held by P3, so it moves only in write and refresh cycles. The sense amplifiers, their enables and the bitline precharge also move only in reads and refreshes, and the replica's fallback chain is two cells shorter (doc/notes/active-power.md).
-     - power bench and row p_active at tt: P_ACTIVE in the .ci/run of commit 13d3258, on the extracted array. The 0.45 mW aimed at is not reached.
+     - power bench and row p_active at tt: 0.585 mW in the .ci/run of commit 13d3258, on the extracted array. The 0.45 mW aimed at is not reached.
    * - 14
      - The standard-Vt isolation pfets stopped passing below about 1.1 V at ss, -40 C, so the sense nodes held 58 to 79 mV of an RBL split of 260 to 320 mV.
      - high
@@ -159,7 +159,7 @@ The first whole-macro netlists were reviewed by reading them and by short simula
      - CI did not fit a machine with 2 cores.
      - medium
      - A march of 64 active cycles, a split of 20, a power run of 16, the decoder and bitline gates written with one device per stack position (3,720 MOSFETs in the macro against 4,572), the Q loads of the host's first gate, data registers clocked only in writes, and a CPU report in CI.
-     - .ci/run prints each run's CPU time, each bench's and the total. The run of commit 4d555c9 took 323 CPU-minutes, so the budget is still missed and stands in signoff/pending.
+     - .ci/run prints each run's CPU time, each bench's and the total. The run of commit 13d3258 took 396 CPU-minutes, up from 323 for commit 4d555c9 with the extracted array and the split bench without bypass, so the budget is still missed and stands in signoff/pending.
    * - 19
      - The trim's 0.64 us steps reach only 163 us, far short of a typical part's retention at 85 C.
      - medium

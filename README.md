@@ -70,36 +70,39 @@ A chain of delay cells from SAE then times the write pulse, which is the same fo
 
 ## Results
 
-The table holds every row of the locked limits and the project's own row clear, with the figure at each corner where it was run, from the netlists in ip/ as schematics with the estimated wire loads of ip/fendram_wires.spice. Nothing is drawn or extracted yet.
+The table holds every row of the locked limits, the project's own rows (clear, cold_mismatch_read and aged_reference) and the array's row rbl_cap, with the figure at each corner where it was run. The Netlist column says what the row's bench simulates. Every whole-macro bench simulates the drawn array's extracted netlist with the other blocks as schematics and their estimated wire loads, the slice benches simulate the schematic column pair, and the offset bench one schematic sense pair.
 
-| Row | Limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| march_tt | exactly 512 | 512 |  |  |  |  |
-| march | exactly 512 | 512 | 512 | 512 | 512 | 512 |
-| t_access | at most 6 ns |  | 5.232 |  |  |  |
-| retention_10us | at most 0 |  |  | 0 |  |  |
-| retention_bits | at least 32 |  |  | 32 |  |  |
-| bl_split | at least 20 mV | 504.1 | 394 | 574.6 | 469.5 | 188 |
-| sa_offset_sigma | at most 10 mV (stretch) | 6.936 | 6.842 | 6.851 | 6.704 | 6.774 |
-| t_wake | at most 40 ns | 22.61 | 24.62 | 21.94 | 23.71 | 23.64 |
-| p_active | at most 0.6 mW | 0.6806 |  |  |  |  |
-| p_standby | at most 10 uW |  |  |  |  |  |
-| model_retention | at most 20 % |  |  |  |  |  |
-| trim_bench | at most 0 |  |  |  |  |  |
-| trim_period | at most 20 ns |  |  |  |  |  |
-| trim_derate | at least 5 % |  |  |  |  |  |
-| trim_setup_slack | at least 0 ns |  |  |  |  |  |
-| trim_hold_slack | at least 0 ns |  |  |  |  |  |
-| trim_route | at most 0 |  |  |  |  |  |
-| t_access_4ns | at most 4 ns (stretch) |  | 5.232 |  |  |  |
-| retention_40us | at most 0 (stretch) |  |  | 0 |  |  |
-| clear | at most 100 mV | 22.43 | -1.13 | 40.66 | 7.76 | 54.91 |
+| Row | Limit | Netlist | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|---|
+| march_tt | exactly 512 | extracted array | 512 |  |  |  |  |
+| march | exactly 512 | extracted array | 512 | 512 | 512 | 512 | 512 |
+| t_access | at most 6 ns | extracted array |  | 5.355 |  |  |  |
+| retention_10us | at most 0 | schematic slice |  |  | 0 |  |  |
+| retention_bits | at least 32 | schematic slice |  |  | 32 |  |  |
+| bl_split | at least 20 mV | extracted array | 406.2 | 325.4 | 453.7 | 547.5 | 142.6 |
+| sa_offset_sigma | at most 10 mV (stretch) | schematic sense pair | 6.936 | 6.842 | 6.851 | 6.704 | 6.774 |
+| t_wake | at most 40 ns | extracted array | 22.68 | 24.69 | 21.89 | 23.74 | 23.81 |
+| p_active | at most 0.6 mW | extracted array | 0.5848 |  |  |  |  |
+| p_standby | at most 10 uW | not built |  |  |  |  |  |
+| model_retention | at most 20 % | not built |  |  |  |  |  |
+| trim_bench | at most 0 | not built |  |  |  |  |  |
+| trim_period | at most 20 ns | not built |  |  |  |  |  |
+| trim_derate | at least 5 % | not built |  |  |  |  |  |
+| trim_setup_slack | at least 0 ns | not built |  |  |  |  |  |
+| trim_hold_slack | at least 0 ns | not built |  |  |  |  |  |
+| trim_route | at most 0 | not built |  |  |  |  |  |
+| t_access_4ns | at most 4 ns (stretch) | extracted array |  | 5.355 |  |  |  |
+| retention_40us | at most 0 (stretch) | schematic slice |  |  | 0 |  |  |
+| clear | at most 100 mV | extracted array | 23.89 | 11.19 | 15.69 | 2.53 | 36.29 |
+| cold_mismatch_read | at most 0 | schematic slice |  | 0 |  | 0 |  |
+| aged_reference | at most 0 | schematic slice |  |  | 0 |  |  |
+| rbl_cap | at most 30 fF | extracted array | 22.82 | 23.16 | 24.22 |  |  |
 
-Figures from the .ci/run of commit 4d555c9 on a clean clone (signoff 1.6c, schematic netlists with estimated wire loads). An empty cell is a corner where the row was not run or gave no value.
+Figures from the .ci/run of commit 13d3258 on a clean clone (signoff 1.6c). An empty cell is a corner where the row was not run or gave no value.
 
-The same run read the access bench's 112 bits correctly at ss at both temperatures (t_access 5.23 ns at -40 C and 5.00 ns at 85 C), and the split bench printed a split at the sense nodes of 168 mV at fs and 410 mV at ss. The goal sense_margin_mv (bl_split less four offset sigmas) was 160 mV. The planted fault clear_from_pulse_start failed the clear row, as it must. The run ended SIGNOFF OPEN: p_active is missed at 0.681 mW, and every other open row is a part that is not built yet. It took 66 minutes on 8 cores and 323 CPU-minutes, against the 200 that CI may take. signoff/pending lists all of these with their reasons.
+The same run read the access bench's 112 bits correctly at ss at both temperatures (t_access 5.35 ns at -40 C and 5.11 ns at 85 C). The split bench printed a smallest latch input (node_split_mv) of 137.6 mV at fs and 351.3 mV at ss, and the goal sense_margin_mv (bl_split less four offset sigmas) was 114.9 mV. The cold-mismatch row's smallest latch input was 50.1 mV at ss and 210.4 mV at sf, and the aged-reference reads kept a smallest split of 599.9 mV at ff. The planted faults clear_from_pulse_start (the clear row) and missing_rbl_via (the array's LVS) were both caught. signoff/fendram.toml ended SIGNOFF OPEN, with only the rows of the model and the trim logic open, and signoff/fendram_array.toml ended SIGNOFF PASS: Magic DRC clean, netgen LVS matched and rbl_cap within its 30 fF. The run took 71 minutes with 7 runs at once and 396 CPU-minutes, against the 200 that CI may take. Its CPU sampler then failed on a process that was exiting, which .ci/cputime.py now waits for. signoff/pending lists every open item with its reason.
 
-The table is generated by doc/results_table.py from the run's values.csv.
+The table is generated by doc/results_table.py from the run's values.csv files.
 
 ## Running it
 

@@ -30,21 +30,23 @@ The table gives the CPU time of `signoff sim signoff/fendram.toml BENCH --corner
 | access | | 11.3 min, both temperatures | | | |
 | power | 7.5 min | | | | |
 
-The .ci/run of commit 4d555c9 on a clean clone took 66 minutes on 8 cores and 323 CPU-minutes, which its sampler filed as follows.
+The .ci/run of commit 4d555c9 on a clean clone took 66 minutes on 8 cores and 323 CPU-minutes. The .ci/run of commit 13d3258, with the extracted array in every whole-macro bench and the split bench without device bypass, took 71 minutes with 7 runs at once and 396 CPU-minutes, which its sampler filed as follows.
 
-| Bench | Runs | CPU-minutes |
-|---|---|---|
-| march | 5 | 156.5 |
-| split | 5 | 48.3 |
-| retention | 40 | 31.9 |
-| clear | 5 | 17.9 |
-| fault clear_from_pulse_start | 5 | 15.8 |
-| wake | 5 | 15.5 |
-| offset | 150 | 15.0 |
-| access | 2 | 10.6 |
-| power | 1 | 7.3 |
-| pytest and other processes | | 4.5 |
+| Bench | Runs | CPU-minutes, 4d555c9 | CPU-minutes, 13d3258 |
+|---|---|---|---|
+| march | 5 | 156.5 | 180.9 |
+| split | 5 | 48.3 | 77.2 |
+| retention | 40 | 31.9 | 35.0 |
+| clear | 5 | 17.9 | 18.2 |
+| fault clear_from_pulse_start | 5 | 15.8 | 17.3 |
+| wake | 5 | 15.5 | 16.8 |
+| offset | 150 | 15.0 | 15.1 |
+| access | 2 | 10.6 | 12.8 |
+| cold_read | 40 | | 8.7 |
+| power | 1 | 7.3 | 7.8 |
+| array DRC, LVS and extraction | | | under 0.5 |
+| pytest and other processes | | 4.5 | 6.6 |
 
-The march alone takes about 160 CPU-minutes. Each active cycle costs 20 to 35 s of CPU, of which about 68% is the evaluation of the devices (ngspice's `rusage` on a four-cycle probe at tt), and bypass saves only a third of that, because most devices move in every cycle. The march at sf ran past the bench's former limit of 40 minutes, so the limit is now 120.
+The march alone takes about 180 CPU-minutes. Each active cycle costs 20 to 35 s of CPU, of which about 68% is the evaluation of the devices (ngspice's `rusage` on a four-cycle probe at tt), and bypass saves only a third of that, because most devices move in every cycle. The march at sf ran past the bench's former limit of 40 minutes, so the limit is now 120.
 
-Every run at sf starts from a false operating point. ngspice's dynamic gmin stepping fails and true gmin stepping ends on a solution in which the clock buffer's output sits at 0.76 V with its input at 0 V and VDD supplies about 1 A. The transient recovers and every figure at sf was correct, but each run at sf costs several CPU-minutes more than at ss. The cause is not found yet.
+Every run at sf starts from a false operating point. ngspice's dynamic gmin stepping fails and true gmin stepping ends on a solution in which the clock buffer's output sits at 0.76 V with its input at 0 V and VDD supplies about 1 A. The transient recovers and every figure at sf was correct, but each run at sf costs several CPU-minutes more than at ss. doc/notes/sf-operating-point.md traces it to true gmin stepping and records what was tried.
