@@ -55,4 +55,4 @@ The whole macro reads correctly on the extracted array (commit bff733a):
 | `signoff sim signoff/fendram.toml access --corner ss --at temp=-40` | t_clk_q_ns 5.32, bits_correct 112 | 7.0 min |
 | `signoff sim signoff/fendram.toml access --corner ss --at temp=85` | t_clk_q_ns 5.04, bits_correct 112 | 5.5 min |
 
-The split at sense enable is about 30% smaller than on the schematic with estimated wire loads (504 mV at tt and 188 mV at fs), because the data RBLs now carry their extracted wiring while the replica bitline in ip/fendram_replica.spice still carries none.
+In those runs the split at sense enable was about 30% smaller than on the schematic with estimated wire loads (504 mV at tt and 188 mV at fs), because the data RBLs carried their extracted wiring while the replica bitline in ip/fendram_replica.spice carried none. The replica bitline and row wires now carry the extracted figures (12.4 fF on RBLR), and the .ci/run of commit 983757a gave split_mv 406.2 at tt and 142.6 at fs, and t_clk_q_ns 5.35 at ss, -40 C.
