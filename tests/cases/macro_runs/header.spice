@@ -1,0 +1,3 @@
+* header of a test deck
+.temp 27
+.param vdd=1.8

@@ -1,0 +1,3 @@
+* a subcircuit without its end
+.subckt fendram_sense A B
+xa A B fendram_sense_pair
