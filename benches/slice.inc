@@ -27,69 +27,70 @@ xload1 Q1 VSS VSS VDD VDD LOAD1 sky130_fd_sc_hd__inv_1
 cq0 Q0 VSS 15f
 cq1 Q1 VSS 15f
 
-* wire loads of the floorplan
-ct_rbl0 T_RBL0 VSS 6f
-ct_rbl1 T_RBL1 VSS 6f
-ct_wbl0 T_WBL0 VSS 5f
-ct_wbl1 T_WBL1 VSS 5f
-ct_rwl0 T_RWL0 VSS 20f
-ct_rwl1 T_RWL1 VSS 20f
-ct_rwl2 T_RWL2 VSS 20f
-ct_rwl3 T_RWL3 VSS 20f
-ct_rwl4 T_RWL4 VSS 20f
-ct_rwl5 T_RWL5 VSS 20f
-ct_rwl6 T_RWL6 VSS 20f
-ct_rwl7 T_RWL7 VSS 20f
-ct_rwld T_RWLD VSS 20f
-ct_rwlb0 T_RWLB0 VSS 13f
-ct_rwlb1 T_RWLB1 VSS 13f
-ct_rwlb2 T_RWLB2 VSS 13f
-ct_rwlb3 T_RWLB3 VSS 13f
-ct_rwlb4 T_RWLB4 VSS 13f
-ct_rwlb5 T_RWLB5 VSS 13f
-ct_rwlb6 T_RWLB6 VSS 13f
-ct_rwlb7 T_RWLB7 VSS 13f
-ct_rwlbd T_RWLBD VSS 13f
-ct_wwl0 T_WWL0 VSS 13f
-ct_wwl1 T_WWL1 VSS 13f
-ct_wwl2 T_WWL2 VSS 13f
-ct_wwl3 T_WWL3 VSS 13f
-ct_wwl4 T_WWL4 VSS 13f
-ct_wwl5 T_WWL5 VSS 13f
-ct_wwl6 T_WWL6 VSS 13f
-ct_wwl7 T_WWL7 VSS 13f
-ct_wwld T_WWLD VSS 13f
-cb_rbl0 B_RBL0 VSS 6f
-cb_rbl1 B_RBL1 VSS 6f
-cb_wbl0 B_WBL0 VSS 5f
-cb_wbl1 B_WBL1 VSS 5f
-cb_rwl0 B_RWL0 VSS 20f
-cb_rwl1 B_RWL1 VSS 20f
-cb_rwl2 B_RWL2 VSS 20f
-cb_rwl3 B_RWL3 VSS 20f
-cb_rwl4 B_RWL4 VSS 20f
-cb_rwl5 B_RWL5 VSS 20f
-cb_rwl6 B_RWL6 VSS 20f
-cb_rwl7 B_RWL7 VSS 20f
-cb_rwld B_RWLD VSS 20f
-cb_rwlb0 B_RWLB0 VSS 13f
-cb_rwlb1 B_RWLB1 VSS 13f
-cb_rwlb2 B_RWLB2 VSS 13f
-cb_rwlb3 B_RWLB3 VSS 13f
-cb_rwlb4 B_RWLB4 VSS 13f
-cb_rwlb5 B_RWLB5 VSS 13f
-cb_rwlb6 B_RWLB6 VSS 13f
-cb_rwlb7 B_RWLB7 VSS 13f
-cb_rwlbd B_RWLBD VSS 13f
-cb_wwl0 B_WWL0 VSS 13f
-cb_wwl1 B_WWL1 VSS 13f
-cb_wwl2 B_WWL2 VSS 13f
-cb_wwl3 B_WWL3 VSS 13f
-cb_wwl4 B_WWL4 VSS 13f
-cb_wwl5 B_WWL5 VSS 13f
-cb_wwl6 B_WWL6 VSS 13f
-cb_wwl7 B_WWL7 VSS 13f
-cb_wwld B_WWLD VSS 13f
+* wire loads of the floorplan, at the kit's metal capacitance of the corner's cap key
+.param wire_scale = {sky130_fd_pr__model__cap_vpp_finger__cor}
+ct_rbl0 T_RBL0 VSS {6f * wire_scale}
+ct_rbl1 T_RBL1 VSS {6f * wire_scale}
+ct_wbl0 T_WBL0 VSS {5f * wire_scale}
+ct_wbl1 T_WBL1 VSS {5f * wire_scale}
+ct_rwl0 T_RWL0 VSS {20f * wire_scale}
+ct_rwl1 T_RWL1 VSS {20f * wire_scale}
+ct_rwl2 T_RWL2 VSS {20f * wire_scale}
+ct_rwl3 T_RWL3 VSS {20f * wire_scale}
+ct_rwl4 T_RWL4 VSS {20f * wire_scale}
+ct_rwl5 T_RWL5 VSS {20f * wire_scale}
+ct_rwl6 T_RWL6 VSS {20f * wire_scale}
+ct_rwl7 T_RWL7 VSS {20f * wire_scale}
+ct_rwld T_RWLD VSS {20f * wire_scale}
+ct_rwlb0 T_RWLB0 VSS {13f * wire_scale}
+ct_rwlb1 T_RWLB1 VSS {13f * wire_scale}
+ct_rwlb2 T_RWLB2 VSS {13f * wire_scale}
+ct_rwlb3 T_RWLB3 VSS {13f * wire_scale}
+ct_rwlb4 T_RWLB4 VSS {13f * wire_scale}
+ct_rwlb5 T_RWLB5 VSS {13f * wire_scale}
+ct_rwlb6 T_RWLB6 VSS {13f * wire_scale}
+ct_rwlb7 T_RWLB7 VSS {13f * wire_scale}
+ct_rwlbd T_RWLBD VSS {13f * wire_scale}
+ct_wwl0 T_WWL0 VSS {13f * wire_scale}
+ct_wwl1 T_WWL1 VSS {13f * wire_scale}
+ct_wwl2 T_WWL2 VSS {13f * wire_scale}
+ct_wwl3 T_WWL3 VSS {13f * wire_scale}
+ct_wwl4 T_WWL4 VSS {13f * wire_scale}
+ct_wwl5 T_WWL5 VSS {13f * wire_scale}
+ct_wwl6 T_WWL6 VSS {13f * wire_scale}
+ct_wwl7 T_WWL7 VSS {13f * wire_scale}
+ct_wwld T_WWLD VSS {13f * wire_scale}
+cb_rbl0 B_RBL0 VSS {6f * wire_scale}
+cb_rbl1 B_RBL1 VSS {6f * wire_scale}
+cb_wbl0 B_WBL0 VSS {5f * wire_scale}
+cb_wbl1 B_WBL1 VSS {5f * wire_scale}
+cb_rwl0 B_RWL0 VSS {20f * wire_scale}
+cb_rwl1 B_RWL1 VSS {20f * wire_scale}
+cb_rwl2 B_RWL2 VSS {20f * wire_scale}
+cb_rwl3 B_RWL3 VSS {20f * wire_scale}
+cb_rwl4 B_RWL4 VSS {20f * wire_scale}
+cb_rwl5 B_RWL5 VSS {20f * wire_scale}
+cb_rwl6 B_RWL6 VSS {20f * wire_scale}
+cb_rwl7 B_RWL7 VSS {20f * wire_scale}
+cb_rwld B_RWLD VSS {20f * wire_scale}
+cb_rwlb0 B_RWLB0 VSS {13f * wire_scale}
+cb_rwlb1 B_RWLB1 VSS {13f * wire_scale}
+cb_rwlb2 B_RWLB2 VSS {13f * wire_scale}
+cb_rwlb3 B_RWLB3 VSS {13f * wire_scale}
+cb_rwlb4 B_RWLB4 VSS {13f * wire_scale}
+cb_rwlb5 B_RWLB5 VSS {13f * wire_scale}
+cb_rwlb6 B_RWLB6 VSS {13f * wire_scale}
+cb_rwlb7 B_RWLB7 VSS {13f * wire_scale}
+cb_rwlbd B_RWLBD VSS {13f * wire_scale}
+cb_wwl0 B_WWL0 VSS {13f * wire_scale}
+cb_wwl1 B_WWL1 VSS {13f * wire_scale}
+cb_wwl2 B_WWL2 VSS {13f * wire_scale}
+cb_wwl3 B_WWL3 VSS {13f * wire_scale}
+cb_wwl4 B_WWL4 VSS {13f * wire_scale}
+cb_wwl5 B_WWL5 VSS {13f * wire_scale}
+cb_wwl6 B_WWL6 VSS {13f * wire_scale}
+cb_wwl7 B_WWL7 VSS {13f * wire_scale}
+cb_wwld B_WWLD VSS {13f * wire_scale}
 
 * inverter for the heavily loaded lines
 * Every line has the smallest inverter that gives it a clean edge, because each driver device

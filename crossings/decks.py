@@ -80,6 +80,9 @@ def capacitors(lines, subcircuits, path=()):
         if name.startswith("c"):
             if len(words) < 4:
                 raise DeckError(f"capacitor {name} has no value")
+            # a load written with the kit's factor already follows the corner
+            if words[3].startswith("{") and "wire_scale" in " ".join(words[3:]):
+                continue
             flat = ".".join(("c",) + path + (name,)) if path else name
             found.append((flat, value_of(words[3])))
         elif name.startswith("x"):

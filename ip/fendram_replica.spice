@@ -55,6 +55,8 @@ xf9 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
 xf10 VSS VDD WWLR RWLR RWLBR VSS fendram_cell
 
 * word-line wire of a row: the drawn array's extracted row and 10 um of route from the decoder
+* These copy the extraction, which gives one capacitance at every corner, so they stay fixed and the
+* replica keeps tracking the data rows.
 cwire_rwlr RWLR VSS 15.8f
 cwire_rwlbr RWLBR VSS 16.2f
 cwire_wwlr WWLR VSS 16.5f

@@ -18,184 +18,187 @@
 + W8 W9 W10 W11 W12 W13 W14 W15 Q0 Q1 Q2 Q3
 + Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VSS
 
+* the kit's metal capacitance at the corner's cap key: 1.2 high, 0.8 low, 1 typical
+.param wire_scale = {sky130_fd_pr__model__cap_vpp_finger__cor}
+
 * top bitlines: 10 um of metal2 from the array's edge into the sense row
-ct_rbl0 T_RBL0 VSS 1.4f
-ct_rbl1 T_RBL1 VSS 1.4f
-ct_rbl2 T_RBL2 VSS 1.4f
-ct_rbl3 T_RBL3 VSS 1.4f
-ct_rbl4 T_RBL4 VSS 1.4f
-ct_rbl5 T_RBL5 VSS 1.4f
-ct_rbl6 T_RBL6 VSS 1.4f
-ct_rbl7 T_RBL7 VSS 1.4f
-ct_rbl8 T_RBL8 VSS 1.4f
-ct_rbl9 T_RBL9 VSS 1.4f
-ct_rbl10 T_RBL10 VSS 1.4f
-ct_rbl11 T_RBL11 VSS 1.4f
-ct_rbl12 T_RBL12 VSS 1.4f
-ct_rbl13 T_RBL13 VSS 1.4f
-ct_rbl14 T_RBL14 VSS 1.4f
-ct_rbl15 T_RBL15 VSS 1.4f
-ct_wbl0 T_WBL0 VSS 1.2f
-ct_wbl1 T_WBL1 VSS 1.2f
-ct_wbl2 T_WBL2 VSS 1.2f
-ct_wbl3 T_WBL3 VSS 1.2f
-ct_wbl4 T_WBL4 VSS 1.2f
-ct_wbl5 T_WBL5 VSS 1.2f
-ct_wbl6 T_WBL6 VSS 1.2f
-ct_wbl7 T_WBL7 VSS 1.2f
-ct_wbl8 T_WBL8 VSS 1.2f
-ct_wbl9 T_WBL9 VSS 1.2f
-ct_wbl10 T_WBL10 VSS 1.2f
-ct_wbl11 T_WBL11 VSS 1.2f
-ct_wbl12 T_WBL12 VSS 1.2f
-ct_wbl13 T_WBL13 VSS 1.2f
-ct_wbl14 T_WBL14 VSS 1.2f
-ct_wbl15 T_WBL15 VSS 1.2f
+ct_rbl0 T_RBL0 VSS {1.4f * wire_scale}
+ct_rbl1 T_RBL1 VSS {1.4f * wire_scale}
+ct_rbl2 T_RBL2 VSS {1.4f * wire_scale}
+ct_rbl3 T_RBL3 VSS {1.4f * wire_scale}
+ct_rbl4 T_RBL4 VSS {1.4f * wire_scale}
+ct_rbl5 T_RBL5 VSS {1.4f * wire_scale}
+ct_rbl6 T_RBL6 VSS {1.4f * wire_scale}
+ct_rbl7 T_RBL7 VSS {1.4f * wire_scale}
+ct_rbl8 T_RBL8 VSS {1.4f * wire_scale}
+ct_rbl9 T_RBL9 VSS {1.4f * wire_scale}
+ct_rbl10 T_RBL10 VSS {1.4f * wire_scale}
+ct_rbl11 T_RBL11 VSS {1.4f * wire_scale}
+ct_rbl12 T_RBL12 VSS {1.4f * wire_scale}
+ct_rbl13 T_RBL13 VSS {1.4f * wire_scale}
+ct_rbl14 T_RBL14 VSS {1.4f * wire_scale}
+ct_rbl15 T_RBL15 VSS {1.4f * wire_scale}
+ct_wbl0 T_WBL0 VSS {1.2f * wire_scale}
+ct_wbl1 T_WBL1 VSS {1.2f * wire_scale}
+ct_wbl2 T_WBL2 VSS {1.2f * wire_scale}
+ct_wbl3 T_WBL3 VSS {1.2f * wire_scale}
+ct_wbl4 T_WBL4 VSS {1.2f * wire_scale}
+ct_wbl5 T_WBL5 VSS {1.2f * wire_scale}
+ct_wbl6 T_WBL6 VSS {1.2f * wire_scale}
+ct_wbl7 T_WBL7 VSS {1.2f * wire_scale}
+ct_wbl8 T_WBL8 VSS {1.2f * wire_scale}
+ct_wbl9 T_WBL9 VSS {1.2f * wire_scale}
+ct_wbl10 T_WBL10 VSS {1.2f * wire_scale}
+ct_wbl11 T_WBL11 VSS {1.2f * wire_scale}
+ct_wbl12 T_WBL12 VSS {1.2f * wire_scale}
+ct_wbl13 T_WBL13 VSS {1.2f * wire_scale}
+ct_wbl14 T_WBL14 VSS {1.2f * wire_scale}
+ct_wbl15 T_WBL15 VSS {1.2f * wire_scale}
 * read word lines: 10 um of wide metal1 strap from the decoder to the array's edge
-ct_rwl0 T_RWL0 VSS 2.5f
-ct_rwl1 T_RWL1 VSS 2.5f
-ct_rwl2 T_RWL2 VSS 2.5f
-ct_rwl3 T_RWL3 VSS 2.5f
-ct_rwl4 T_RWL4 VSS 2.5f
-ct_rwl5 T_RWL5 VSS 2.5f
-ct_rwl6 T_RWL6 VSS 2.5f
-ct_rwl7 T_RWL7 VSS 2.5f
-ct_rwld T_RWLD VSS 2.5f
+ct_rwl0 T_RWL0 VSS {2.5f * wire_scale}
+ct_rwl1 T_RWL1 VSS {2.5f * wire_scale}
+ct_rwl2 T_RWL2 VSS {2.5f * wire_scale}
+ct_rwl3 T_RWL3 VSS {2.5f * wire_scale}
+ct_rwl4 T_RWL4 VSS {2.5f * wire_scale}
+ct_rwl5 T_RWL5 VSS {2.5f * wire_scale}
+ct_rwl6 T_RWL6 VSS {2.5f * wire_scale}
+ct_rwl7 T_RWL7 VSS {2.5f * wire_scale}
+ct_rwld T_RWLD VSS {2.5f * wire_scale}
 * boost and write word lines: 10 um of metal1 from the decoder to the array's edge
-ct_rwlb0 T_RWLB0 VSS 1.6f
-ct_rwlb1 T_RWLB1 VSS 1.6f
-ct_rwlb2 T_RWLB2 VSS 1.6f
-ct_rwlb3 T_RWLB3 VSS 1.6f
-ct_rwlb4 T_RWLB4 VSS 1.6f
-ct_rwlb5 T_RWLB5 VSS 1.6f
-ct_rwlb6 T_RWLB6 VSS 1.6f
-ct_rwlb7 T_RWLB7 VSS 1.6f
-ct_rwlbd T_RWLBD VSS 1.6f
-ct_wwl0 T_WWL0 VSS 1.6f
-ct_wwl1 T_WWL1 VSS 1.6f
-ct_wwl2 T_WWL2 VSS 1.6f
-ct_wwl3 T_WWL3 VSS 1.6f
-ct_wwl4 T_WWL4 VSS 1.6f
-ct_wwl5 T_WWL5 VSS 1.6f
-ct_wwl6 T_WWL6 VSS 1.6f
-ct_wwl7 T_WWL7 VSS 1.6f
-ct_wwld T_WWLD VSS 1.6f
+ct_rwlb0 T_RWLB0 VSS {1.6f * wire_scale}
+ct_rwlb1 T_RWLB1 VSS {1.6f * wire_scale}
+ct_rwlb2 T_RWLB2 VSS {1.6f * wire_scale}
+ct_rwlb3 T_RWLB3 VSS {1.6f * wire_scale}
+ct_rwlb4 T_RWLB4 VSS {1.6f * wire_scale}
+ct_rwlb5 T_RWLB5 VSS {1.6f * wire_scale}
+ct_rwlb6 T_RWLB6 VSS {1.6f * wire_scale}
+ct_rwlb7 T_RWLB7 VSS {1.6f * wire_scale}
+ct_rwlbd T_RWLBD VSS {1.6f * wire_scale}
+ct_wwl0 T_WWL0 VSS {1.6f * wire_scale}
+ct_wwl1 T_WWL1 VSS {1.6f * wire_scale}
+ct_wwl2 T_WWL2 VSS {1.6f * wire_scale}
+ct_wwl3 T_WWL3 VSS {1.6f * wire_scale}
+ct_wwl4 T_WWL4 VSS {1.6f * wire_scale}
+ct_wwl5 T_WWL5 VSS {1.6f * wire_scale}
+ct_wwl6 T_WWL6 VSS {1.6f * wire_scale}
+ct_wwl7 T_WWL7 VSS {1.6f * wire_scale}
+ct_wwld T_WWLD VSS {1.6f * wire_scale}
 
 * bottom bitlines: 10 um of metal2 from the array's edge into the sense row
-cb_rbl0 B_RBL0 VSS 1.4f
-cb_rbl1 B_RBL1 VSS 1.4f
-cb_rbl2 B_RBL2 VSS 1.4f
-cb_rbl3 B_RBL3 VSS 1.4f
-cb_rbl4 B_RBL4 VSS 1.4f
-cb_rbl5 B_RBL5 VSS 1.4f
-cb_rbl6 B_RBL6 VSS 1.4f
-cb_rbl7 B_RBL7 VSS 1.4f
-cb_rbl8 B_RBL8 VSS 1.4f
-cb_rbl9 B_RBL9 VSS 1.4f
-cb_rbl10 B_RBL10 VSS 1.4f
-cb_rbl11 B_RBL11 VSS 1.4f
-cb_rbl12 B_RBL12 VSS 1.4f
-cb_rbl13 B_RBL13 VSS 1.4f
-cb_rbl14 B_RBL14 VSS 1.4f
-cb_rbl15 B_RBL15 VSS 1.4f
-cb_wbl0 B_WBL0 VSS 1.2f
-cb_wbl1 B_WBL1 VSS 1.2f
-cb_wbl2 B_WBL2 VSS 1.2f
-cb_wbl3 B_WBL3 VSS 1.2f
-cb_wbl4 B_WBL4 VSS 1.2f
-cb_wbl5 B_WBL5 VSS 1.2f
-cb_wbl6 B_WBL6 VSS 1.2f
-cb_wbl7 B_WBL7 VSS 1.2f
-cb_wbl8 B_WBL8 VSS 1.2f
-cb_wbl9 B_WBL9 VSS 1.2f
-cb_wbl10 B_WBL10 VSS 1.2f
-cb_wbl11 B_WBL11 VSS 1.2f
-cb_wbl12 B_WBL12 VSS 1.2f
-cb_wbl13 B_WBL13 VSS 1.2f
-cb_wbl14 B_WBL14 VSS 1.2f
-cb_wbl15 B_WBL15 VSS 1.2f
+cb_rbl0 B_RBL0 VSS {1.4f * wire_scale}
+cb_rbl1 B_RBL1 VSS {1.4f * wire_scale}
+cb_rbl2 B_RBL2 VSS {1.4f * wire_scale}
+cb_rbl3 B_RBL3 VSS {1.4f * wire_scale}
+cb_rbl4 B_RBL4 VSS {1.4f * wire_scale}
+cb_rbl5 B_RBL5 VSS {1.4f * wire_scale}
+cb_rbl6 B_RBL6 VSS {1.4f * wire_scale}
+cb_rbl7 B_RBL7 VSS {1.4f * wire_scale}
+cb_rbl8 B_RBL8 VSS {1.4f * wire_scale}
+cb_rbl9 B_RBL9 VSS {1.4f * wire_scale}
+cb_rbl10 B_RBL10 VSS {1.4f * wire_scale}
+cb_rbl11 B_RBL11 VSS {1.4f * wire_scale}
+cb_rbl12 B_RBL12 VSS {1.4f * wire_scale}
+cb_rbl13 B_RBL13 VSS {1.4f * wire_scale}
+cb_rbl14 B_RBL14 VSS {1.4f * wire_scale}
+cb_rbl15 B_RBL15 VSS {1.4f * wire_scale}
+cb_wbl0 B_WBL0 VSS {1.2f * wire_scale}
+cb_wbl1 B_WBL1 VSS {1.2f * wire_scale}
+cb_wbl2 B_WBL2 VSS {1.2f * wire_scale}
+cb_wbl3 B_WBL3 VSS {1.2f * wire_scale}
+cb_wbl4 B_WBL4 VSS {1.2f * wire_scale}
+cb_wbl5 B_WBL5 VSS {1.2f * wire_scale}
+cb_wbl6 B_WBL6 VSS {1.2f * wire_scale}
+cb_wbl7 B_WBL7 VSS {1.2f * wire_scale}
+cb_wbl8 B_WBL8 VSS {1.2f * wire_scale}
+cb_wbl9 B_WBL9 VSS {1.2f * wire_scale}
+cb_wbl10 B_WBL10 VSS {1.2f * wire_scale}
+cb_wbl11 B_WBL11 VSS {1.2f * wire_scale}
+cb_wbl12 B_WBL12 VSS {1.2f * wire_scale}
+cb_wbl13 B_WBL13 VSS {1.2f * wire_scale}
+cb_wbl14 B_WBL14 VSS {1.2f * wire_scale}
+cb_wbl15 B_WBL15 VSS {1.2f * wire_scale}
 * read word lines: 10 um of wide metal1 strap from the decoder to the array's edge
-cb_rwl0 B_RWL0 VSS 2.5f
-cb_rwl1 B_RWL1 VSS 2.5f
-cb_rwl2 B_RWL2 VSS 2.5f
-cb_rwl3 B_RWL3 VSS 2.5f
-cb_rwl4 B_RWL4 VSS 2.5f
-cb_rwl5 B_RWL5 VSS 2.5f
-cb_rwl6 B_RWL6 VSS 2.5f
-cb_rwl7 B_RWL7 VSS 2.5f
-cb_rwld B_RWLD VSS 2.5f
+cb_rwl0 B_RWL0 VSS {2.5f * wire_scale}
+cb_rwl1 B_RWL1 VSS {2.5f * wire_scale}
+cb_rwl2 B_RWL2 VSS {2.5f * wire_scale}
+cb_rwl3 B_RWL3 VSS {2.5f * wire_scale}
+cb_rwl4 B_RWL4 VSS {2.5f * wire_scale}
+cb_rwl5 B_RWL5 VSS {2.5f * wire_scale}
+cb_rwl6 B_RWL6 VSS {2.5f * wire_scale}
+cb_rwl7 B_RWL7 VSS {2.5f * wire_scale}
+cb_rwld B_RWLD VSS {2.5f * wire_scale}
 * boost and write word lines: 10 um of metal1 from the decoder to the array's edge
-cb_rwlb0 B_RWLB0 VSS 1.6f
-cb_rwlb1 B_RWLB1 VSS 1.6f
-cb_rwlb2 B_RWLB2 VSS 1.6f
-cb_rwlb3 B_RWLB3 VSS 1.6f
-cb_rwlb4 B_RWLB4 VSS 1.6f
-cb_rwlb5 B_RWLB5 VSS 1.6f
-cb_rwlb6 B_RWLB6 VSS 1.6f
-cb_rwlb7 B_RWLB7 VSS 1.6f
-cb_rwlbd B_RWLBD VSS 1.6f
-cb_wwl0 B_WWL0 VSS 1.6f
-cb_wwl1 B_WWL1 VSS 1.6f
-cb_wwl2 B_WWL2 VSS 1.6f
-cb_wwl3 B_WWL3 VSS 1.6f
-cb_wwl4 B_WWL4 VSS 1.6f
-cb_wwl5 B_WWL5 VSS 1.6f
-cb_wwl6 B_WWL6 VSS 1.6f
-cb_wwl7 B_WWL7 VSS 1.6f
-cb_wwld B_WWLD VSS 1.6f
+cb_rwlb0 B_RWLB0 VSS {1.6f * wire_scale}
+cb_rwlb1 B_RWLB1 VSS {1.6f * wire_scale}
+cb_rwlb2 B_RWLB2 VSS {1.6f * wire_scale}
+cb_rwlb3 B_RWLB3 VSS {1.6f * wire_scale}
+cb_rwlb4 B_RWLB4 VSS {1.6f * wire_scale}
+cb_rwlb5 B_RWLB5 VSS {1.6f * wire_scale}
+cb_rwlb6 B_RWLB6 VSS {1.6f * wire_scale}
+cb_rwlb7 B_RWLB7 VSS {1.6f * wire_scale}
+cb_rwlbd B_RWLBD VSS {1.6f * wire_scale}
+cb_wwl0 B_WWL0 VSS {1.6f * wire_scale}
+cb_wwl1 B_WWL1 VSS {1.6f * wire_scale}
+cb_wwl2 B_WWL2 VSS {1.6f * wire_scale}
+cb_wwl3 B_WWL3 VSS {1.6f * wire_scale}
+cb_wwl4 B_WWL4 VSS {1.6f * wire_scale}
+cb_wwl5 B_WWL5 VSS {1.6f * wire_scale}
+cb_wwl6 B_WWL6 VSS {1.6f * wire_scale}
+cb_wwl7 B_WWL7 VSS {1.6f * wire_scale}
+cb_wwld B_WWLD VSS {1.6f * wire_scale}
 
 * control lines along the sense row and into both halves
-csae SAE VSS 25f
-ciso ISO VSS 25f
-ciso_n ISO_N VSS 25f
-cpre_n PRE_N VSS 40f
-cpopent POPENT VSS 12f
-cpopenb POPENB VSS 12f
-cwen WEN VSS 25f
-cclr CLR VSS 25f
-crdt RDT VSS 15f
-crdb RDB VSS 15f
-crdent RDENT VSS 10f
-crdenb RDENB VSS 10f
-cwpul WPUL VSS 10f
-cht HT VSS 20f
-chb HB VSS 20f
-caq0 AQ0 VSS 10f
-caq1 AQ1 VSS 10f
-caq2 AQ2 VSS 10f
-cact ACT VSS 10f
-cpw PW VSS 5f
+csae SAE VSS {25f * wire_scale}
+ciso ISO VSS {25f * wire_scale}
+ciso_n ISO_N VSS {25f * wire_scale}
+cpre_n PRE_N VSS {40f * wire_scale}
+cpopent POPENT VSS {12f * wire_scale}
+cpopenb POPENB VSS {12f * wire_scale}
+cwen WEN VSS {25f * wire_scale}
+cclr CLR VSS {25f * wire_scale}
+crdt RDT VSS {15f * wire_scale}
+crdb RDB VSS {15f * wire_scale}
+crdent RDENT VSS {10f * wire_scale}
+crdenb RDENB VSS {10f * wire_scale}
+cwpul WPUL VSS {10f * wire_scale}
+cht HT VSS {20f * wire_scale}
+chb HB VSS {20f * wire_scale}
+caq0 AQ0 VSS {10f * wire_scale}
+caq1 AQ1 VSS {10f * wire_scale}
+caq2 AQ2 VSS {10f * wire_scale}
+cact ACT VSS {10f * wire_scale}
+cpw PW VSS {5f * wire_scale}
 * write data to both bitline blocks, and read data to the ports and the refresh mux
-cw0 W0 VSS 10f
-cw1 W1 VSS 10f
-cw2 W2 VSS 10f
-cw3 W3 VSS 10f
-cw4 W4 VSS 10f
-cw5 W5 VSS 10f
-cw6 W6 VSS 10f
-cw7 W7 VSS 10f
-cw8 W8 VSS 10f
-cw9 W9 VSS 10f
-cw10 W10 VSS 10f
-cw11 W11 VSS 10f
-cw12 W12 VSS 10f
-cw13 W13 VSS 10f
-cw14 W14 VSS 10f
-cw15 W15 VSS 10f
-cq0 Q0 VSS 10f
-cq1 Q1 VSS 10f
-cq2 Q2 VSS 10f
-cq3 Q3 VSS 10f
-cq4 Q4 VSS 10f
-cq5 Q5 VSS 10f
-cq6 Q6 VSS 10f
-cq7 Q7 VSS 10f
-cq8 Q8 VSS 10f
-cq9 Q9 VSS 10f
-cq10 Q10 VSS 10f
-cq11 Q11 VSS 10f
-cq12 Q12 VSS 10f
-cq13 Q13 VSS 10f
-cq14 Q14 VSS 10f
-cq15 Q15 VSS 10f
+cw0 W0 VSS {10f * wire_scale}
+cw1 W1 VSS {10f * wire_scale}
+cw2 W2 VSS {10f * wire_scale}
+cw3 W3 VSS {10f * wire_scale}
+cw4 W4 VSS {10f * wire_scale}
+cw5 W5 VSS {10f * wire_scale}
+cw6 W6 VSS {10f * wire_scale}
+cw7 W7 VSS {10f * wire_scale}
+cw8 W8 VSS {10f * wire_scale}
+cw9 W9 VSS {10f * wire_scale}
+cw10 W10 VSS {10f * wire_scale}
+cw11 W11 VSS {10f * wire_scale}
+cw12 W12 VSS {10f * wire_scale}
+cw13 W13 VSS {10f * wire_scale}
+cw14 W14 VSS {10f * wire_scale}
+cw15 W15 VSS {10f * wire_scale}
+cq0 Q0 VSS {10f * wire_scale}
+cq1 Q1 VSS {10f * wire_scale}
+cq2 Q2 VSS {10f * wire_scale}
+cq3 Q3 VSS {10f * wire_scale}
+cq4 Q4 VSS {10f * wire_scale}
+cq5 Q5 VSS {10f * wire_scale}
+cq6 Q6 VSS {10f * wire_scale}
+cq7 Q7 VSS {10f * wire_scale}
+cq8 Q8 VSS {10f * wire_scale}
+cq9 Q9 VSS {10f * wire_scale}
+cq10 Q10 VSS {10f * wire_scale}
+cq11 Q11 VSS {10f * wire_scale}
+cq12 Q12 VSS {10f * wire_scale}
+cq13 Q13 VSS {10f * wire_scale}
+cq14 Q14 VSS {10f * wire_scale}
+cq15 Q15 VSS {10f * wire_scale}
 .ends fendram_wires

@@ -14,6 +14,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import cell_runs  # noqa: E402
+import macro_runs  # noqa: E402
 import fendram_model as model  # noqa: E402
 import slice_run  # noqa: E402
 import spice  # noqa: E402
@@ -24,9 +25,6 @@ STANDBY_TEMP = 27
 OFFSET_SAMPLES = 8
 LONGEST = 1.0
 CLOCK_PERIOD = 20e-9
-# Share of a cycle for which a write of 0 holds its WBL low, from the clear's start to the park,
-# as the slice's write cycle times it.
-TRAFFIC_DUTY = (slice_run.stimulus.PARK - slice_run.stimulus.PULSE_START) / slice_run.stimulus.PERIOD
 ERROR_TARGET = 1e-6
 
 
@@ -99,6 +97,8 @@ def transistor_retention(results):
 
 
 def comparison(env, folder):
+    duty, _ = macro_runs.traffic_duty(folder)
+    print(f"macro: back-to-back writes of 0x0000 hold a WBL low for {duty:.3f} of each cycle")
     curves = cell_runs.characterise(env, CURVE_TEMPS, folder)
     hot = curves[COMPARISON_TEMP]
     prediction, bit = model.cell_retention(hot, 0.0, LONGEST)
@@ -131,14 +131,14 @@ def comparison(env, folder):
     read_vt, leak_log = read_device_sigma(env, hot, folder)
     latch = latch_offset_sigma(env, folder)
     spread = model.Mismatch(read_vt=read_vt, latch=latch, leak_log=leak_log)
-    traffic, traffic_bit = model.cell_retention(hot, TRAFFIC_DUTY, LONGEST)
-    interval = model.interval_at(hot, TRAFFIC_DUTY, spread, ERROR_TARGET, LONGEST)
+    traffic, traffic_bit = model.cell_retention(hot, duty, LONGEST)
+    interval = model.interval_at(hot, duty, spread, ERROR_TARGET, LONGEST)
 
     curve = {}
     for temp, cell in curves.items():
         curve[temp] = {"quiet_s": model.cell_retention(cell, 0.0, LONGEST)[0],
-                       "traffic_s": model.cell_retention(cell, TRAFFIC_DUTY, LONGEST)[0],
-                       "interval_s": model.interval_at(cell, TRAFFIC_DUTY, spread, ERROR_TARGET, LONGEST)}
+                       "traffic_s": model.cell_retention(cell, duty, LONGEST)[0],
+                       "interval_s": model.interval_at(cell, duty, spread, ERROR_TARGET, LONGEST)}
     (Path(folder) / "model.json").write_text(json.dumps(
         {"corner": env["corner"], "prediction_s": prediction, "transistor_s": measured[0],
          "curve": {str(temp): values for temp, values in curve.items()},
@@ -151,23 +151,25 @@ def comparison(env, folder):
     print(f"trim: {traffic / step:.1f} steps of {step * 1e6:g} us below the retention under traffic")
     return {"retention_model_us": prediction * 1e6, "retention_transistor_us": measured[0] * 1e6,
             "retention_error_pct": error, "transient_steps": steps, "transient_cpu_s": cpu,
-            "retention_traffic_us": traffic * 1e6, "traffic_duty": TRAFFIC_DUTY,
+            "retention_traffic_us": traffic * 1e6, "traffic_duty": duty,
             "interval_error_1e6_us": interval * 1e6, "read_vt_sigma_mv": read_vt * 1e3,
             "latch_sigma_mv": latch * 1e3, "trim_steps_below_retention": traffic / step}
 
 
 def standby(env, folder):
-    import macro_runs
-
-    hot = cell_runs.characterise({**env, "temp": COMPARISON_TEMP}, (COMPARISON_TEMP,), folder)[COMPARISON_TEMP]
-    traffic, _ = model.cell_retention(hot, TRAFFIC_DUTY, LONGEST)
+    """Sleep power and refresh energy at the corner, with the interval that the trim stores at 85 C."""
+    duty, _ = macro_runs.traffic_duty(folder, temp=COMPARISON_TEMP)
+    hot = cell_runs.characterise(env, (COMPARISON_TEMP,), folder)[COMPARISON_TEMP]
+    traffic, _ = model.cell_retention(hot, duty, LONGEST)
     step, code_bits = trim_parameters()
     interval = trimmed_interval(traffic, step, code_bits)
-    sleep_uw = macro_runs.sleep_power(env, folder)
-    refresh_pj = macro_runs.refresh_energy(env, folder)
-    power = model.standby_power(sleep_uw * 1e-6, refresh_pj * 1e-12, interval)
-    return {"retention_traffic_us": traffic * 1e6, "trimmed_interval_us": interval * 1e6,
-            "sleep_uw": sleep_uw, "refresh_pj": refresh_pj, "p_standby_uw": power * 1e6}
+    print(f"model: {traffic * 1e6:.1f} us under traffic at {COMPARISON_TEMP} C, so the trim stores {interval * 1e6:.1f} us")
+    sleep, _ = macro_runs.sleep_power(folder)
+    refresh, _ = macro_runs.refresh_energy(folder)
+    power = model.standby_power(sleep["sleep_uw"] * 1e-6, refresh["refresh_pj"] * 1e-12, interval)
+    return {"traffic_duty": duty, "retention_traffic_us": traffic * 1e6, "trimmed_interval_us": interval * 1e6,
+            "sleep_uw": sleep["sleep_uw"], "leakage_uw": sleep["leakage_uw"], "refresh_pj": refresh["refresh_pj"],
+            "p_standby_uw": power * 1e6}
 
 
 def main():
@@ -183,7 +185,7 @@ def main():
             found = standby(env, folder)
         else:
             raise spice.RunError(f"the model bench has no part at {env['temp']:g} C")
-    except (spice.RunError, slice_run.SliceError, ValueError) as error:
+    except (spice.RunError, macro_runs.RunError, slice_run.SliceError, ValueError) as error:
         print(f"error: {error}")
         return 1
     for name, value in found.items():

@@ -152,6 +152,6 @@ def interval_at(curves, duty, mismatch, target, stop):
 
 def standby_power(sleep_watts, refresh_joules, interval, rows=16):
     """Sleep power plus a refresh of every row once each interval."""
-    if interval <= 0:
+    if not interval > 0 or not np.isfinite(interval):
         raise ValueError(f"a refresh interval of {interval} s")
     return sleep_watts + rows * refresh_joules / interval

@@ -30,6 +30,10 @@ STILL_WINDOW = 2
 # refresh run: a word of ones, which discharges the most read bitlines
 REFRESH_WORD = (3, 0xFFFF)
 
+# write traffic: back-to-back writes of 0x0000 to a row of the top half
+TRAFFIC_WORD = (0, 0x0000)
+TRAFFIC_WRITES = 3
+
 
 class RunError(Exception):
     pass
@@ -168,13 +172,20 @@ def sources(cycles, clock_edges=None):
 
 
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-ERROR = re.compile(r"\berror\b|\baborted\b|timestep too small|singular matrix|no such vector", re.IGNORECASE)
+ERROR = re.compile(r"\berror\b|\baborted\b|timestep too small|no such vector|stepping failed", re.IGNORECASE)
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 
 
 def parse_figures(text, names):
     """Figures printed as 'name = number' in an ngspice log; every name must be there once, as a finite number."""
-    for line in text.split("\n"):
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
         if ERROR.search(line):
+            raise RunError(f"ngspice: {line.strip()}")
+        # a singular first Newton step of the operating point is only a failure if no stepping
+        # method recovers it
+        if SINGULAR.search(line) and not any(RECOVERED.search(later) for later in lines[index + 1:index + 6]):
             raise RunError(f"ngspice: {line.strip()}")
     figures = {}
     for line in text.split("\n"):
@@ -292,10 +303,25 @@ def refresh_energy(folder, header=None, netlist=None):
     return figures, cpu
 
 
-def p_standby_uw(sleep_uw, refresh_pj, interval_s, rows=16):
-    """Standby power in uW: sleep power plus every row refreshed once in each interval."""
-    if not interval_s > 0 or not math.isfinite(interval_s):
-        raise ValueError(f"refresh interval must be a positive time in seconds, not {interval_s}")
-    if rows < 1:
-        raise ValueError(f"rows must be at least 1, not {rows}")
-    return sleep_uw + rows * refresh_pj * 1e-12 / interval_s * 1e6
+def traffic_duty(folder, temp=None, header=None, netlist=None):
+    """Share of a cycle for which back-to-back writes of 0x0000 hold a WBL of the written half low."""
+    cycles = [idle()] + [write(TRAFFIC_WORD[0], TRAFFIC_WORD[1])] * TRAFFIC_WRITES + [idle()]
+    stop = edge_time(len(cycles))
+    edge = edge_time(1 + TRAFFIC_WRITES // 2)
+    control = ["save vdd v(xdut.t_wbl0)"]
+    if temp is not None:
+        control.append(f"option temp={temp:g}")
+
+    # the low pulse of the middle write, between the crossings of mid-rail
+    control += [
+        f"tran 100p {stop:.6g} 0 2n",
+        "let half = v(vdd)[0] / 2",
+        f"meas tran wbl_fall when v(xdut.t_wbl0)=$&half fall=1 td={edge:.6g}",
+        f"meas tran wbl_rise when v(xdut.t_wbl0)=$&half rise=1 td={edge:.6g}",
+        f"let traffic_duty = (wbl_rise - wbl_fall) / {PERIOD:.6g}",
+        "print traffic_duty",
+    ]
+    figures, cpu = run(folder, "traffic", sources(cycles), control, ("traffic_duty",), header, netlist)
+    if not 0 < figures["traffic_duty"] < 1:
+        raise RunError(f"a WBL low for {figures['traffic_duty']} of a cycle")
+    return figures["traffic_duty"], cpu

@@ -106,3 +106,9 @@ def test_table_needs_its_values(tmp_path):
     write_run(tmp_path, [("crossing_clear", "tt", 20)])
     with pytest.raises(table.TableError):
         table.tables("crossings/fendram_crossings.toml", CORNERS, [tmp_path])
+
+
+def test_a_load_that_follows_the_factor_is_left_alone(tmp_path):
+    loads = decks.crossing_deck(CASES / "follows_factor.sp", tmp_path / "follows_factor.sp")
+    assert dict(loads) == pytest.approx({"croute": 10e-15})
+    assert "alter cwire" not in (tmp_path / "follows_factor.sp").read_text()

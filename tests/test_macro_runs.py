@@ -217,20 +217,38 @@ def test_the_refresh_window_holds_the_ref_cycle_and_the_idle_cycle_after_it():
     assert not any(cycles[i].en for i in range(len(cycles)) if idle_start - PERIOD / 2 < edge_time(i) < idle_end)
 
 
-# standby power
+# write traffic
 
-def test_standby_power_has_a_known_answer():
-    # 1.35 uW asleep, and 16 rows at 19.76 pJ every 800 us add 0.3952 uW
-    assert macro_runs.p_standby_uw(1.35, 19.76, 800e-6) == pytest.approx(1.7452, rel=1e-4)
-
-
-def test_standby_power_scales_with_rows_and_interval():
-    # 5 pJ once a microsecond is 5 uW
-    assert macro_runs.p_standby_uw(0.0, 5.0, 1e-6, rows=1) == pytest.approx(5.0)
-    assert macro_runs.p_standby_uw(0.0, 5.0, 2e-6, rows=16) == pytest.approx(40.0)
+def run_traffic(tmp_path, monkeypatch, log):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, CASES / log, 0))
+    monkeypatch.setattr(macro_runs, "UPPER_FILES", UPPER)
+    monkeypatch.setattr(macro_runs, "HARNESS", CASES / "harness.inc")
+    monkeypatch.setattr(macro_runs, "kit_cells", lambda: CASES / "kit.spice")
+    return macro_runs.traffic_duty(tmp_path / "run", 85, CASES / "header.spice", CASES / "netlist.spice")
 
 
-@pytest.mark.parametrize("interval", [0.0, -800e-6, float("nan"), float("inf")])
-def test_standby_power_fails_on_a_bad_interval(interval):
-    with pytest.raises(ValueError):
-        macro_runs.p_standby_uw(1.35, 19.76, interval)
+def test_traffic_duty_is_the_low_time_of_a_middle_write(tmp_path, monkeypatch):
+    duty, _ = run_traffic(tmp_path, monkeypatch, "traffic.log")
+    assert duty == pytest.approx(0.2)
+    deck = (tmp_path / "run" / "traffic.sp").read_text()
+    assert "option temp=85" in deck
+    # the fall is taken before the rise, after the middle write's edge
+    middle = edge_time(1 + macro_runs.TRAFFIC_WRITES // 2)
+    assert f"fall=1 td={middle:.6g}" in deck and f"rise=1 td={middle:.6g}" in deck
+    assert "(wbl_rise - wbl_fall)" in deck
+
+
+def test_a_traffic_duty_outside_a_cycle_fails(tmp_path, monkeypatch):
+    with pytest.raises(RunError, match="low for"):
+        run_traffic(tmp_path, monkeypatch, "traffic_swapped.log")
+
+
+def test_a_singular_first_step_that_gmin_stepping_recovers_is_kept(tmp_path, monkeypatch):
+    duty, _ = run_traffic(tmp_path, monkeypatch, "traffic_recovered.log")
+    assert duty == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("log", ["traffic_singular.log", "traffic_unrecovered.log"])
+def test_a_singular_matrix_that_nothing_recovers_fails(tmp_path, monkeypatch, log):
+    with pytest.raises(RunError, match="ngspice"):
+        run_traffic(tmp_path, monkeypatch, log)

@@ -91,9 +91,13 @@ def test_error_probability_follows_the_split_sigma():
 
 
 def test_standby_power():
-    assert model.standby_power(2e-6, 5e-12, 1e-3) == pytest.approx(2e-6 + 16 * 5e-12 / 1e-3)
-    with pytest.raises(ValueError):
-        model.standby_power(2e-6, 5e-12, 0.0)
+    # 1.35 uW asleep, and 16 rows at 19.76 pJ every 800 us add 0.3952 uW
+    assert model.standby_power(1.35e-6, 19.76e-12, 800e-6) == pytest.approx(1.7452e-6, rel=1e-4)
+    # 5 pJ once a microsecond is 5 uW
+    assert model.standby_power(0.0, 5e-12, 1e-6, rows=1) == pytest.approx(5e-6)
+    for interval in (0.0, -800e-6, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            model.standby_power(1.35e-6, 19.76e-12, interval)
 
 
 def test_trimmed_interval_halves_the_longest_passing_code():
