@@ -9,7 +9,7 @@ JOBS := $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 3145
 endif
 CONFIG = signoff/fendram.toml
 
-.PHONY: all stimulus layout sizing march crossings test pytest signoff pending clean
+.PHONY: all stimulus layout sizing march trim crossings test pytest signoff pending clean
 
 all: stimulus layout
 
@@ -27,6 +27,10 @@ sizing:
 # checkerboard and its inverse over the whole macro at the typical corner
 march: stimulus layout
 	$(SIGNOFF) sim $(CONFIG) march --corner tt
+
+# trim controller's Icarus testbench
+trim:
+	$(SIGNOFF) sim $(CONFIG) trim_bench
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS = crossings/fendram_crossings.toml

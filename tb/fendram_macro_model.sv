@@ -12,10 +12,11 @@ module fendram_macro_model (
     output logic [15:0] Q
 );
 
-    // Retention at 85 C under write traffic, in microseconds, for each corner and stored value.
-    // The figures are those of finding 19 of the plan review (cell runs at 85 C with gmin 1e-15)
-    // until the retention model prints its own. That finding gives the 1 at ff only, so the tt
-    // part takes the same figure for its 1, which leaks less at tt.
+    // Retention at 85 C in microseconds, for each corner and stored value, with the WBL where it
+    // drains that value (VDD for a 0, 0 V under write traffic for a 1). The figures are those of
+    // finding 19 of the fendram plan review (cell runs with gmin 1e-15) until the retention model
+    // prints its own. The 1's figure there is the time to lose half its overdrive, and is given at
+    // ff only, so the tt part takes the same figure for its 1, which leaks less at tt.
     //
     //   corner   stored 0   stored 1
     //   ff          150       1800
@@ -94,7 +95,7 @@ module fendram_macro_model (
 
     // A dummy 1 that has leaked away leaves the pair's reference at the level of a 0, so both
     // columns read 1, and a risen dummy 0 makes both read 0. The tie of a data cell with the
-    // reference is taken as the wrong bit.
+    // reference is taken as the wrong bit, and a pair that lost both dummies reads inverted.
     function automatic logic [15:0] sense(input logic [3:0] word);
         logic [15:0] value;
         int          far_half;
@@ -128,8 +129,8 @@ module fendram_macro_model (
 
     // a write or refresh of a half also rewrites the far half's dummy row
     task store(input logic [3:0] word, input logic [15:0] data);
-        stored[word]            = data;
-        written_at[word]        = $realtime;
+        stored[word]               = data;
+        written_at[word]           = $realtime;
         dummy_written_at[~word[3]] = $realtime;
     endtask
 

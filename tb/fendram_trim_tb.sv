@@ -146,12 +146,13 @@ module fendram_trim_tb_unit #(
         @(negedge clk) start = 1'b0;
     endtask
 
-    // one search from start to the end of busy
-    task automatic search(output bit started, output bit finished, output longint spent);
-        longint first;
+    // One search from start to the end of busy. The task is static, because Icarus 12 stops on
+    // an assertion when an automatic task disables its forked wait.
+    longint search_first;
+    task search(output bit started, output bit finished, output longint spent);
         pulse_start();
-        started = busy === 1'b1;
-        first   = cycles;
+        started      = busy === 1'b1;
+        search_first = cycles;
         fork
             wait (busy !== 1'b1);
             #(SEARCH_LIMIT * PERIOD_NS);
@@ -159,7 +160,7 @@ module fendram_trim_tb_unit #(
         disable fork;
         @(negedge clk);
         finished = busy === 1'b0;
-        spent    = cycles - first;
+        spent    = cycles - search_first;
     endtask
 
     // search, then judge code, valid and fail against the expected outcome
