@@ -127,33 +127,32 @@ module fendram_macro_model (
         return value;
     endfunction
 
-    // a write or refresh of a half also rewrites the far half's dummy row
-    task store(input logic [3:0] word, input logic [15:0] data);
-        stored[word]               = data;
-        written_at[word]           = $realtime;
-        dummy_written_at[~word[3]] = $realtime;
-    endtask
-
-    logic [15:0] refreshed;
-
     // inputs are checked only where they change, to keep the long waits cheap
     logic control_unknown, data_unknown;
     assign control_unknown = ^{WE, REF, A} === 1'bx;
     assign data_unknown    = ^D === 1'bx;
 
+    // a write or refresh of a half also rewrites the far half's dummy row
+    logic [15:0] refreshed;
+    realtime     now;
     always @(posedge CLK) begin
-        if (EN !== 1'b0) begin
-            if (EN !== 1'b1 || control_unknown || (WE && !REF && data_unknown)) begin
-                unknown_inputs++;
-            end else if (REF) begin
+        if (EN === 1'b1 && !control_unknown && !(WE && !REF && data_unknown)) begin
+            now = $realtime;
+            if (REF) begin
                 refreshed = sense(A);
                 Q <= refreshed;
-                store(A, refreshed);
+                stored[A]               = refreshed;
+                written_at[A]           = now;
+                dummy_written_at[~A[3]] = now;
             end else if (WE) begin
-                store(A, D);
+                stored[A]               = D;
+                written_at[A]           = now;
+                dummy_written_at[~A[3]] = now;
             end else begin
                 Q <= sense(A);
             end
+        end else if (EN !== 1'b0) begin
+            unknown_inputs++;
         end
     end
 

@@ -24,15 +24,32 @@ module fendram_trim_tb_unit #(
     localparam int WAIT_RUN = 100;
 
     // The clock runs only while this unit has a case, so the other unit's idle cycles cost nothing.
-    logic   clk = 1'b0;
-    logic   running = 1'b0;
-    longint cycles = 0;
+    logic clk = 1'b0;
+    logic running = 1'b0;
     always begin
         wait (running);
         #HALF_PERIOD clk = 1'b1;
-        cycles++;
         #HALF_PERIOD clk = 1'b0;
     end
+
+    // Cycles are counted from the time the clock has run, because a counter in the clock loop
+    // costs about as much as the clock itself.
+    realtime run_start = 0;
+    longint  run_cycles = 0;
+
+    task run_clock();
+        run_start = $realtime;
+        running   = 1'b1;
+    endtask
+
+    task stop_clock();
+        run_cycles += $rtoi(($realtime - run_start) / PERIOD_NS);
+        running     = 1'b0;
+    endtask
+
+    function automatic longint cycles();
+        return running ? run_cycles + $rtoi(($realtime - run_start) / PERIOD_NS) : run_cycles;
+    endfunction
 
     logic                 rst_n = 1'b1;
     logic                 start = 1'b0;
@@ -93,10 +110,10 @@ module fendram_trim_tb_unit #(
 
     // A wait is a run of writes to one word. The last change of the port lines marks its start.
     longint port_change = 0;
-    always @(mem_en, mem_we, mem_ref, mem_a) port_change = cycles;
+    always @(mem_en, mem_we, mem_ref, mem_a) port_change = cycles();
 
     function automatic bit in_wait();
-        return mem_en === 1'b1 && mem_we === 1'b1 && mem_ref === 1'b0 && cycles - port_change >= WAIT_RUN;
+        return mem_en === 1'b1 && mem_we === 1'b1 && mem_ref === 1'b0 && cycles() - port_change >= WAIT_RUN;
     endfunction
 
     integer cases = 0;
@@ -152,7 +169,7 @@ module fendram_trim_tb_unit #(
     task search(output bit started, output bit finished, output longint spent);
         pulse_start();
         started      = busy === 1'b1;
-        search_first = cycles;
+        search_first = cycles();
         fork
             wait (busy !== 1'b1);
             #(SEARCH_LIMIT * PERIOD_NS);
@@ -160,7 +177,7 @@ module fendram_trim_tb_unit #(
         disable fork;
         @(negedge clk);
         finished = busy === 1'b0;
-        spent    = cycles - search_first;
+        spent    = cycles() - search_first;
     endtask
 
     // search, then judge code, valid and fail against the expected outcome
@@ -314,7 +331,7 @@ module fendram_trim_tb;
         $display("fendram trim testbench: CODE_BITS %0d, steps of %0d and %0d cycles at %0.1f ns",
                  production.CODE_BITS, production.STEP_CYCLES, short_step.STEP_CYCLES, production.PERIOD_NS);
 
-        production.running = 1'b1;
+        production.run_clock();
         production.reset_case();
         production.host_case();
 
@@ -352,9 +369,9 @@ module fendram_trim_tb;
         production.model.load_corner(production.model.CORNER_FF);
         production.model.set_cell(3, 4, production.model.FF_ZERO_US, 90.0);
         production.fresh_case("weak_1_even_column");
-        production.running = 1'b0;
+        production.stop_clock();
 
-        short_step.running = 1'b1;
+        short_step.run_clock();
         short_step.model.fill(5000.0, 5000.0);
         short_step.fresh_case("all_passing");
 
@@ -365,11 +382,11 @@ module fendram_trim_tb;
 
         short_step.model.fill(21.5, 21.5);
         short_step.host_busy_case();
-        short_step.running = 1'b0;
+        short_step.stop_clock();
 
         $display("summary: %0d cases, %0d failed, %0d cycles",
                  production.cases + short_step.cases, production.failures + short_step.failures,
-                 production.cycles + short_step.cycles);
+                 production.cycles() + short_step.cycles());
         $finish;
     end
 
