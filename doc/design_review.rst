@@ -40,13 +40,13 @@ First review
    * - 5
      - Write traffic drains stored 1s faster than the trimmed interval allows.
      - medium
-     - WBLs park at VDD and the WWL pulse is short. The trim's use of write traffic and the model's duty weighting are not built yet.
-     - Not covered yet: the retention bench's traffic case was dropped, because traffic as long as a trimmed interval is about ten times the whole run, so the model and the trim logic must cover it. It stands in signoff/pending.
+     - WBLs park at VDD and the WWL pulse is short. The trim writes 0x0000 to a sacrificial word of one half in every cycle of its wait, so it measures retention under the worst traffic that half's columns can see. The model's duty weighting is not built yet.
+     - Row trim_bench runs the traffic waits on the ports of a behavioural macro (`signoff sim signoff/fendram.toml trim_bench` on commit a39672f), whose retention does not depend on the traffic. Not covered yet on transistors: the retention bench's traffic case was dropped, because traffic as long as a trimmed interval is about ten times the whole run, so the model must cover it. It stands in signoff/pending.
    * - 6
      - A coarse trim step halves to an unsafe code.
      - medium
-     - The plan's 32-cycle steps, valid and fail flags and 127 on a full pass stand for the trim logic.
-     - Not covered yet: the trim logic and its Icarus cases are not built.
+     - Steps of 800 cycles (16 us, after finding 19), a valid flag, a fail flag below code 2, 127 when every code passes, and a search that a reset clears.
+     - Row trim_bench: Icarus cases just under 2, 10 and 20 steps and just over 2 and 10, none passing, all passing and a reset during a wait, each against the code, valid and fail computed from its retention (`signoff sim signoff/fendram.toml trim_bench` on commit a39672f).
    * - 7
      - A refresh writes back a weaker 1 than a write, because its WWL pulse is shorter.
      - high
@@ -65,8 +65,8 @@ First review
    * - 10
      - The trim never tests the rows that refresh the dummies.
      - medium
-     - The plan's four passes over rows 0 and 8, then 7 and 15, stand for the trim logic.
-     - Not covered yet: the trim logic is not built.
+     - The trim's passes use words 0 and 8, then 7 and 15, as sacrificial words, refresh them by REF and check the Q of each REF, so no word escapes a read after the wait.
+     - Row trim_bench: a weak cell in word 0 and one in word 7 (cases weak_0_row_0 and weak_1_row_7) each bring the ff part's code from 4 to 2 (commit a39672f).
 
 Second review
 -------------
@@ -98,13 +98,13 @@ Second review
    * - 4
      - Trim and the retention bench always refresh the dummies before reading, so a leaky dummy cell ships, and the 10 us figure is never taken against a reference as old as the data.
      - medium
-     - The retention bench reads one half 10 us after its data and both dummy rows were written, with no refresh or write between, in each of its 40 samples. Not built yet: the trim logic must add passes that write one half during the wait and read the other half without a REF.
-     - Row aged_reference: no errors and a smallest split of 599.9 mV at ff (`signoff sim signoff/fendram.toml retention` on commit 734b327). The trim passes stand in signoff/pending with the trim logic.
+     - The retention bench reads one half 10 us after its data and both dummy rows were written, with no refresh or write between, in each of its 40 samples. After each wait the trim reads the quiet half without a REF, against a dummy row as old as its data.
+     - Row aged_reference: no errors and a smallest split of 599.9 mV at ff (`signoff sim signoff/fendram.toml retention` on commit 734b327). Row trim_bench: a weak dummy 1 (case weak_dummy_1) brings the ff part's code from 4 to 2 (commit a39672f).
    * - 5
      - Trim writes 0x0000 to the halves alternately, which gives even columns half the stress of a host writing zeros to one half every cycle.
      - medium
-     - Not built yet: during the wait the trim logic must write 0x0000 to one half only, on every cycle, read that half back, and repeat for the other half with both patterns and both sets of sacrificial rows.
-     - Not covered yet: stands in signoff/pending with the trim logic.
+     - During the wait the trim writes 0x0000 to one half only, on every cycle, reads that half back, and repeats for the other half with both patterns and both sets of sacrificial rows.
+     - Row trim_bench runs the sequence against a behavioural macro (commit a39672f). Its retention does not depend on the traffic, so the effect of the traffic on a cell is left to the model.
 
 Review of the first cut
 -----------------------
@@ -163,5 +163,5 @@ The first whole-macro netlists were reviewed by reading them and by short simula
    * - 19
      - The trim's 0.64 us steps reach only 163 us, far short of a typical part's retention at 85 C.
      - medium
-     - Not built yet: the step and the code width follow from the model.
-     - Not covered yet: stands in signoff/pending with the model and the trim logic.
+     - Steps of 800 cycles (16 us) and a 7-bit code reach 2.03 ms, which puts the ff part at code 9 and a typical part at code 106. Both stay provisional until the model confirms them.
+     - Row trim_bench: cases ff_table and tt_table store codes 4 and 53 with this finding's retention figures (commit a39672f). The model's confirmation stands in signoff/pending with the model.

@@ -68,6 +68,75 @@ A rising clock edge with EN high sets the cycle flag ACT. The data half's pair s
 
 A chain of delay cells from SAE then times the write pulse, which is the same for a write and a refresh. At its start every WBL of both halves is driven low, and the clear ends three delay cells (1.9 ns at ss, -40 C) after the far dummy WWL has risen, so that every 1 is written from 0 V for the same time. CLR moves only in write and refresh cycles. The WBLs then carry the data (D, or Q for a refresh) in the addressed half and the dummy pattern in the far half, while the addressed row's WWL and the far dummy row's WWL are high. The replica cells are rewritten by the same pulse. At the end of the pulse ACT is cleared, and the precharge, the WBL park at VDD and the sense-node precharge follow.
 
+## Production trim
+
+The trim controller fendram_trim (rtl/fendram_trim.sv) measures the part's retention once at 85 C and stores the refresh code for the host's timer. Its host mux (rtl/fendram_host_mux.sv) passes the host's memory operations to the macro while the trim is idle and gives the ports to the trim while busy is high. A one-cycle pulse on start begins a trim, which ends with valid or fail set and busy low.
+
+A trial at code c runs eight passes. Each pass writes a checkerboard (or its inverse) to all 16 words, then writes 0x0000 to the sacrificial word of one half in every cycle for c steps. That half is then read against the far dummy row, which the traffic kept fresh, and the other half is read against a dummy row as old as its data. Both sacrificial words are refreshed by REF, which rewrites both dummy rows, and their Q is checked too. The other 14 words are then read against fresh dummy rows. The passes cover both halves, both patterns and both sacrificial pairs (words 0 and 8, then 7 and 15), so every cell is read as a 1 and as a 0 against a fresh and an aged reference. A trial passes when every read matches.
+
+The controller searches the codes bit by bit from the top for the longest passing code. It stores half of that code with valid set, or 127 when code 127 passes. A longest passing code below 2 sets fail instead and leaves the code at 0. A reset returns the controller to idle with valid, fail and code cleared, and the next start runs the whole search again.
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| CODE_BITS | 7 | width of the code (0 to 127) |
+| STEP_CYCLES | 800 | cycles in one step of the wait, 16 us at 50 MHz, so code 127 waits 2.03 ms |
+
+The step and the code width are provisional until the retention model confirms them. With them the ff part (about 150 us) falls at code 9 and a typical part at 85 C (about 1.7 ms) at code 106.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 50 MHz clock, the macro's CLK |
+| rst_n | input | 1 | active-low reset, taken at once and released in step with clk |
+| start | input | 1 | a one-cycle pulse starts a trim, ignored while busy |
+| busy | output | 1 | high while a trim runs |
+| valid | output | 1 | a trim ended with a stored code |
+| fail | output | 1 | a trim ended because the longest passing code was below 2 |
+| code | output | CODE_BITS | half the longest passing code, or 127 when every code passes |
+| host_en, host_we, host_ref | input | 1 each | the host's memory operation |
+| host_a | input | 4 | the host's word address |
+| host_d | input | 16 | the host's write data |
+| host_q | output | 16 | the macro's Q, passed through |
+| mem_en, mem_we, mem_ref | output | 1 each | to the macro's EN, WE and REF |
+| mem_a | output | 4 | to the macro's A[3:0] |
+| mem_d | output | 16 | to the macro's D |
+| mem_q | input | 16 | from the macro's Q |
+
+### Trim testbench
+
+tb/fendram_trim_tb.sv runs the controller in Icarus against tb/fendram_macro_model.sv, a behavioural macro with 16 by 16 data cells and a dummy row in each half. Each cell has its own retention for a stored 1 and a stored 0, and a read after a longer time since the last write or refresh returns the wrong bit. A dummy cell past its retention spoils the reference of the column pair that it serves. Until the retention model prints its figures, the model takes those of finding 19 of the fendram plan review: at ff a 0 lasts 150 us and a 1 1.8 ms, and at tt a 0 lasts 1.7 ms.
+
+Each case computes its expected code, valid and fail from its shortest cell retention and the step. A case whose retention lies within 64 cycles above a code's wait is ambiguous and counts as failed. The cases that show where the retention figures fall run at the production step of 800 cycles. The searches that pass code 127, restart after a reset or carry host traffic run at a step of 100 cycles, because at 800 cycles the all-passing search alone would take 4.9 million cycles. A case that fails stays in the testbench and is counted.
+
+| Case | Step | Shortest retention | Code | valid | fail |
+|---|---|---|---|---|---|
+| reset_outputs_known | 800 | | 0 | 0 | 0 |
+| host_idle_passthrough | 800 | | | | |
+| ff_table | 800 | 150 us | 4 | 1 | 0 |
+| tt_table | 800 | 1700 us | 53 | 1 | 0 |
+| just_under_10_steps | 800 | 159 us | 4 | 1 | 0 |
+| just_over_10_steps | 800 | 162 us | 5 | 1 | 0 |
+| just_under_20_steps | 800 | 319 us | 9 | 1 | 0 |
+| just_under_2_steps | 800 | 31 us | 0 | 0 | 1 |
+| just_over_2_steps | 800 | 34 us | 1 | 1 | 0 |
+| none_passing | 800 | 0.2 us | 0 | 0 | 1 |
+| weak_0_row_0 | 800 | 90 us | 2 | 1 | 0 |
+| weak_1_row_7 | 800 | 90 us | 2 | 1 | 0 |
+| weak_dummy_1 | 800 | 90 us | 2 | 1 | 0 |
+| weak_1_even_column | 800 | 90 us | 2 | 1 | 0 |
+| all_passing | 100 | 5000 us | 127 | 1 | 0 |
+| reset_during_wait | 100 | 75.5 us | 18 | 1 | 0 |
+| host_writes_during_trim | 100 | 21.5 us | 5 | 1 | 0 |
+
+The reset case fails on any unknown output at any clock edge during and after reset. The weak-cell cases place one cell with 90 us in an ff part. reset_during_wait asserts reset in the first wait of code 48, after code 32 has passed, and then runs a whole search. host_writes_during_trim drives a host write to word 3 in every cycle of the trim. Every case passed in `signoff sim signoff/fendram.toml trim_bench` on commit a39672f, over 5,546,312 cycles in 34.2 s of vvp CPU time. The planted fault tests/faults/trim_halving_off_by_one.patch, which rounds the halved code up, failed 8 of the 17 cases.
+
+Run the testbench, which needs Icarus Verilog 12 or later (iverilog and vvp):
+
+```
+make trim
+```
+
+tb/run_trim_bench.py compiles and runs it in the folder that signoff gives it, prints each case as it ends, and prints failures, cases and cycles.
+
 ## Results
 
 The table holds every row of the locked limits, the project's own rows (clear, cold_mismatch_read and aged_reference) and the array's row rbl_cap, with the figure at each corner where it was run. The Netlist column says what the row's bench simulates. Every whole-macro bench simulates the drawn array's extracted netlist with the other blocks as schematics and their estimated wire loads, the slice benches simulate the schematic column pair, and the offset bench one schematic sense pair.
@@ -150,5 +219,7 @@ It writes the GDS under build/gds/ and the picture doc/fendram_array.png. signof
 | signoff/ | the sign-off configuration, the copy of the locked limits and the list of open items |
 | crossings/ | the configuration of the corner crossings, and the scripts that write their decks and tables |
 | layout/ | the script that draws the array |
+| rtl/ | the trim controller and its host mux in SystemVerilog |
+| tb/ | the trim testbench, its behavioural macro and its run script |
 | tests/ | pytest tests, with their decks in tests/cases/ |
 | doc/ | the design review and the design notes |
