@@ -2,7 +2,7 @@
 
 module fendram_trim #(
     parameter int CODE_BITS   = 7,
-    parameter int STEP_CYCLES = 800
+    parameter int STEP_CYCLES = 3200
 ) (
     input  logic                 clk,
     input  logic                 rst_n,

@@ -12,21 +12,21 @@ module fendram_macro_model (
     output logic [15:0] Q
 );
 
-    // Retention at 85 C in microseconds, for each corner and stored value, with the WBL where it
-    // drains that value (VDD for a 0, 0 V under write traffic for a 1). The figures are those of
-    // finding 19 of the fendram plan review (cell runs with gmin 1e-15) until the retention model
-    // prints its own. The 1's figure there is the time to lose half its overdrive, and is given at
-    // ff only, so the tt part takes the same figure for its 1, which leaks less at tt.
+    // Retention at 85 C in microseconds, for each corner and stored value, under back-to-back
+    // writes of 0x0000 in the cell's half. The figures are the model bench's (signoff sim of the
+    // model bench at tt and ff, 85 C, on commit 1bee515: retention_traffic_us). A stored 0 never
+    // reads wrong there, because it rises only until its write device's leakage balances its
+    // junction's, about 80 mV above VSS, so it takes 1 s here.
     //
     //   corner   stored 0   stored 1
-    //   ff          150       1800
-    //   tt         1700       1800
+    //   ff         (none)     5269
+    //   tt         (none)     4471
     localparam int  CORNER_FF = 0;
     localparam int  CORNER_TT = 1;
-    localparam real FF_ZERO_US = 150.0;
-    localparam real FF_ONE_US  = 1800.0;
-    localparam real TT_ZERO_US = 1700.0;
-    localparam real TT_ONE_US  = 1800.0;
+    localparam real FF_ZERO_US = 1.0e6;
+    localparam real FF_ONE_US  = 5269.0;
+    localparam real TT_ZERO_US = 1.0e6;
+    localparam real TT_ONE_US  = 4471.0;
 
     localparam logic [15:0] DUMMY_WORD = 16'h5555;
 

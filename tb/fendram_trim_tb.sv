@@ -4,7 +4,7 @@
 
 // one trim and macro, with its own clock and cases
 module fendram_trim_tb_unit #(
-    parameter int STEP_CYCLES = 800
+    parameter int STEP_CYCLES = 3200
 );
 
     localparam int  CODE_BITS   = 7;
@@ -322,9 +322,9 @@ endmodule
 module fendram_trim_tb;
 
     // The production step holds the cases whose codes fall where the retention figures put them.
-    // The searches that run to code 127 or restart use a short step, because at 800 cycles a step
-    // they would take most of the run.
-    fendram_trim_tb_unit #(.STEP_CYCLES(800)) production ();
+    // The searches that run to code 127 or restart use a short step, because at 3,200 cycles a
+    // step they would take most of the run.
+    fendram_trim_tb_unit #(.STEP_CYCLES(3200)) production ();
     fendram_trim_tb_unit #(.STEP_CYCLES(100)) short_step ();
 
     initial begin
@@ -341,34 +341,19 @@ module fendram_trim_tb;
         production.model.load_corner(production.model.CORNER_TT);
         production.fresh_case("tt_table");
 
-        // uniform parts around code boundaries
-        production.model.fill(159.0, 159.0);
+        // uniform parts around code boundaries, a step being 64 us
+        production.model.fill(639.0, 639.0);
         production.fresh_case("just_under_10_steps");
-        production.model.fill(162.0, 162.0);
+        production.model.fill(642.0, 642.0);
         production.fresh_case("just_over_10_steps");
-        production.model.fill(319.0, 319.0);
+        production.model.fill(1279.0, 1279.0);
         production.fresh_case("just_under_20_steps");
-        production.model.fill(31.0, 31.0);
+        production.model.fill(127.0, 127.0);
         production.fresh_case("just_under_2_steps");
-        production.model.fill(34.0, 34.0);
+        production.model.fill(130.0, 130.0);
         production.fresh_case("just_over_2_steps");
         production.model.fill(0.2, 0.2);
         production.fresh_case("none_passing");
-
-        // One weak cell in an ff part keeps 60% of the part's 150 us, as a cell four sigma down
-        // does, so it moves the code from 4 to 2.
-        production.model.load_corner(production.model.CORNER_FF);
-        production.model.set_cell(0, 5, 90.0, production.model.FF_ONE_US);
-        production.fresh_case("weak_0_row_0");
-        production.model.load_corner(production.model.CORNER_FF);
-        production.model.set_cell(7, 10, production.model.FF_ZERO_US, 90.0);
-        production.fresh_case("weak_1_row_7");
-        production.model.load_corner(production.model.CORNER_FF);
-        production.model.set_dummy(0, 6, 90.0);
-        production.fresh_case("weak_dummy_1");
-        production.model.load_corner(production.model.CORNER_FF);
-        production.model.set_cell(3, 4, production.model.FF_ZERO_US, 90.0);
-        production.fresh_case("weak_1_even_column");
         production.stop_clock();
 
         short_step.run_clock();
@@ -382,6 +367,22 @@ module fendram_trim_tb;
 
         short_step.model.fill(21.5, 21.5);
         short_step.host_busy_case();
+
+        // One weak cell keeps 60% of its part's retention, as a cell four sigma down does, so in
+        // a part of 200 us it moves the code from 50 to 30. These run at the short step, which
+        // reads the same rows in the same order.
+        short_step.model.fill(1.0e6, 200.0);
+        short_step.model.set_cell(0, 5, 120.0, 200.0);
+        short_step.fresh_case("weak_0_row_0");
+        short_step.model.fill(1.0e6, 200.0);
+        short_step.model.set_cell(7, 10, 1.0e6, 120.0);
+        short_step.fresh_case("weak_1_row_7");
+        short_step.model.fill(1.0e6, 200.0);
+        short_step.model.set_dummy(0, 6, 120.0);
+        short_step.fresh_case("weak_dummy_1");
+        short_step.model.fill(1.0e6, 200.0);
+        short_step.model.set_cell(3, 4, 1.0e6, 120.0);
+        short_step.fresh_case("weak_1_even_column");
         short_step.stop_clock();
 
         $display("summary: %0d cases, %0d failed, %0d cycles",

@@ -79,9 +79,9 @@ The controller searches the codes bit by bit from the top for the longest passin
 | Parameter | Value | Meaning |
 |---|---|---|
 | CODE_BITS | 7 | width of the code (0 to 127) |
-| STEP_CYCLES | 800 | cycles in one step of the wait, 16 us at 50 MHz, so code 127 waits 2.03 ms |
+| STEP_CYCLES | 3200 | cycles in one step of the wait, 64 us at 50 MHz, so code 127 waits 8.13 ms |
 
-The step and the code width are provisional until the retention model confirms them. With them the ff part (about 150 us) falls at code 9 and a typical part at 85 C (about 1.7 ms) at code 106.
+The step and the code width come from the retention model. Under back-to-back writes of 0x0000 at 85 C it gives a retention of 4.47 ms at tt and 5.27 ms at ff (signoff sim of the model bench on commit 1bee515), which fall at codes 69 and 82, with more than 8 steps below the ff part's retention and room above both.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
