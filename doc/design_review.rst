@@ -40,13 +40,13 @@ First review
    * - 5
      - Write traffic drains stored 1s faster than the trimmed interval allows.
      - medium
-     - WBLs park at VDD and the WWL pulse is short. The trim writes 0x0000 to a sacrificial word of one half in every cycle of its wait, so it measures retention under the worst traffic that half's columns can see. The model's duty weighting is not built yet.
-     - Row trim_bench runs the traffic waits on the ports of a behavioural macro (`signoff sim signoff/fendram.toml trim_bench` on commit a39672f), whose retention does not depend on the traffic. Not covered yet on transistors: the retention bench's traffic case was dropped, because traffic as long as a trimmed interval is about ten times the whole run, so the model must cover it. It stands in signoff/pending.
+     - WBLs park at VDD and the WWL pulse is short. The trim writes 0x0000 to a sacrificial word of one half in every cycle of its wait, so it measures retention under the worst traffic that half's columns can see. The model weights the write device's leakage at WBL 0 V by the duty of back-to-back writes of 0x0000, which its bench measures on the macro (0.20 at tt and 0.14 at ff, 85 C), and retention runs set gmin to 1e-15.
+     - Model bench: 4.47 ms at tt and 5.27 ms at ff, 85 C, under that traffic against a stored interval of 2.18 ms (`signoff sim signoff/fendram.toml model` on commit 1bee515). Row trim_bench runs the traffic waits on the ports of a behavioural macro that takes those figures (commit f268be9). Not covered on transistors: no run holds traffic as long as a trimmed interval, which stands in signoff/pending.
    * - 6
      - A coarse trim step halves to an unsafe code.
      - medium
-     - Steps of 800 cycles (16 us, after finding 19), a valid flag, a fail flag below code 2, 127 when every code passes, and a search that a reset clears.
-     - Row trim_bench: Icarus cases just under 2, 10 and 20 steps and just over 2 and 10, none passing, all passing and a reset during a wait, each against the code, valid and fail computed from its retention (`signoff sim signoff/fendram.toml trim_bench` on commit a39672f).
+     - Steps of 3,200 cycles (64 us, after finding 19), a valid flag, a fail flag below code 2, 127 when every code passes, and a search that a reset clears. At the trimmed interval of 2.18 ms the model's standby power is 1.48 uW at tt, 27 C (`signoff sim signoff/fendram.toml model` on commit 1bee515).
+     - Row trim_bench: Icarus cases just under 2, 10 and 20 steps and just over 2 and 10, none passing, all passing and a reset during a wait, each against the code, valid and fail computed from its retention, with no failure in 17 cases (`signoff sim signoff/fendram.toml trim_bench` on commit f268be9).
    * - 7
      - A refresh writes back a weaker 1 than a write, because its WWL pulse is shorter.
      - high
@@ -55,8 +55,8 @@ First review
    * - 8
      - A bisection of transistor retention cannot fit its run.
      - low
-     - One transient per corner with a long maximum step, as the plan says.
-     - Not covered yet: the model bench is not built.
+     - One retention transient of the column-pair slice per corner, with steps of up to 5 us in the waits, reading one row at a time at waits from 0.4 to 1.6 times the model's prediction.
+     - Model bench and row model_retention: 6,176 steps and 36 to 42 s of CPU at tt, 7,086 steps and 32 to 46 s at ff, 85 C, with the model within 7.1% and 11.6% of the transistors (`signoff sim signoff/fendram.toml model` on commit 1bee515).
    * - 9
      - The verification plan misses its 30 minutes.
      - low
@@ -66,7 +66,7 @@ First review
      - The trim never tests the rows that refresh the dummies.
      - medium
      - The trim's passes use words 0 and 8, then 7 and 15, as sacrificial words, refresh them by REF and check the Q of each REF, so no word escapes a read after the wait.
-     - Row trim_bench: a weak cell in word 0 and one in word 7 (cases weak_0_row_0 and weak_1_row_7) each bring the ff part's code from 4 to 2 (commit a39672f).
+     - Row trim_bench: a weak cell in word 0 and one in word 7 (cases weak_0_row_0 and weak_1_row_7) each make a 200 us part store code 29 at the bench's short step, where the bench expects 49 without them (commit f268be9).
 
 Second review
 -------------
@@ -99,12 +99,12 @@ Second review
      - Trim and the retention bench always refresh the dummies before reading, so a leaky dummy cell ships, and the 10 us figure is never taken against a reference as old as the data.
      - medium
      - The retention bench reads one half 10 us after its data and both dummy rows were written, with no refresh or write between, in each of its 40 samples. After each wait the trim reads the quiet half without a REF, against a dummy row as old as its data.
-     - Row aged_reference: no errors and a smallest split of 599.9 mV at ff (`signoff sim signoff/fendram.toml retention` on commit 734b327). Row trim_bench: a weak dummy 1 (case weak_dummy_1) brings the ff part's code from 4 to 2 (commit a39672f).
+     - Row aged_reference: no errors and a smallest split of 599.9 mV at ff (`signoff sim signoff/fendram.toml retention` on commit 734b327). Row trim_bench: a weak dummy 1 (case weak_dummy_1) makes a 200 us part store code 29 (commit f268be9).
    * - 5
      - Trim writes 0x0000 to the halves alternately, which gives even columns half the stress of a host writing zeros to one half every cycle.
      - medium
      - During the wait the trim writes 0x0000 to one half only, on every cycle, reads that half back, and repeats for the other half with both patterns and both sets of sacrificial rows.
-     - Row trim_bench runs the sequence against a behavioural macro (commit a39672f). Its retention does not depend on the traffic, so the effect of the traffic on a cell is left to the model.
+     - Row trim_bench runs the sequence against a behavioural macro (commit f268be9). Its retention does not depend on the traffic, so the effect of the traffic on a cell is left to the model, which gives it for the half that takes the traffic.
 
 Review of the first cut
 -----------------------
@@ -163,5 +163,5 @@ The first whole-macro netlists were reviewed by reading them and by short simula
    * - 19
      - The trim's 0.64 us steps reach only 163 us, far short of a typical part's retention at 85 C.
      - medium
-     - Steps of 800 cycles (16 us) and a 7-bit code reach 2.03 ms, which puts the ff part at code 9 and a typical part at code 106. Both stay provisional until the model confirms them.
-     - Row trim_bench: cases ff_table and tt_table store codes 4 and 53 with this finding's retention figures (commit a39672f). The model's confirmation stands in signoff/pending with the model.
+     - The model shows that quiet retention at 85 C is set by the 1s, not by a rising 0, which stalls about 80 mV above VSS (doc/notes/model-trip-level.md). Under traffic it gives 4.47 ms at tt and 5.27 ms at ff, so steps of 3,200 cycles (64 us) and a 7-bit code reach 8.13 ms and put the two parts at codes 69 and 82.
+     - Model bench (`signoff sim signoff/fendram.toml model` on commit 1bee515). Row trim_bench: cases ff_table and tt_table store codes 41 and 34 from the model's figures (commit f268be9).

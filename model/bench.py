@@ -185,7 +185,7 @@ def main():
             found = standby(env, folder)
         else:
             raise spice.RunError(f"the model bench has no part at {env['temp']:g} C")
-    except (spice.RunError, macro_runs.RunError, slice_run.SliceError, ValueError) as error:
+    except (spice.RunError, slice_run.SliceError, ValueError) as error:
         print(f"error: {error}")
         return 1
     for name, value in found.items():

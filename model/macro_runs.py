@@ -11,6 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import stimulus  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "model"))
+from spice import RunError  # noqa: E402,F401
 from stimulus import EDGE, PERIOD, edge_time, idle, refresh, write  # noqa: E402
 
 # upper levels, which signoff's netlist leaves out
@@ -35,8 +38,6 @@ TRAFFIC_WORD = (0, 0x0000)
 TRAFFIC_WRITES = 3
 
 
-class RunError(Exception):
-    pass
 
 
 def read_text(path, what):

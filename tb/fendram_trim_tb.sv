@@ -369,7 +369,7 @@ module fendram_trim_tb;
         short_step.host_busy_case();
 
         // One weak cell keeps 60% of its part's retention, as a cell four sigma down does, so in
-        // a part of 200 us it moves the code from 50 to 30. These run at the short step, which
+        // a part of 200 us it moves the code from 49 to 29. These run at the short step, which
         // reads the same rows in the same order.
         short_step.model.fill(1.0e6, 200.0);
         short_step.model.set_cell(0, 5, 120.0, 200.0);

@@ -199,6 +199,14 @@ make crossings
 
 doc/crossings.md describes the crossings and holds their results.
 
+Run the retention model's bench at the corners of its rows, the trim controller's Icarus testbench, and its OpenROAD flow (about 14, 2 and 6 CPU-minutes):
+
+```
+signoff sim signoff/fendram.toml model --corner tt,ff --at temp=27,85
+make trim
+make flow
+```
+
 Draw the array, which `make test` and `make march` do first:
 
 ```
