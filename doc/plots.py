@@ -73,7 +73,7 @@ def read_plot(run, label, output):
 
 def retention_plot(run, label, output):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for corner, folder in MODEL_FOLDERS.items():
+    for (corner, folder), color in zip(MODEL_FOLDERS.items(), ("tab:blue", "tab:red")):
         path = find_folder(run, folder) / "model.json"
         if not path.is_file():
             raise PlotError(f"{path} is missing")
@@ -82,9 +82,9 @@ def retention_plot(run, label, output):
         for key, style, name in (("quiet_s", "-", "quiet"), ("traffic_s", "--", "write traffic"),
                                  ("interval_s", ":", "1e-6 error probability, traffic")):
             values = [found["curve"][f"{temp:g}"][key] * 1e3 for temp in temps]
-            axes.semilogy(temps, values, style, marker="o", label=f"{corner}, {name} (model)")
-        axes.semilogy([85], [found["transistor_s"] * 1e3], "k*", markersize=10)
-    axes.plot([], [], "k*", label="transistors, quiet (slice)")
+            axes.semilogy(temps, values, style, color=color, marker="o", label=f"{corner}, {name} (model)")
+        axes.semilogy([85], [found["transistor_s"] * 1e3], "*", color=color, markeredgecolor="k", markersize=12)
+    axes.plot([], [], "*", color="white", markeredgecolor="k", markersize=12, label="transistors, quiet (slice)")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("retention (ms)")
     axes.set_title(f"Retention against temperature ({label})", fontsize=9)

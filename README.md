@@ -6,6 +6,8 @@ Each bit is a 2T gain cell. A long-channel write device (nfet_01v8, 0.42/1 um) s
 
 Sensing is differential against a reference from dummy cells. The array is open-bitline, with two halves of 8 data rows and 1 dummy row above and below a row of 16 latch sense amplifiers. A read of one half also reads the far half's dummy row, which holds 1 in even columns and 0 in odd ones, and the far half's read bitlines are shorted in adjacent pairs, so each column sees a reference midway between a 1 and a 0. The dummy rows are rewritten with every write and refresh. A replica bitline, discharged by ordinary cells that are rewritten in every cycle, fires sense enable through a delay chain whose tap the TRIM pins select. The replica row has the decode gate, word-line drivers and load of a data row, so it falls with the data rows at every corner.
 
+doc/datasheet.md is the user guide: ports, cycle, timing, power, retention, the power-up and wake sequences and the production trim.
+
 ## Block diagram
 
 ```
@@ -145,31 +147,31 @@ The table holds every row of the locked limits, the project's own rows (clear, c
 |---|---|---|---|---|---|---|---|
 | march_tt | exactly 512 | extracted array | 512 |  |  |  |  |
 | march | exactly 512 | extracted array | 512 | 512 | 512 | 512 | 512 |
-| t_access | at most 6 ns | extracted array |  | 5.355 |  |  |  |
+| t_access | at most 6 ns | extracted array |  | 5.411 |  |  |  |
 | retention_10us | at most 0 | schematic slice |  |  | 0 |  |  |
 | retention_bits | at least 32 | schematic slice |  |  | 32 |  |  |
-| bl_split | at least 20 mV | extracted array | 406.2 | 325.4 | 453.7 | 547.5 | 142.6 |
+| bl_split | at least 20 mV | extracted array | 392 | 295 | 443.3 | 504.5 | 147.2 |
 | sa_offset_sigma | at most 10 mV (stretch) | schematic sense pair | 6.936 | 6.842 | 6.851 | 6.704 | 6.774 |
-| t_wake | at most 40 ns | extracted array | 22.68 | 24.69 | 21.89 | 23.74 | 23.81 |
-| p_active | at most 0.6 mW | extracted array | 0.5848 |  |  |  |  |
-| p_standby | at most 10 uW | not built |  |  |  |  |  |
-| model_retention | at most 20 % | not built |  |  |  |  |  |
-| trim_bench | at most 0 | not built |  |  |  |  |  |
-| trim_period | at most 20 ns | not built |  |  |  |  |  |
-| trim_derate | at least 5 % | not built |  |  |  |  |  |
-| trim_setup_slack | at least 0 ns | not built |  |  |  |  |  |
-| trim_hold_slack | at least 0 ns | not built |  |  |  |  |  |
-| trim_route | at most 0 | not built |  |  |  |  |  |
-| t_access_4ns | at most 4 ns (stretch) | extracted array |  | 5.355 |  |  |  |
+| t_wake | at most 40 ns | extracted array | 22.68 | 24.81 | 21.9 | 23.74 | 23.81 |
+| p_active | at most 0.6 mW | extracted array | 0.5842 |  |  |  |  |
+| p_standby | at most 10 uW | model, schematic cell and slice, extracted macro | 1.481 |  |  |  |  |
+| model_retention | at most 20 % | model, schematic cell and slice, extracted macro | 7.108 |  | 11.61 |  |  |
+| trim_bench | at most 0 | Icarus, behavioural macro | 0 |  |  |  |  |
+| trim_period | at most 20 ns | OpenROAD flow | 20 |  |  |  |  |
+| trim_derate | at least 5 % | OpenROAD flow | 5 |  |  |  |  |
+| trim_setup_slack | at least 0 ns | OpenROAD flow | 6.648 |  |  |  |  |
+| trim_hold_slack | at least 0 ns | OpenROAD flow | 0.2239 |  |  |  |  |
+| trim_route | at most 0 | OpenROAD flow | 0 |  |  |  |  |
+| t_access_4ns | at most 4 ns (stretch) | extracted array |  | 5.411 |  |  |  |
 | retention_40us | at most 0 (stretch) | schematic slice |  |  | 0 |  |  |
-| clear | at most 100 mV | extracted array | 23.89 | 11.19 | 15.69 | 2.53 | 36.29 |
+| clear | at most 100 mV | extracted array | 23.89 | 20.28 | 28.31 | -2.24 | 36.29 |
 | cold_mismatch_read | at most 0 | schematic slice |  | 0 |  | 0 |  |
 | aged_reference | at most 0 | schematic slice |  |  | 0 |  |  |
 | rbl_cap | at most 30 fF | extracted array | 22.82 | 23.16 | 24.22 |  |  |
 
-Figures from the .ci/run of commit 13d3258 on a clean clone (signoff 1.6c). An empty cell is a corner where the row was not run or gave no value.
+Figures from the .ci/run of commit 0005052 on a clean clone (signoff 1.6c). An empty cell is a corner where the row was not run or gave no value. model_retention is judged at 85 C, and p_standby at 27 C.
 
-The same run read the access bench's 112 bits correctly at ss at both temperatures (t_access 5.35 ns at -40 C and 5.11 ns at 85 C). The split bench printed a smallest latch input (node_split_mv) of 137.6 mV at fs and 351.3 mV at ss, and the goal sense_margin_mv (bl_split less four offset sigmas) was 114.9 mV. The cold-mismatch row's smallest latch input was 50.1 mV at ss and 210.4 mV at sf, and the aged-reference reads kept a smallest split of 599.9 mV at ff. The planted faults clear_from_pulse_start (the clear row) and missing_rbl_via (the array's LVS) were both caught. signoff/fendram.toml ended SIGNOFF OPEN, with only the rows of the model and the trim logic open, and signoff/fendram_array.toml ended SIGNOFF PASS: Magic DRC clean, netgen LVS matched and rbl_cap within its 30 fF. The run took 71 minutes with 7 runs at once and 396 CPU-minutes, against the 200 that CI may take. Its CPU sampler then failed on a process that was exiting, which .ci/cputime.py now waits for. signoff/pending lists every open item with its reason.
+The same run read the access bench's 112 bits correctly at ss at both temperatures (t_access 5.41 ns at -40 C and 5.10 ns at 85 C). The split bench printed a smallest latch input (node_split_mv) of 149.6 mV at fs and 282.4 mV at ss, and the goal sense_margin_mv (bl_split less four offset sigmas) was 119.5 mV. The cold-mismatch row's smallest latch input was 34.3 mV at ss and 210.4 mV at sf, and the aged-reference reads kept a smallest split of 542.7 mV at ff. The model bench's transient put the quiet retention at 85 C at 11.3 ms at tt and 15.1 ms at ff, against the model's 10.5 ms and 13.4 ms, and the model gave 4.47 ms and 5.27 ms under back-to-back writes, a trimmed interval of 2,176 us and a standby power of 1.48 uW at tt, 27 C. The planted faults clear_from_pulse_start (the clear row), sleep_clock_gate_enabled (p_standby), trim_halving_off_by_one (trim_bench) and missing_rbl_via (the array's LVS) were all caught. Both signoff/fendram.toml and signoff/fendram_array.toml ended SIGNOFF PASS, since every open item in signoff/pending is the project's own and no row of the locked limits fails. The run took 86 minutes with 7 runs at once and 480 CPU-minutes, against the 200 that CI may take.
 
 The table is generated by doc/results_table.py from the run's values.csv files.
 

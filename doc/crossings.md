@@ -25,7 +25,7 @@ Each bench is judged by the limit of its locked row or of the project's clear ro
 
 signoff's header loads the kit's parameter and rescap files for the corner's res and cap keys, so the MIM capacitors follow cap. The estimated wire loads are plain capacitors (ip/fendram_wires.spice, the replica's row wires and RRDEN load, the retention bench's own copies and the 15 fF Q route of each bench), and they do not follow it. The locked ss and ff corners therefore simulate them at their nominal values. The netlists have no resistor, so res moves nothing.
 
-For the crossings, crossings/decks.py writes the retention, clear and wake benches to build/crossings/ with every plain capacitor of the bench and the IP altered, before the transient, to its value times the kit's metal-finger capacitance factor sky130_fd_pr__model__cap_vpp_finger__cor. The kit sets that factor in rescap/res_*__cap_*__lin.spice to 1.2 at cap high, 0.8 at cap low and 1 otherwise. Each deck prints the factor as wire_scale, and wire_applied, the last altered capacitor over its target, which must be 1. RRDEN's 45 fF holds the other decode inputs as well as the wire and is scaled with the rest. A capacitor given by an expression stops the script, so a wire load that already follows the kit's factor cannot be scaled twice.
+For the crossings, crossings/decks.py writes the retention, clear and wake benches to build/crossings/ with every plain capacitor of the bench and the IP altered, before the transient, to its value times the kit's metal-finger capacitance factor sky130_fd_pr__model__cap_vpp_finger__cor. The kit sets that factor in rescap/res_*__cap_*__lin.spice to 1.2 at cap high, 0.8 at cap low and 1 otherwise. Each deck prints the factor as wire_scale, and wire_applied, the last altered capacitor over its target, which must be 1. RRDEN's 45 fF holds the other decode inputs as well as the wire and is scaled with the rest. Since commit 1bee515 the estimated wires of ip/fendram_wires.spice and benches/slice.inc are written as their value times wire_scale, the same factor, so they follow the corner's cap key in every run, and the script leaves them alone. Any other capacitor given by an expression stops the script. The tables below come from runs before that change, when the script scaled those wires itself.
 
 The offset bench is run as it stands. The sense pair has no capacitor of its own, so its figures at ff_cap_high and ss_cap_low are those of the locked ff and ss corners (`signoff sim signoff/fendram.toml offset --corner ff,ss --samples 5` at commit d565a42 gave the same 6.723 mV at both).
 

@@ -32,21 +32,27 @@ The table gives the CPU time of `signoff sim signoff/fendram.toml BENCH --corner
 
 The .ci/run of commit 4d555c9 on a clean clone took 66 minutes on 8 cores and 323 CPU-minutes. The .ci/run of commit 13d3258, with the extracted array in every whole-macro bench and the split bench without device bypass, took 71 minutes with 7 runs at once and 396 CPU-minutes, which its sampler filed as follows.
 
-| Bench | Runs | CPU-minutes, 4d555c9 | CPU-minutes, 13d3258 |
-|---|---|---|---|
-| march | 5 | 156.5 | 180.9 |
-| split | 5 | 48.3 | 77.2 |
-| retention | 40 | 31.9 | 35.0 |
-| clear | 5 | 17.9 | 18.2 |
-| fault clear_from_pulse_start | 5 | 15.8 | 17.3 |
-| wake | 5 | 15.5 | 16.8 |
-| offset | 150 | 15.0 | 15.1 |
-| access | 2 | 10.6 | 12.8 |
-| cold_read | 40 | | 8.7 |
-| power | 1 | 7.3 | 7.8 |
-| array DRC, LVS and extraction | | | under 0.5 |
-| pytest and other processes | | 4.5 | 6.6 |
+| Bench | Runs | CPU-minutes, 4d555c9 | CPU-minutes, 13d3258 | CPU-minutes, 0005052 |
+|---|---|---|---|---|
+| march | 5 | 156.5 | 180.9 | 200.7 |
+| split | 5 | 48.3 | 77.2 | 87.4 |
+| retention | 40 | 31.9 | 35.0 | 44.1 |
+| clear | 5 | 17.9 | 18.2 | 20.3 |
+| fault clear_from_pulse_start | 5 | 15.8 | 17.3 | 18.5 |
+| wake | 5 | 15.5 | 16.8 | 19.4 |
+| offset | 150 | 15.0 | 15.1 | 17.2 |
+| access | 2 | 10.6 | 12.8 | 13.4 |
+| cold_read | 40 | | 8.7 | 10.9 |
+| power | 1 | 7.3 | 7.8 | 9.3 |
+| model | 3 | | | 16.9 |
+| fault sleep_clock_gate_enabled | 1 | | | 5.7 |
+| trim_flow | 1 | | | 5.8 |
+| trim_bench and its fault | 2 | | | 4.5 |
+| array DRC, LVS and extraction | | | under 0.5 | under 0.5 |
+| pytest and other processes | | 4.5 | 6.6 | 5.4 |
 
-The march alone takes about 180 CPU-minutes. Each active cycle costs 20 to 35 s of CPU, of which about 68% is the evaluation of the devices (ngspice's `rusage` on a four-cycle probe at tt), and bypass saves only a third of that, because most devices move in every cycle. The march at sf ran past the bench's former limit of 40 minutes, so the limit is now 120.
+The .ci/run of commit 0005052, which adds the model, the trim logic and their faults and lets the estimated wires follow the corner's capacitance, took 86 minutes with 7 runs at once and 480 CPU-minutes. The offset search, whose deck and circuit did not change, took 17.2 CPU-minutes against 15.1 in the run of 13d3258, so part of the rise is the machine's, not the design's.
+
+The march alone takes about 180 to 200 CPU-minutes. Each active cycle costs 20 to 35 s of CPU, of which about 68% is the evaluation of the devices (ngspice's `rusage` on a four-cycle probe at tt), and bypass saves only a third of that, because most devices move in every cycle. The march at sf ran past the bench's former limit of 40 minutes, so the limit is now 120.
 
 Every run at sf starts from a false operating point. ngspice's dynamic gmin stepping fails and true gmin stepping ends on a solution in which the clock buffer's output sits at 0.76 V with its input at 0 V and VDD supplies about 1 A. The transient recovers and every figure at sf was correct, but each run at sf costs several CPU-minutes more than at ss. doc/notes/sf-operating-point.md traces it to true gmin stepping and records what was tried.

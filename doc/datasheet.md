@@ -1,0 +1,136 @@
+# fendram datasheet
+
+fendram is a 256-bit embedded DRAM macro for SKY130, organised as 16 words of 16 bits. It serves as the scratchpad of a duty-cycled microcontroller. It runs at 50 MHz from a single 1.62 V to 1.98 V supply over -40 C to 85 C, reads in one cycle, sleeps with its clock gated, and keeps its data between refreshes for an interval that a production trim measures on each part.
+
+Each bit is a two-transistor gain cell with a storage capacitor. The charge leaks away over milliseconds, so your system must refresh every word within the interval that the trim stores. A refresh is one REF cycle per word.
+
+Every figure below names the run that made it and says whether it comes from the transistor-level schematic, the extracted layout of the array, or the retention model.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | 50 MHz clock. Every input is captured on the rising edge. |
+| EN | input | 1 starts an operation in this cycle. |
+| WE | input | 1 writes D to word A, 0 reads word A. |
+| REF | input | 1 reads word A and writes it back in the same cycle. REF overrides WE. |
+| A[3:0] | input | Word address. Words 0 to 7 are in the top half and 8 to 15 in the bottom half. |
+| D[15:0] | input | Write data. |
+| Q[15:0] | output | Read data. Q changes only in a read or a refresh and holds until the next one. |
+| SLEEP | input | 1 stops the internal clock at the next low phase and ignores every other input but CLK. |
+| TRIM[2:0] | input | Static tap of the sense-enable delay. Tie it to 011. |
+| VDD, VSS | supply | 1.62 V to 1.98 V. |
+
+## Operation
+
+Each operation takes one clock cycle. You set EN, WE, REF, A and D before the rising edge of CLK, and the macro captures them on that edge.
+
+| EN | REF | WE | SLEEP | Operation |
+|---|---|---|---|---|
+| 0 | x | x | 0 | No operation. Q holds. |
+| 1 | 0 | 0 | 0 | Read word A. Q takes the word in the same cycle. |
+| 1 | 0 | 1 | 0 | Write D to word A. Q holds. |
+| 1 | 1 | x | 0 | Refresh word A. Q takes the word and the word is written back. |
+| x | x | x | 1 | Sleep. The clock is gated and Q holds. |
+
+A refresh with WE high is a refresh, because REF overrides WE. D is ignored in a refresh.
+
+SLEEP is taken at a low phase of CLK. If you raise SLEEP during the low phase before an edge with EN high, that operation does not start. If you raise it during the high phase of a cycle that has started, the operation finishes and the clock stops at the next low phase. Release SLEEP at least 6 ns before the rising edge of the first operation, because the release rewrites the replica cells that time every read. The benches release SLEEP only while the macro is idle, so SLEEP during an operation has not been simulated.
+
+### Power-up
+
+1. Ramp VDD with SLEEP high and EN low.
+2. Start CLK and release SLEEP at least 6 ns before the first edge that you use.
+3. Write every word before you read it. The cells power up with no defined data.
+
+Releasing SLEEP rewrites the replica cells that time every read. If you skip step 2, the first cycle after power-up ends through a fallback delay, because the replica cells hold no charge, and a read in that cycle has not been characterised. Make it a write, or release SLEEP first. The power-up sequence has not been simulated. The wake bench starts with the replica cells at 0 V and SLEEP released just after a clock edge.
+
+### Wake
+
+Release SLEEP at a low phase of CLK. The first correct Q comes at most 40 ns after the release at every corner, of which up to one clock period waits for the edge.
+
+| Corner | t_wake (ns) |
+|---|---|
+| tt, 1.8 V, 27 C | 22.68 |
+| ss, 1.62 V, -40 C | 24.81 |
+| ff, 1.98 V, 85 C | 21.90 |
+| sf, 1.62 V, -40 C | 23.74 |
+| fs, 1.62 V, 85 C | 23.81 |
+
+Source: wake bench, extracted array, the CI run of commit 0005052.
+
+## Timing
+
+| Parameter | Condition | Value | Source |
+|---|---|---|---|
+| Clock period | every corner | 20 ns | specification |
+| Clock to Q | ss, 1.62 V, -40 C | 5.41 ns | access bench, extracted array |
+| Clock to Q | ss, 1.62 V, 85 C | 5.10 ns | access bench, extracted array |
+| Bitline split at sense enable, worst pattern | tt, ss, ff, sf, fs | 392, 295, 443, 505, 147 mV | split bench, extracted array |
+| Latch offset, one sigma | worst corner | 6.94 mV | offset bench, schematic sense pair |
+
+Source: the CI run of commit 0005052. The clock-to-Q figure is the largest delay from the 50% point of CLK to the last 50% crossing of any toggling Q bit, with each Q loaded by an inverter and 15 fF of route. Input setup and hold times have not been characterised.
+
+![A read at ss, 1.62 V, -40 C](read_ss_cold.png)
+
+The plot shows a read of a word that holds a 1 in column 0. The read word line of the addressed row falls, the top bitline T_RBL0 is discharged by the cell, the bottom bitline B_RBL0 carries the reference, and Q0 rises as soon as the latch resolves after SAE. It comes from the access bench at ss, 1.62 V and -40 C on the extracted array, the CI run of commit 0005052.
+
+## Power
+
+| Parameter | Condition | Value | Source |
+|---|---|---|---|
+| Active power | tt, 1.8 V, 27 C, alternating read and write at 50 MHz | 0.584 mW | power bench, extracted array |
+| Sleep power, clock running | tt, 1.8 V, 27 C | 1.33 uW | model bench, extracted array |
+| Leakage, clock held | tt, 1.8 V, 27 C | 0.117 uW | model bench, extracted array |
+| Energy of one refresh cycle | tt, 1.8 V, 27 C | 20.4 pJ | model bench, extracted array |
+| Standby power with refresh at the trimmed interval | tt, 1.8 V, 27 C | 1.48 uW | model |
+
+Source: the CI run of commit 0005052. Standby power is the sleep power plus 16 refresh cycles in every trimmed interval. The interval is the one that the trim stores for a typical part at 85 C (2,176 us), which you keep at every temperature. The energy of releasing and raising SLEEP around each burst of refreshes is not included. Standby power at other temperatures has not been computed.
+
+## Retention
+
+A stored 1 loses charge through the junction of its write device, and faster through the write device itself while write traffic holds its write bitline low. A stored 0 rises only until its write device's leakage balances the junction, about 80 mV above VSS at 85 C, and never reaches the read threshold. Retention is therefore set by the 1s. At 85 C with no traffic the transistor-level retention is 11.3 ms at tt and 15.1 ms at ff, and the model predicts 10.5 ms and 13.4 ms, within 7.1% and 11.6% (the specification allows 20%).
+
+Back-to-back writes of 0x0000 hold a write bitline low for 20% of every cycle at tt and 14% at ff. Under that traffic the model gives a retention of 4.47 ms at tt and 5.27 ms at ff, 85 C.
+
+![Retention against temperature](retention_temperature.png)
+
+The curves come from the model, which takes every parameter from block runs of the cell and of a two-column slice of the array at the corner (schematic), and the stars are the transistor-level retention of that slice at 85 C. The dotted curves give the interval at which the model puts the probability that one bit reads wrong at one in a million under write traffic, with the mismatch of the write device, the read device and the sense latch. Source: model bench, the CI run of commit 0005052.
+
+## Production trim
+
+The trim runs once per part at 85 C on the tester, through the controller fendram_trim, which sits between your logic and the macro. While it runs, it owns the macro's ports and its busy output is 1. When it ends, busy falls and a host mux gives the ports back to your logic.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the macro's clock |
+| rst_n | input | 0 stops any trim and clears valid, fail and code; the next start runs the whole search again |
+| start | input | 1 for one cycle starts a trim |
+| busy | output | 1 while the trim runs |
+| valid | output | 1 once a trim has stored a code |
+| fail | output | 1 once a trim has failed, because the longest passing code is below 2 |
+| code[6:0] | output | the stored refresh code |
+| host_en, host_we, host_ref, host_a[3:0], host_d[15:0] | input | your logic's operation, passed to the macro while the trim is idle |
+| host_q[15:0] | output | the macro's Q, passed to your logic |
+| mem_en, mem_we, mem_ref, mem_a[3:0], mem_d[15:0] | output | to the macro's EN, WE, REF, A and D |
+| mem_q[15:0] | input | from the macro's Q |
+
+The trim searches for the longest interval code that the part survives. A trial at code c proceeds as follows.
+
+1. Write a pattern to all 16 words.
+2. Wait c interval steps of 64 us. Throughout the wait, write 0x0000 to a sacrificial word of one half in every cycle, which is the worst write traffic that half's columns can see.
+3. Read back the half that saw the traffic, against a reference that the traffic keeps fresh.
+4. Read the other half without a refresh, so that its reference is as old as its data.
+5. Refresh the sacrificial words with REF, which rewrites both reference rows and keeps a lost bit lost, and read the other 14 words.
+
+The trial passes when every read matches. Each code is tried with both halves taking the traffic, with the pattern and its inverse, and with words 0 and 8 as the sacrificial words and then words 7 and 15, so that every cell is read in both states against a fresh and an aged reference. The controller binary-searches the codes, and stores half the longest passing code with valid set. A part that passes every code stores 127. A part whose longest passing code is below 2 sets fail and stores no code, and you must reject it.
+
+Your refresh timer must refresh all 16 words within code times 64 us. The step is chosen from the model, so that an ff part (5.27 ms under traffic at 85 C) and a typical part (4.47 ms) both fall inside the range of 127 steps with far more than 8 steps below the ff part's retention.
+
+The controller passes its Icarus testbench (no failures in 17 cases) and closes timing at 50 MHz through the OpenROAD flow on sky130_fd_sc_hd, with a setup slack of 6.65 ns and a hold slack of 0.22 ns at the slow and fast corners with a 5% derate and no routing violations. Source: the CI run of commit 0005052.
+
+## Layout
+
+![The array layout](fendram_array.png)
+
+The array (two halves of 8 data rows and a dummy row by 16 columns, with both MIM capacitors of every cell) is drawn by layout/fendram_array.py. It has no DRC error in the kit's KLayout deck or in Magic's rules, matches its schematic in netgen, and its read bitline carries 22.8 fF at tt against a budget of 30 fF. Source: the CI run of commit 0005052. The other blocks are not drawn yet, so the macro's area is not given.
