@@ -159,7 +159,7 @@ The first whole-macro netlists were reviewed by reading them and by short simula
      - CI did not fit a machine with 2 cores.
      - medium
      - A march of 64 active cycles, a split of 20, a power run of 16, the decoder and bitline gates written with one device per stack position (3,720 MOSFETs in the macro against 4,572), the Q loads of the host's first gate, data registers clocked only in writes, and a CPU report in CI.
-     - .ci/run prints each run's CPU time, each bench's and the total. The run of commit 13d3258 took 396 CPU-minutes, up from 323 for commit 4d555c9 with the extracted array and the split bench without bypass, so the budget is still missed and stands in signoff/pending.
+     - .ci/run prints each run's CPU time, each bench's and the total. The run of commit 13d3258 took 396 CPU-minutes, up from 323 for commit 4d555c9 with the extracted array and the split bench without bypass, and the run of commit 0005052 took 480 with the model, the trim logic and their faults, so the budget is still missed and stands in signoff/pending.
    * - 19
      - The trim's 0.64 us steps reach only 163 us, far short of a typical part's retention at 85 C.
      - medium

@@ -4,7 +4,7 @@ fendram is a 256-bit embedded DRAM macro for SKY130, organised as 16 words of 16
 
 Each bit is a two-transistor gain cell with a storage capacitor. The charge leaks away over milliseconds, so your system must refresh every word within the interval that the trim stores. A refresh is one REF cycle per word.
 
-Every figure below names the run that made it and says whether it comes from the transistor-level schematic, the extracted layout of the array, or the retention model.
+Every figure below names the run that made it and says whether it comes from the transistor-level schematic, the extracted layout of the array, or the retention model. The read and retention plots are drawn by doc/plots.py from that run's results, and the layout picture by layout/fendram_array.py.
 
 ## Ports
 
