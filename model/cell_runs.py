@@ -15,7 +15,7 @@ import retention_stimulus as slice_timing  # noqa: E402
 
 SWEEP_STEP = 0.01
 SWEEP_LOW = -0.4
-# gate level of the read device below which a cell is taken as off in the mismatch run
+# levels of SN at which its small-signal capacitance is taken
 CAPACITANCE_LEVELS = (0.0, 0.3, 0.6, 0.9, 1.2)
 MISMATCH_CELLS = 40
 # Starting levels of the rows whose split is measured, one level to a row. The other column holds
@@ -26,8 +26,8 @@ SPLIT_ROWS = range(1, 8)
 ZERO_NEIGHBOUR = 0.08
 ONE_NEIGHBOUR = 0.48
 SLICE = HERE.parent / "benches" / "slice.inc"
-# a 1 and a 0 in each half after write_column with the zero half on top: row 0, columns 0 and 1
 READ_NODES = ["sae", "t_rbl0", "t_rbl1", "b_rbl0", "b_rbl1"]
+# a 1 and a 0 in each half after write_column with the zero half on top: row 0, columns 0 and 1
 LEVEL_NODES = {"top_zero": "xarray_top.xc00.sn", "top_one": "xarray_top.xc01.sn",
                "bottom_one": "xarray_bottom.xc00.sn", "bottom_zero": "xarray_bottom.xc01.sn"}
 # the read's drain level: the data bitline about halfway through its fall at sense enable
