@@ -11,7 +11,7 @@
 
 .control
 set num_threads=1
-save v(q0) v(q1) v(sae) v(xsense.st0) v(xsense.sb0) v(xsense.st1) v(xsense.sb1)
+save v(q0) v(q1) v(sae) v(xsense.xcolumn0.st) v(xsense.xcolumn0.sb) v(xsense.xcolumn1.st) v(xsense.xcolumn1.sb)
 tran 0.1n $&t_stop 0 5n
 
 * check each read of both columns against the bits stored
@@ -63,8 +63,8 @@ foreach part top bottom
       * take the latch's own nodes as SAE crosses mid-rail
       let top_level = 1e3
       let bottom_level = 1e3
-      meas tran top_level find v(xsense.st$column) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
-      meas tran bottom_level find v(xsense.sb$column) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
+      meas tran top_level find v(xsense.xcolumn$column.st) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
+      meas tran bottom_level find v(xsense.xcolumn$column.sb) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
       if top_level > 100
         echo "error: no top sense node level in column $column at $&cycle s of $block"
         quit 1

@@ -47,7 +47,7 @@ croute1 Q1 VSS 15f
 
 .control
 set num_threads=1
-save v(rblt0) v(rblb0) v(xdut.st0) v(xdut.sb0) v(xdut.tlow0) v(xdut.blow0) v(sae) v(q0) v(vdd)
+save v(rblt0) v(rblb0) v(xdut.xcolumn0.st) v(xdut.xcolumn0.sb) v(xdut.xcolumn0.tlow) v(xdut.xcolumn0.blow) v(sae) v(q0) v(vdd)
 
 * search the flip point of diff = V(RBLT0) - V(RBLB0) in mV
 let diff = 0
@@ -78,8 +78,8 @@ while count < 6
   * check the sense nodes 1.8 ns after SAE
   let resolved = time le 4e-9
   let then = mean(resolved) * length(resolved) - 1
-  let top = v(xdut.st0)[then]
-  let bottom = v(xdut.sb0)[then]
+  let top = v(xdut.xcolumn0.st)[then]
+  let bottom = v(xdut.xcolumn0.sb)[then]
   let supply = v(vdd)[then]
   if abs(top - bottom) < 0.8 * supply
     echo "error: sense nodes unresolved at $&diff mV (ST0 $&top V, SB0 $&bottom V)"
@@ -90,7 +90,7 @@ while count < 6
   * check the output at the end, which gives it 1 ns after the nodes' deadline
   * (an input within a few mV of the flip point can take 1.7 ns to resolve at ss)
   let last = length(time) - 1
-  let reference = v(xdut.sb0)[last]
+  let reference = v(xdut.xcolumn0.sb)[last]
   let output = v(q0)[last]
   if (output > supply / 2) ne (reference > supply / 2)
     echo "error: Q0 at $&output V does not follow SB0 at $&reference V"
@@ -100,9 +100,9 @@ while count < 6
 
   * check that the dip of the winning node after SAE did not reach its low-threshold inverter
   let resolving = time ge 2.2e-9
-  let winner_inverter = v(xdut.tlow0) * resolving
+  let winner_inverter = v(xdut.xcolumn0.tlow) * resolving
   if top < bottom
-    let winner_inverter = v(xdut.blow0) * resolving
+    let winner_inverter = v(xdut.xcolumn0.blow) * resolving
   end
   let wrong = vecmax(winner_inverter)
   if wrong > supply / 2
