@@ -1,5 +1,6 @@
 * fendram top level
 
+.include fendram_gates.spice
 .include fendram_array.spice
 .include fendram_bitline.spice
 .include fendram_sense.spice
