@@ -222,8 +222,34 @@ def wake_time(table, cycles, initial=None):
     return settled - release[0]
 
 
+def rewrite_margin(table, cycles, initial=None):
+    """From the replica's write word line falling below WWL_OFF after SLEEP falls to the first read's edge."""
+    vdd = supply(table)
+    release = crossings(table, "sleep", vdd / 2, False)
+    if not release:
+        raise MeasureError("SLEEP never fell")
+    words = expected_words(cycles, initial)
+    first = min((index for index in words if stimulus.edge_time(index) > release[0]), default=None)
+    if first is None:
+        raise MeasureError("no read after SLEEP fell")
+    edge = stimulus.edge_time(first)
+    rise = crossings(table, "wwlr", vdd / 2, True, release[0], edge + stimulus.PERIOD)
+    if not rise:
+        raise MeasureError("the replica was not rewritten after SLEEP fell")
+    fall = crossings(table, "wwlr", WWL_OFF, False, rise[0], edge + stimulus.PERIOD)
+    if not fall:
+        raise MeasureError("the replica's write word line never fell after its rewrite")
+    return edge - fall[0]
+
+
 def main(bench, folder):
     cycles = stimulus.SEQUENCES[bench]()
+    if bench == "wake":
+        initial = stimulus.INITIAL[bench]
+        runs = {case: load(Path(folder) / f"wake_{case}.txt") for case in stimulus.WAKE_RELEASES}
+        print(f"t_wake_ns = {max(wake_time(run, cycles, initial) for run in runs.values()) * 1e9:.4f}")
+        print(f"rewrite_margin_ns = {rewrite_margin(runs['early'], cycles, initial) * 1e9:.4f}")
+        return
     table = load(Path(folder) / f"{bench}.txt")
     if bench == "march":
         print(f"bits_correct = {bits_correct(table, cycles)}")
@@ -237,8 +263,6 @@ def main(bench, folder):
         print(f"bits_correct = {bits_correct(table, cycles)}")
     elif bench == "clear":
         print(f"clear_mv = {clear_level(table, cycles) * 1e3:.2f}")
-    elif bench == "wake":
-        print(f"t_wake_ns = {wake_time(table, cycles, stimulus.INITIAL.get(bench)) * 1e9:.4f}")
     else:
         raise MeasureError(f"no measurement for bench {bench}")
 

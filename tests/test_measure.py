@@ -314,3 +314,28 @@ def test_clear_level_fails_without_clr_or_cells():
     flat = table(CLEAR_CYCLES, clr=[(0, VDD), (1e-6, VDD)], t_r0_c0=[(0, 0.0), (1e-6, 0.0)])
     with pytest.raises(measure.MeasureError):
         measure.clear_level(flat, CLEAR_CYCLES)
+
+
+def test_rewrite_margin_runs_from_the_replica_word_line_to_the_read_edge():
+    cycles = [write(5, 0x00FF), idle(sleep=1), idle(sleep=1), read(5)]
+    release = edge_time(3) - 6e-9
+    fall = release + 4e-9
+    signals = {"sleep": [(0, VDD), (release, VDD), (release + 0.1e-9, 0)],
+               "wwlr": [(0, 0), (release + 1e-9, 0), (release + 1.1e-9, VDD), (fall, VDD), (fall + 0.1e-9, 0)]}
+    expected = edge_time(3) - (fall + 0.1e-9 * (1 - measure.WWL_OFF / VDD))
+    assert measure.rewrite_margin(table(cycles, **signals), cycles) == pytest.approx(expected, abs=20e-12)
+
+    # a rewrite that ends after the edge gives a negative margin
+    late = {"sleep": signals["sleep"], "wwlr": [(0, 0), (release + 1e-9, 0), (release + 1.1e-9, VDD),
+                                               (edge_time(3) + 1e-9, VDD), (edge_time(3) + 1.1e-9, 0)]}
+    assert measure.rewrite_margin(table(cycles, **late), cycles) < -0.9e-9
+
+
+def test_rewrite_margin_without_a_rewrite_fails():
+    cycles = [write(5, 0x00FF), idle(sleep=1), idle(sleep=1), read(5)]
+    release = edge_time(3) - 6e-9
+    signals = {"sleep": [(0, VDD), (release, VDD), (release + 0.1e-9, 0)], "wwlr": [(0, 0)]}
+    with pytest.raises(measure.MeasureError):
+        measure.rewrite_margin(table(cycles, **signals), cycles)
+    with pytest.raises(measure.MeasureError):
+        measure.rewrite_margin(table(cycles, sleep=[(0, VDD)], wwlr=[(0, 0)]), cycles)

@@ -29,8 +29,22 @@ def test_the_march_writes_and_refreshes_every_word_in_both_patterns():
         writes, refreshes = cycles[start:start + 16], cycles[start + 16:start + 32]
         assert [(c.we, c.ref, c.addr) for c in writes] == [(1, 0, a) for a in range(16)]
         assert [c.data for c in writes] == [stimulus.checkerboard(a, inverse) for a in range(16)]
-        assert [(c.ref, c.addr) for c in refreshes] == [(1, a) for a in range(16)]
+        assert sorted((c.ref, c.addr) for c in refreshes) == [(1, a) for a in range(16)]
     assert stimulus.checkerboard(0) == 0x5555 and stimulus.checkerboard(1, inverse=True) == 0x5555
+
+
+def test_every_march_read_changes_every_bit_of_q():
+    words = [word for _, word in sorted(measure.expected_words(stimulus.march()).items())]
+    start = stimulus.first_read(stimulus.march()) ^ 0xFFFF
+    for before, word in zip([start] + words, words):
+        assert before ^ word == 0xFFFF
+
+
+def test_the_march_deck_starts_q_at_the_inverse_of_the_first_read():
+    text = stimulus.deck("march")
+    # the first read is word 0, 0x5555
+    assert ".ic v(q0)=0" in text and ".ic v(q0)={vdd}" not in text
+    assert ".ic v(q1)={vdd}" in text
 
 
 def test_the_march_reads_512_bits():
@@ -101,8 +115,20 @@ def test_the_access_run_is_unchanged():
 
 def test_wake_reads_once_after_the_sleep():
     cycles = stimulus.wake()
-    assert [c.sleep for c in cycles] == [1, 1, 0]
-    assert cycles[-1].reads and cycles[-1].addr in stimulus.INITIAL["wake"]
+    assert [c.sleep for c in cycles] == [1, 1, 0, 0]
+    assert [c.reads for c in cycles] == [0, 0, 0, 1] and cycles[-1].addr in stimulus.INITIAL["wake"]
+
+
+def test_wake_releases_sit_at_both_ends_of_the_datasheet_rule():
+    late, early = stimulus.release_time("late"), stimulus.release_time("early")
+    assert stimulus.edge_time(2) - late == pytest.approx(5.9e-9)
+    assert stimulus.edge_time(3) - early == pytest.approx(6.0e-9)
+    # both fall while CLK is low
+    for edge, release in ((2, late), (3, early)):
+        assert stimulus.edge_time(edge) - stimulus.PERIOD / 2 < release < stimulus.edge_time(edge)
+    text = stimulus.deck("wake")
+    assert "vsleep in_sleep 0 pwl(0 {vdd} {t_release} {vdd}" in text
+    assert f".csparam t_release_early={early:.6g}" in text
 
 
 def test_clear_writes_ones_in_both_halves():
