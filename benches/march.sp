@@ -11,12 +11,28 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.t_wwld xdut.b_wwld xdut.t_wbl1 xdut.b_wbl1
+save vdd clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.t_wwld xdut.b_wwld xdut.t_wbl1 xdut.b_wbl1 xdut.t_wwl0 xdut.t_wwl1 xdut.t_wwl2 xdut.t_wwl3 xdut.t_wwl4 xdut.t_wwl5 xdut.t_wwl6 xdut.t_wwl7 xdut.b_wwl0 xdut.b_wwl1 xdut.b_wwl2 xdut.b_wwl3 xdut.b_wwl4 xdut.b_wwl5 xdut.b_wwl6 xdut.b_wwl7
 tran 100p $&t_stop 0 2n
 let t_wwld = v(xdut.t_wwld)
 let b_wwld = v(xdut.b_wwld)
 let t_wbl1 = v(xdut.t_wbl1)
 let b_wbl1 = v(xdut.b_wbl1)
-wrdata march.txt vdd clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 t_wwld b_wwld t_wbl1 b_wbl1
+let t_wwl0 = v(xdut.t_wwl0)
+let t_wwl1 = v(xdut.t_wwl1)
+let t_wwl2 = v(xdut.t_wwl2)
+let t_wwl3 = v(xdut.t_wwl3)
+let t_wwl4 = v(xdut.t_wwl4)
+let t_wwl5 = v(xdut.t_wwl5)
+let t_wwl6 = v(xdut.t_wwl6)
+let t_wwl7 = v(xdut.t_wwl7)
+let b_wwl0 = v(xdut.b_wwl0)
+let b_wwl1 = v(xdut.b_wwl1)
+let b_wwl2 = v(xdut.b_wwl2)
+let b_wwl3 = v(xdut.b_wwl3)
+let b_wwl4 = v(xdut.b_wwl4)
+let b_wwl5 = v(xdut.b_wwl5)
+let b_wwl6 = v(xdut.b_wwl6)
+let b_wwl7 = v(xdut.b_wwl7)
+wrdata march.txt vdd clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 t_wwld b_wwld t_wbl1 b_wbl1 t_wwl0 t_wwl1 t_wwl2 t_wwl3 t_wwl4 t_wwl5 t_wwl6 t_wwl7 b_wwl0 b_wwl1 b_wwl2 b_wwl3 b_wwl4 b_wwl5 b_wwl6 b_wwl7
 .endc
 .end

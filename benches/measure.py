@@ -109,20 +109,28 @@ def bits_correct(table, cycles):
 
 
 def wbl_margin(table, cycles):
-    """Smallest time from the far dummy WWL falling below WWL_OFF to the release of the far half's odd WBL."""
+    """Smallest time from the later of the row's and the far dummy's WWL falling below WWL_OFF to the WBL release.
+
+    The release is the far half's odd WBL, which holds the dummy 0 through every pulse, rising
+    through WBL_RELEASE of VDD.
+    """
     vdd, margins = supply(table), []
     for index, cycle in enumerate(cycles):
         if not cycle.en or cycle.sleep or not (cycle.we or cycle.ref):
             continue
-        far = "t" if cycle.addr >= 8 else "b"
+        half, far = ("t", "b") if cycle.addr < 8 else ("b", "t")
         edge = stimulus.edge_time(index)
-        wwl_off = crossings(table, f"{far}_wwld", WWL_OFF, False, edge, edge + stimulus.PERIOD)
-        if not wwl_off:
-            raise MeasureError(f"cycle {index}: the far dummy word line never fell")
-        release = crossings(table, f"{far}_wbl1", WBL_RELEASE * vdd, True, wwl_off[0] - 2e-9, edge + stimulus.PERIOD)
+        offs = []
+        for line in (f"{far}_wwld", f"{half}_wwl{cycle.addr & 7}"):
+            rise = crossings(table, line, vdd / 2, True, edge, edge + stimulus.PERIOD)
+            off = crossings(table, line, WWL_OFF, False, rise[0], edge + stimulus.PERIOD) if rise else []
+            if not off:
+                raise MeasureError(f"cycle {index}: {line} never rose and fell")
+            offs.append(off[0])
+        release = crossings(table, f"{far}_wbl1", WBL_RELEASE * vdd, True, min(offs) - 2e-9, edge + stimulus.PERIOD)
         if not release:
             raise MeasureError(f"cycle {index}: the far odd WBL was never released")
-        margins.append(release[0] - wwl_off[0])
+        margins.append(release[0] - max(offs))
     if not margins:
         raise MeasureError("no write or refresh cycle")
     return min(margins)

@@ -184,24 +184,54 @@ def test_split_sign_follows_the_stored_bit():
     assert measure.split(split_table({(3, 0): -0.03}), CYCLES) == pytest.approx(-0.03, abs=2e-3)
 
 
+def word_line(edge, up, down):
+    return [(edge + up, 0), (edge + up + 0.1e-9, VDD), (edge + down, VDD), (edge + down + 0.2e-9, 0)]
+
+
+def word_line_off(edge, down):
+    return edge + down + 0.2e-9 * (VDD - measure.WWL_OFF) / VDD
+
+
 @pytest.mark.parametrize("first, second", [(0.5e-9, 0.3e-9), (0.3e-9, 0.5e-9)])
 def test_wbl_margin_from_dummy_word_line_to_release(first, second):
     cycles = [idle(), write(2, 0x1234), write(10, 0x4321)]
-    signals = {"t_wwld": [(0, 0)], "b_wwld": [(0, 0)], "t_wbl1": [(0, VDD)], "b_wbl1": [(0, VDD)]}
-    for index, margin, far in ((1, first, "b"), (2, second, "t")):
+    signals = {"t_wwld": [(0, 0)], "b_wwld": [(0, 0)], "t_wbl1": [(0, VDD)], "b_wbl1": [(0, VDD)],
+               "t_wwl2": [(0, 0)], "b_wwl2": [(0, 0)]}
+    for index, margin, half, far in ((1, first, "t", "b"), (2, second, "b", "t")):
         edge = edge_time(index)
-        signals[f"{far}_wwld"] += [(edge + 4e-9, 0), (edge + 4.1e-9, VDD), (edge + 6e-9, VDD), (edge + 6.2e-9, 0)]
-        off = edge + 6e-9 + 0.2e-9 * (VDD - measure.WWL_OFF) / VDD
-        rise = off + margin - 0.1e-9 * measure.WBL_RELEASE
+        signals[f"{far}_wwld"] += word_line(edge, 4e-9, 6e-9)
+        signals[f"{half}_wwl2"] += word_line(edge, 4e-9, 5.8e-9)
+        rise = word_line_off(edge, 6e-9) + margin - 0.1e-9 * measure.WBL_RELEASE
         signals[f"{far}_wbl1"] += [(edge + 4e-9, VDD), (edge + 4.1e-9, 0), (rise, 0), (rise + 0.1e-9, VDD)]
     data = table(cycles, **signals)
     assert measure.wbl_margin(data, cycles) == pytest.approx(0.3e-9, abs=30e-12)
 
 
+@pytest.mark.parametrize("row_down, dummy_down", [(6.3e-9, 6e-9), (6e-9, 6.3e-9)])
+def test_wbl_margin_takes_the_later_word_line(row_down, dummy_down):
+    cycles = [idle(), write(2, 0x1234)]
+    edge = edge_time(1)
+    release = edge + 6.6e-9
+    signals = {"b_wwld": [(0, 0)] + word_line(edge, 4e-9, dummy_down),
+               "t_wwl2": [(0, 0)] + word_line(edge, 4e-9, row_down),
+               "b_wbl1": [(0, VDD), (edge + 4e-9, VDD), (edge + 4.1e-9, 0), (release, 0), (release + 0.1e-9, VDD)]}
+    expected = release + 0.1e-9 * measure.WBL_RELEASE - word_line_off(edge, 6.3e-9)
+    assert measure.wbl_margin(table(cycles, **signals), cycles) == pytest.approx(expected, abs=30e-12)
+
+
+def test_wbl_margin_without_the_row_word_line_fails():
+    cycles = [idle(), write(2, 0x1234)]
+    edge = edge_time(1)
+    signals = {"b_wwld": [(0, 0)] + word_line(edge, 4e-9, 6e-9), "t_wwl2": [(0, 0)],
+               "b_wbl1": [(0, VDD), (edge + 4e-9, VDD), (edge + 4.1e-9, 0), (edge + 7e-9, 0), (edge + 7.1e-9, VDD)]}
+    with pytest.raises(measure.MeasureError):
+        measure.wbl_margin(table(cycles, **signals), cycles)
+
+
 def test_wbl_released_before_the_word_line_fell_is_negative():
     cycles = [idle(), write(2, 0x1234)]
     edge = edge_time(1)
-    signals = {"b_wwld": [(0, 0), (edge + 4e-9, 0), (edge + 4.1e-9, VDD), (edge + 6e-9, VDD), (edge + 6.2e-9, 0)],
+    signals = {"b_wwld": [(0, 0)] + word_line(edge, 4e-9, 6e-9), "t_wwl2": [(0, 0)] + word_line(edge, 4e-9, 6e-9),
                "b_wbl1": [(0, VDD), (edge + 4e-9, VDD), (edge + 4.1e-9, 0), (edge + 5.5e-9, 0), (edge + 5.6e-9, VDD)]}
     assert measure.wbl_margin(table(cycles, **signals), cycles) < -0.5e-9
 
