@@ -2,6 +2,7 @@
 # fendram sizing sweeps
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -15,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "sizing" / "tables"
 CELL_NETLIST = ROOT / "ip" / "fendram_array.spice"
-KIT_LIBRARY = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
+KIT_LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 
 # name: (process section, supply in V, temperature in C)
 CORNERS = {
@@ -336,7 +337,7 @@ def ngspice_version():
 def deck_head(title, corner):
     section, _, temperature = CORNERS[corner]
     return (f"* {title}\n"
-            f".lib {KIT_LIBRARY} {section}\n"
+            f".lib {kit_library()} {section}\n"
             f".temp {temperature}\n")
 
 
@@ -688,9 +689,17 @@ def write_cell_table(results, read_size, version):
     return path, (corner, lowest)
 
 
+def kit_library(environment=os.environ):
+    """The kit's combined model library under PDK_ROOT."""
+    root = environment.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(root) / KIT_LIBRARY
+
+
 def main():
     start = time.monotonic()
-    for path in (KIT_LIBRARY, CELL_NETLIST):
+    for path in (kit_library(), CELL_NETLIST):
         if not path.is_file():
             raise FileNotFoundError(path)
     TABLES.mkdir(parents=True, exist_ok=True)

@@ -354,3 +354,9 @@ def test_plain_numbers(value, text):
 def test_plain_rejects_nan():
     with pytest.raises(ValueError):
         sweep.plain(float("nan"))
+
+
+def test_the_kit_library_comes_from_pdk_root():
+    assert sweep.kit_library({"PDK_ROOT": "/kits"}) == Path("/kits/sky130A/libs.tech/combined/sky130.lib.spice")
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        sweep.kit_library({})
