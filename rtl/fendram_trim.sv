@@ -11,6 +11,7 @@ module fendram_trim #(
     output logic                 busy,
     output logic                 valid,
     output logic                 fail,
+    output logic                 saturated,
     output logic [CODE_BITS-1:0] code,
 
     input  logic                 host_en,
@@ -102,6 +103,7 @@ module fendram_trim #(
             busy          <= 1'b0;
             valid         <= 1'b0;
             fail          <= 1'b0;
+            saturated     <= 1'b0;
             code          <= '0;
             pass          <= '0;
             row           <= '0;
@@ -131,6 +133,7 @@ module fendram_trim #(
                         busy      <= 1'b1;
                         valid     <= 1'b0;
                         fail      <= 1'b0;
+                        saturated <= 1'b0;
                         code      <= '0;
                         best      <= '0;
                         bit_index <= INDEX_BITS'(CODE_BITS - 1);
@@ -256,8 +259,11 @@ module fendram_trim #(
                             if (longest < CODE_BITS'(2)) begin
                                 fail <= 1'b1;
                             end else begin
-                                valid <= 1'b1;
-                                code  <= longest == TOP_CODE ? TOP_CODE : longest >> 1;
+                                // A part that passes the top code may hold only just over it,
+                                // so it stores half the top code too, and says so.
+                                valid     <= 1'b1;
+                                saturated <= longest == TOP_CODE;
+                                code      <= longest >> 1;
                             end
                         end
                     end

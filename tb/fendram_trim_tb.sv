@@ -53,7 +53,7 @@ module fendram_trim_tb_unit #(
 
     logic                 rst_n = 1'b1;
     logic                 start = 1'b0;
-    logic                 busy, valid, fail;
+    logic                 busy, valid, fail, saturated;
     logic [CODE_BITS-1:0] code;
     logic                 host_en = 1'b0, host_we = 1'b0, host_ref = 1'b0;
     logic [3:0]           host_a = '0;
@@ -67,25 +67,26 @@ module fendram_trim_tb_unit #(
         .CODE_BITS   (CODE_BITS),
         .STEP_CYCLES (STEP_CYCLES)
     ) dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .start    (start),
-        .busy     (busy),
-        .valid    (valid),
-        .fail     (fail),
-        .code     (code),
-        .host_en  (host_en),
-        .host_we  (host_we),
-        .host_ref (host_ref),
-        .host_a   (host_a),
-        .host_d   (host_d),
-        .host_q   (host_q),
-        .mem_en   (mem_en),
-        .mem_we   (mem_we),
-        .mem_ref  (mem_ref),
-        .mem_a    (mem_a),
-        .mem_d    (mem_d),
-        .mem_q    (mem_q)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (start),
+        .busy      (busy),
+        .valid     (valid),
+        .fail      (fail),
+        .saturated (saturated),
+        .code      (code),
+        .host_en   (host_en),
+        .host_we   (host_we),
+        .host_ref  (host_ref),
+        .host_a    (host_a),
+        .host_d    (host_d),
+        .host_q    (host_q),
+        .mem_en    (mem_en),
+        .mem_we    (mem_we),
+        .mem_ref   (mem_ref),
+        .mem_a     (mem_a),
+        .mem_d     (mem_d),
+        .mem_q     (mem_q)
     );
 
     fendram_macro_model model (
@@ -103,7 +104,7 @@ module fendram_trim_tb_unit #(
     logic   reset_seen = 1'b0;
     logic   outputs_unknown;
     integer unknown_outputs = 0;
-    assign outputs_unknown = ^{busy, valid, fail, code, host_q, mem_en, mem_we, mem_ref, mem_a, mem_d} === 1'bx;
+    assign outputs_unknown = ^{busy, valid, fail, saturated, code, host_q, mem_en, mem_we, mem_ref, mem_a, mem_d} === 1'bx;
     always @(negedge rst_n) reset_seen = 1'b1;
     always @(posedge outputs_unknown)
         if (reset_seen) unknown_outputs++;
@@ -128,7 +129,7 @@ module fendram_trim_tb_unit #(
     // expected outcome from the shortest retention of the case
     task automatic expect_for(input real retention_us, output int code_expected,
                               output bit valid_expected, output bit fail_expected,
-                              output bit ambiguous);
+                              output bit saturated_expected, output bit ambiguous);
         int  longest, first_failing;
         real wait_ns;
         longest       = 0;
@@ -141,12 +142,13 @@ module fendram_trim_tb_unit #(
                 first_failing = trial;
         end
         ambiguous = longest + 1 != first_failing;
+        saturated_expected = longest == TOP_CODE;
         if (longest < 2) begin
             code_expected  = 0;
             valid_expected = 1'b0;
             fail_expected  = 1'b1;
         end else begin
-            code_expected  = longest == TOP_CODE ? TOP_CODE : longest / 2;
+            code_expected  = longest / 2;
             valid_expected = 1'b1;
             fail_expected  = 1'b0;
         end
@@ -183,23 +185,24 @@ module fendram_trim_tb_unit #(
     // search, then judge code, valid and fail against the expected outcome
     task automatic judged_search(input string name);
         int     code_expected;
-        bit     valid_expected, fail_expected, ambiguous, started, finished, passed;
+        bit     valid_expected, fail_expected, saturated_expected, ambiguous, started, finished, passed;
         integer unknown_inputs_before, unknown_before;
         longint spent;
         real    shortest;
         string  detail;
 
         shortest = model.shortest_us();
-        expect_for(shortest, code_expected, valid_expected, fail_expected, ambiguous);
+        expect_for(shortest, code_expected, valid_expected, fail_expected, saturated_expected, ambiguous);
         unknown_inputs_before = model.unknown_inputs;
         unknown_before  = unknown_outputs;
         search(started, finished, spent);
 
         passed = started && finished && !ambiguous && code === code_expected
-                 && valid === valid_expected && fail === fail_expected
+                 && valid === valid_expected && fail === fail_expected && saturated === saturated_expected
                  && model.unknown_inputs == unknown_inputs_before && unknown_outputs == unknown_before;
-        detail = $sformatf("shortest retention %0.1f us, code %0d valid %b fail %b after %0d cycles, expected code %0d valid %b fail %b",
-                           shortest, code, valid, fail, spent, code_expected, valid_expected, fail_expected);
+        detail = $sformatf("shortest retention %0.1f us, code %0d valid %b fail %b saturated %b after %0d cycles, expected code %0d valid %b fail %b saturated %b",
+                           shortest, code, valid, fail, saturated, spent, code_expected, valid_expected, fail_expected,
+                           saturated_expected);
         if (!started) detail = {detail, ", busy never rose"};
         if (!finished) detail = {detail, ", no end within the cycle limit"};
         if (ambiguous) detail = {detail, ", retention within the margin of a code boundary"};
@@ -227,9 +230,9 @@ module fendram_trim_tb_unit #(
             rst_n = 1'b1;
         end
         report("reset_outputs_known", unknown_cycles == 0
-               && busy === 1'b0 && valid === 1'b0 && fail === 1'b0 && code === '0,
-               $sformatf("%0d clock edges with an unknown output, busy %b valid %b fail %b code %0d after reset",
-                         unknown_cycles, busy, valid, fail, code));
+               && busy === 1'b0 && valid === 1'b0 && fail === 1'b0 && saturated === 1'b0 && code === '0,
+               $sformatf("%0d clock edges with an unknown output, busy %b valid %b fail %b saturated %b code %0d after reset",
+                         unknown_cycles, busy, valid, fail, saturated, code));
     endtask
 
     // host ports pass through while the trim is idle
@@ -305,7 +308,7 @@ module fendram_trim_tb_unit #(
         end
         rst_n = 1'b0;
         @(negedge clk);
-        cleared = busy === 1'b0 && valid === 1'b0 && fail === 1'b0 && code === '0 && mem_en === 1'b0;
+        cleared = busy === 1'b0 && valid === 1'b0 && fail === 1'b0 && saturated === 1'b0 && code === '0 && mem_en === 1'b0;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         @(negedge clk);
