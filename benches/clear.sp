@@ -15,10 +15,10 @@
 .ic v(xdut.xarrb.xp4_xc00_sn)={0.7*vdd} v(xdut.xarrb.xp4_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp4_xc01_sn)={0.7*vdd} v(xdut.xarrb.xp4_xcd1_sn)={0.7*vdd} v(xdut.xarrb.xp5_xc00_sn)={0.7*vdd} v(xdut.xarrb.xp5_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp5_xc01_sn)={0.7*vdd} v(xdut.xarrb.xp5_xcd1_sn)={0.7*vdd}
 .ic v(xdut.xarrb.xp6_xc00_sn)={0.7*vdd} v(xdut.xarrb.xp6_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp6_xc01_sn)={0.7*vdd} v(xdut.xarrb.xp6_xcd1_sn)={0.7*vdd} v(xdut.xarrb.xp7_xc00_sn)={0.7*vdd} v(xdut.xarrb.xp7_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp7_xc01_sn)={0.7*vdd} v(xdut.xarrb.xp7_xcd1_sn)={0.7*vdd}
 
-* Keeps device bypass, because every latch input of the split bench, which runs without it, is
-* far above 100 mV at every corner.
+* Runs without device bypass, because clear_mv is a level judged against 100 mV, not a decision.
 .control
 set num_threads=1
+option bypass=0
 set wr_singlescale
 set wr_vecnames
 save vdd clk xdut.clr xdut.xarrt.xp0_xc00_sn xdut.xarrt.xp7_xc01_sn xdut.xarrb.xp0_xc00_sn xdut.xarrb.xp7_xc01_sn xdut.xarrt.xp0_xcd0_sn xdut.xarrt.xp7_xcd0_sn xdut.xarrb.xp0_xcd0_sn xdut.xarrb.xp7_xcd0_sn
