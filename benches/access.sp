@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 * the read's inner nodes are kept for the datasheet's read plot
 save vdd clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.sae xdut.t_rbl0 xdut.b_rbl0 xdut.t_rwl0 xdut.t_rwl1 xdut.t_rwl2 xdut.t_rwl3 xdut.t_rwl4 xdut.t_rwl5 xdut.t_rwl6 xdut.t_rwl7 xdut.b_rwl0 xdut.b_rwl1 xdut.b_rwl2 xdut.b_rwl3 xdut.b_rwl4 xdut.b_rwl5 xdut.b_rwl6 xdut.b_rwl7
-tran 100p $&t_stop 0 2n
+tran 100p $&t_stop 0 2n uic
 wrdata access.txt vdd clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.sae xdut.t_rbl0 xdut.b_rbl0 xdut.t_rwl0 xdut.t_rwl1 xdut.t_rwl2 xdut.t_rwl3 xdut.t_rwl4 xdut.t_rwl5 xdut.t_rwl6 xdut.t_rwl7 xdut.b_rwl0 xdut.b_rwl1 xdut.b_rwl2 xdut.b_rwl3 xdut.b_rwl4 xdut.b_rwl5 xdut.b_rwl6 xdut.b_rwl7
 .endc
 .end

@@ -22,7 +22,7 @@ option bypass=0
 set wr_singlescale
 set wr_vecnames
 save vdd clk xdut.clr xdut.xarrt.xp0_xc00_sn xdut.xarrt.xp7_xc01_sn xdut.xarrb.xp0_xc00_sn xdut.xarrb.xp7_xc01_sn xdut.xarrt.xp0_xcd0_sn xdut.xarrt.xp7_xcd0_sn xdut.xarrb.xp0_xcd0_sn xdut.xarrb.xp7_xcd0_sn
-tran 100p $&t_stop 0 2n
+tran 100p $&t_stop 0 2n uic
 let clr = v(xdut.clr)
 let t_r0_c0 = v(xdut.xarrt.xp0_xc00_sn)
 let t_r0_c15 = v(xdut.xarrt.xp7_xc01_sn)

@@ -63,8 +63,10 @@ foreach part top bottom
       * take the latch's own nodes as SAE crosses mid-rail
       let top_level = 1e3
       let bottom_level = 1e3
-      meas tran top_level find v(xsense.xcolumn$column.st) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
-      meas tran bottom_level find v(xsense.xcolumn$column.sb) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
+      set top_node = xsense.xcolumn{$column}.st
+      set bottom_node = xsense.xcolumn{$column}.sb
+      meas tran top_level find v($top_node) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
+      meas tran bottom_level find v($bottom_node) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
       if top_level > 100
         echo "error: no top sense node level in column $column at $&cycle s of $block"
         quit 1

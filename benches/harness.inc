@@ -1,8 +1,10 @@
 * whole-macro harness
 
 * supplies: the macro's own, and the bench's drivers and loads
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+* Both ramp up from 0 V, and the decks start their transient from there with uic, so no deck
+* solves an operating point.
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vbench vbench 0 pwl(0 0 {t_ramp} {vdd})
 
 * inputs through kit buffers with real edges
 xbclk in_clk 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4

@@ -2,6 +2,7 @@
 """Figures of the whole-macro benches, from the vectors that each deck writes with wrdata."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -77,7 +78,8 @@ def crossings(table, name, level, rising, start=-math.inf, stop=math.inf):
 
 
 def supply(table):
-    return value_at(table, "vdd", table["time"][0])
+    """VDD at the end of the run, after the power-up ramp."""
+    return value_at(table, "vdd", table["time"][-1])
 
 
 def expected_words(cycles, initial=None):
@@ -134,6 +136,54 @@ def wbl_margin(table, cycles):
     if not margins:
         raise MeasureError("no write or refresh cycle")
     return min(margins)
+
+
+def windows(table, cycles):
+    """Shortest read and write windows of the run, in seconds, each from 50% crossings.
+
+    read: the addressed row's RWL falling to SAE rising. clear: the later of the row's and the
+    far dummy's WWL rising to CLR falling. write: CLR falling to the earlier of those WWLs falling.
+    """
+    vdd, found = supply(table), {"read": [], "clear": [], "write": []}
+    for index, cycle in enumerate(cycles):
+        if not cycle.en or cycle.sleep:
+            continue
+        half, far = ("t", "b") if cycle.addr < 8 else ("b", "t")
+        edge, end = stimulus.edge_time(index), stimulus.edge_time(index + 1)
+        if cycle.reads:
+            fall = crossings(table, f"{half}_rwl{cycle.addr & 7}", vdd / 2, False, edge, end)
+            if not fall:
+                raise MeasureError(f"cycle {index}: {half}_rwl{cycle.addr & 7} never fell")
+            sae = crossings(table, "sae", vdd / 2, True, fall[0], end)
+            if not sae:
+                raise MeasureError(f"cycle {index}: SAE never rose after the read word line fell")
+            found["read"].append(sae[0] - fall[0])
+        if cycle.we or cycle.ref:
+            rises, falls = [], []
+            for line in (f"{half}_wwl{cycle.addr & 7}", f"{far}_wwld"):
+                rise = crossings(table, line, vdd / 2, True, edge, end)
+                fall = crossings(table, line, vdd / 2, False, rise[0], end) if rise else []
+                if not fall:
+                    raise MeasureError(f"cycle {index}: {line} never rose and fell")
+                rises.append(rise[0])
+                falls.append(fall[0])
+            clear = crossings(table, "clr", vdd / 2, False, edge, end)
+            if not clear:
+                raise MeasureError(f"cycle {index}: the clear never ended")
+            found["clear"].append(clear[0] - max(rises))
+            found["write"].append(min(falls) - clear[0])
+    for name, values in found.items():
+        if not values:
+            raise MeasureError(f"no cycle gives a {name} window")
+    return {name: min(values) for name, values in found.items()}
+
+
+def slice_windows(corner):
+    """The column-pair slice's windows at a corner, from the table of its measured schedule."""
+    import retention_stimulus
+    if corner not in retention_stimulus.SLICE_WINDOWS:
+        raise MeasureError(f"no slice windows for corner {corner!r}")
+    return retention_stimulus.SLICE_WINDOWS[corner]
 
 
 def clock_to_q(table, cycles):
@@ -262,6 +312,14 @@ def main(bench, folder):
     if bench == "march":
         print(f"bits_correct = {bits_correct(table, cycles)}")
         print(f"wbl_margin_ns = {wbl_margin(table, cycles) * 1e9:.4f}")
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise MeasureError("SIGNOFF_CORNER is not set, so the slice's windows are unknown")
+        macro, slice_ = windows(table, cycles), slice_windows(corner)
+        for name in ("read", "clear", "write"):
+            print(f"{name}_window_ns = {macro[name] * 1e9:.4f}")
+            print(f"slice_{name}_window_ns = {slice_[name] * 1e9:.4f}")
+            print(f"{name}_window_margin_ns = {(macro[name] - slice_[name]) * 1e9:.4f}")
     elif bench == "access":
         print(f"t_clk_q_ns = {clock_to_q(table, cycles) * 1e9:.4f}")
         print(f"bits_correct = {bits_correct(table, cycles)}")

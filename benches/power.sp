@@ -10,7 +10,7 @@
 .control
 set num_threads=1
 save vdd clk i(vdd)
-tran 100p $&t_stop 0 2n
+tran 100p $&t_stop 0 2n uic
 meas tran i_avg avg i(vdd) from=$&t_warm to=$&t_stop
 let p_avg_mw = -i_avg * v(vdd)[0] * 1e3
 print p_avg_mw

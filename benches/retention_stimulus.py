@@ -2,6 +2,7 @@
 """Stimulus of the column-pair slice benches: retention and cold read."""
 
 import argparse
+import dataclasses
 from pathlib import Path
 
 PERIOD = 20e-9
@@ -19,14 +20,65 @@ RETENTION_PARTS = ("top_zero", "bottom_one", "top_one", "bottom_zero")
 POPEN_RISE = 0.0
 PRECHARGE_END = 0.3e-9
 RWLB_RISE = 0.4e-9
-SENSE = 1.6e-9
-READ_END = 2.8e-9
+READ_LENGTH = 1.2e-9  # SAE high, and the precharge held off
 
 # write cycle edges: clear window, data, then park once WWL is off
 PULSE_START = 0.5e-9
-CLEAR_END = 0.9e-9
-PULSE_END = 2.5e-9
-PARK = 3.0e-9
+PARK_DELAY = 0.5e-9  # WBL park after WWL is off
+
+
+@dataclasses.dataclass(frozen=True)
+class Timing:
+    """Edges that set the slice's read and write windows, from the start of the cycle."""
+    sense: float
+    clear_end: float
+    pulse_end: float
+
+    @property
+    def read_end(self):
+        return self.sense + READ_LENGTH
+
+    @property
+    def park(self):
+        return self.pulse_end + PARK_DELAY
+
+
+# edges at each corner, so that no window is longer than the macro's
+# A ten-cycle whole-macro probe (writes and reads of rows 0 and 7 in both halves, on the
+# netlists of commit 6f90e06) gave these shortest windows in ns, read, clear and write: tt 0.904,
+# 1.437, 1.439; ss 1.469, 2.263, 2.541; ff 0.669, 1.043, 1.084; sf 1.258, 2.112, 2.570; fs 1.242,
+# 1.766, 1.768. Each edge is set for a window about 10% shorter, after the slice drivers' own
+# delays, and the march compares the macro's windows with SLICE_WINDOWS at every corner.
+TIMING = {
+    "tt": Timing(sense=1.46e-9, clear_end=1.90e-9, pulse_end=3.16e-9),
+    "ss": Timing(sense=2.27e-9, clear_end=2.79e-9, pulse_end=5.02e-9),
+    "ff": Timing(sense=1.17e-9, clear_end=1.51e-9, pulse_end=2.47e-9),
+    "sf": Timing(sense=1.94e-9, clear_end=2.64e-9, pulse_end=4.93e-9),
+    "fs": Timing(sense=1.80e-9, clear_end=2.17e-9, pulse_end=3.71e-9),
+}
+
+# slice windows at each corner's own edges, in s (read, clear, write)
+# These are the longest of each kind in a cold-read slice run at the corner, measured from 50%
+# crossings as the march measures the macro's. A deck that runs at several corners takes the
+# earliest edges of them, so its windows are no longer than these.
+SLICE_WINDOWS = {
+    "tt": {"read": 0.814e-9, "clear": 1.291e-9, "write": 1.296e-9},
+    "ss": {"read": 1.330e-9, "clear": 2.036e-9, "write": 2.286e-9},
+    "ff": {"read": 0.606e-9, "clear": 0.936e-9, "write": 0.982e-9},
+    "sf": {"read": 1.133e-9, "clear": 1.896e-9, "write": 2.323e-9},
+    "fs": {"read": 1.120e-9, "clear": 1.586e-9, "write": 1.592e-9},
+}
+
+
+def hardest(*corners):
+    """Edges no later than those of any of the corners, for a deck that runs at all of them."""
+    timings = [TIMING[corner] for corner in corners]
+    return Timing(sense=min(t.sense for t in timings), clear_end=min(t.clear_end for t in timings),
+                  pulse_end=min(t.pulse_end - t.clear_end for t in timings) + min(t.clear_end for t in timings))
+
+
+# corners of each slice deck
+DECK_CORNERS = {"retention": ("ff",), "cold_read": ("ss", "sf")}
 
 HALVES = ("T", "B")
 HALF_NAMES = {"T": "top", "B": "bottom"}
@@ -48,7 +100,8 @@ def far(half):
 class Schedule:
     """Level changes of every driven line, each taking one edge time."""
 
-    def __init__(self):
+    def __init__(self, timing):
+        self.timing = timing
         self.changes = {line: [] for line in REST}
         self.level = dict(REST)
         self.now = PERIOD
@@ -79,11 +132,11 @@ class Schedule:
     def write(self, half, row, bit0, bit1, far_row="D"):
         """Write a row of this half from W and a row of the far half with the dummy pattern."""
         self.setup(half, bit0, bit1, read=False)
-        self.pulse("WEN", PULSE_START, PARK)
-        self.pulse("CLR", PULSE_START, CLEAR_END)
+        self.pulse("WEN", PULSE_START, self.timing.park)
+        self.pulse("CLR", PULSE_START, self.timing.clear_end)
         if row is not None:
-            self.pulse(f"{half}_WWL{row}", PULSE_START, PULSE_END)
-        self.pulse(f"{far(half)}_WWL{far_row}", PULSE_START, PULSE_END)
+            self.pulse(f"{half}_WWL{row}", PULSE_START, self.timing.pulse_end)
+        self.pulse(f"{far(half)}_WWL{far_row}", PULSE_START, self.timing.pulse_end)
         self.now += PERIOD
 
     def refresh(self):
@@ -91,20 +144,20 @@ class Schedule:
         # The top half is addressed with W at the dummy pattern (1 in column 0, 0 in column 1),
         # so both halves' WBLs carry that pattern and both dummy WWLs can rise together.
         self.setup("T", 1, 0, read=False)
-        self.pulse("WEN", PULSE_START, PARK)
-        self.pulse("CLR", PULSE_START, CLEAR_END)
-        self.pulse("T_WWLD", PULSE_START, PULSE_END)
-        self.pulse("B_WWLD", PULSE_START, PULSE_END)
+        self.pulse("WEN", PULSE_START, self.timing.park)
+        self.pulse("CLR", PULSE_START, self.timing.clear_end)
+        self.pulse("T_WWLD", PULSE_START, self.timing.pulse_end)
+        self.pulse("B_WWLD", PULSE_START, self.timing.pulse_end)
         self.now += PERIOD
 
     def read(self, half, row):
         self.setup(half, self.level["W0"], self.level["W1"], read=True)
-        self.pulse(f"POPEN{half}", POPEN_RISE, READ_END)
-        self.pulse("PRE_N", PRECHARGE_END, READ_END)
-        self.pulse(f"{half}_RWLB{row}", RWLB_RISE, SENSE)
-        self.pulse(f"{far(half)}_RWLBD", RWLB_RISE, SENSE)
-        self.pulse("SAE", SENSE, READ_END)
-        self.pulse("ISO", SENSE, READ_END)
+        self.pulse(f"POPEN{half}", POPEN_RISE, self.timing.read_end)
+        self.pulse("PRE_N", PRECHARGE_END, self.timing.read_end)
+        self.pulse(f"{half}_RWLB{row}", RWLB_RISE, self.timing.sense)
+        self.pulse(f"{far(half)}_RWLBD", RWLB_RISE, self.timing.sense)
+        self.pulse("SAE", self.timing.sense, self.timing.read_end)
+        self.pulse("ISO", self.timing.sense, self.timing.read_end)
         self.reads.append((self.now, half, row))
         self.now += PERIOD
 
@@ -138,8 +191,8 @@ def read_both(schedule, blocks, name, zero_half, columns):
         blocks[f"{name}_{HALF_NAMES[half]}_{BIT_NAMES[bit]}"] = read_half(schedule, half, bit, columns)
 
 
-def build_retention():
-    schedule = Schedule()
+def build_retention(timing):
+    schedule = Schedule(timing)
     blocks = {}
 
     # quiet waits with 0 in the top half, then with 0 in the bottom half
@@ -163,8 +216,8 @@ def build_retention():
     return schedule, blocks
 
 
-def build_cold_read():
-    schedule = Schedule()
+def build_cold_read(timing):
+    schedule = Schedule(timing)
     blocks = {}
 
     # write a checkerboard of rows and columns in both halves, then both dummy rows
@@ -196,7 +249,7 @@ def pwl(changes, rest):
 
 
 def deck(bench):
-    schedule, blocks = BUILDERS[bench]()
+    schedule, blocks = BUILDERS[bench](hardest(*DECK_CORNERS[bench]))
     lines = [f"* {bench} stimulus, generated by benches/retention_stimulus.py; do not edit",
              f".csparam t_stop={schedule.now:.9g}",
              f".csparam period={PERIOD:.9g}"]

@@ -8,6 +8,9 @@ from pathlib import Path
 
 PERIOD = 20e-9
 EDGE = 100e-12
+
+# power-up: VDD ramps from 0 V with SLEEP high, as the datasheet asks
+RAMP = 4e-9
 HERE = Path(__file__).resolve().parent
 
 
@@ -134,9 +137,21 @@ def initial_conditions(words):
     return lines + q_start(next(iter(words.values())))
 
 
+Q_HOLD = 2e-9  # past the end of the ramp
+
+
 def q_start(word):
-    """Q at the inverse of word."""
-    return [f".ic v(q{bit})={'0' if word >> bit & 1 else '{vdd}'}" for bit in range(16)]
+    """Sources that hold Q at the inverse of word through the supply ramp, then let go.
+
+    An initial condition on Q would not last through the ramp, which starts from 0 V. Each
+    source is a 10 mS conductance to the level, far stronger than the output latch, until
+    Q_HOLD after the ramp, and no current after it.
+    """
+    lines = []
+    for bit in range(16):
+        level = "0" if word >> bit & 1 else "v(vdd)"
+        lines.append(f"bqpreset{bit} q{bit} 0 i=(time < {{t_ramp+{Q_HOLD:.6g}}}) ? (v(q{bit}) - {level}) * 0.01 : 0")
+    return lines
 
 
 def first_read(cycles):
@@ -180,6 +195,33 @@ def pwl(points):
     return f"pwl({text})"
 
 
+def input_sources(cycles, clock_edges=None, sleep=None):
+    """The supply ramp's length and a PWL source for each input pin of the harness.
+
+    The clock stops low after its first clock_edges rising edges. Each level is set half a
+    period before its edge, and SLEEP is high through the ramp; sleep replaces SLEEP's source.
+    """
+    clock_edges = len(cycles) + 1 if clock_edges is None else clock_edges
+    clock = [(0, 0)]
+    for index in range(clock_edges):
+        rise = edge_time(index)
+        clock += [(rise, 0), (rise + EDGE, 1), (rise + PERIOD / 2, 1), (rise + PERIOD / 2 + EDGE, 0)]
+    lines = [f".param t_ramp={RAMP:.6g}", f"vclk in_clk 0 {pwl(clock)}"]
+    for pin, values in levels(cycles).items():
+        if pin == "sleep" and sleep is not None:
+            lines.append(f"vsleep in_sleep 0 {sleep}")
+            continue
+        first = 1 if pin == "sleep" else values[0]
+        points, last = [(0, first)], first
+        for index, value in enumerate(values):
+            if value != last:
+                change = edge_time(index) - PERIOD / 2
+                points += [(change, last), (change + EDGE, value)]
+                last = value
+        lines.append(f"v{pin} in_{pin} 0 {pwl(points)}")
+    return lines
+
+
 def deck(name):
     cycles = SEQUENCES[name]()
     stop = edge_time(len(cycles))
@@ -188,25 +230,14 @@ def deck(name):
     lines += initial_conditions(INITIAL[name]) if name in INITIAL else []
     if name in Q_START:
         lines += q_start(first_read(cycles))
-    clock = [(0, 0)]
-    for index in range(len(cycles) + 1):
-        rise = edge_time(index)
-        clock += [(rise, 0), (rise + EDGE, 1), (rise + PERIOD / 2, 1), (rise + PERIOD / 2 + EDGE, 0)]
-    lines.append(f"vclk in_clk 0 {pwl(clock)}")
-    for pin, values in levels(cycles).items():
-        if name == "wake" and pin == "sleep":
-            # one source for both runs, which the deck moves with alterparam
-            lines += [f".param t_release={release_time('late'):.6g}"]
-            lines += [f".csparam t_release_{case}={release_time(case):.6g}" for case in WAKE_RELEASES]
-            lines.append(f"vsleep in_sleep 0 pwl(0 {{vdd}} {{t_release}} {{vdd}} {{t_release+{EDGE:.6g}}} 0)")
-            continue
-        points, last = [(0, values[0])], values[0]
-        for index, value in enumerate(values):
-            if value != last:
-                change = edge_time(index) - PERIOD / 2
-                points += [(change, last), (change + EDGE, value)]
-                last = value
-        lines.append(f"v{pin} in_{pin} 0 {pwl(points)}")
+    if name == "wake":
+        # one SLEEP source for both runs, which the deck moves with alterparam
+        lines += [f".param t_release={release_time('late'):.6g}"]
+        lines += [f".csparam t_release_{case}={release_time(case):.6g}" for case in WAKE_RELEASES]
+        sleep = f"pwl(0 {{vdd}} {{t_release}} {{vdd}} {{t_release+{EDGE:.6g}}} 0)"
+        lines += input_sources(cycles, sleep=sleep)
+    else:
+        lines += input_sources(cycles)
     return "\n".join(lines) + "\n"
 
 

@@ -155,21 +155,7 @@ def assemble(title, header, netlist, sources, control, upper_files=None, harness
 
 def sources(cycles, clock_edges=None):
     """PWL sources of the harness inputs; the clock stops low after its first clock_edges rising edges."""
-    clock_edges = len(cycles) + 1 if clock_edges is None else clock_edges
-    clock = [(0, 0)]
-    for index in range(clock_edges):
-        rise = edge_time(index)
-        clock += [(rise, 0), (rise + EDGE, 1), (rise + PERIOD / 2, 1), (rise + PERIOD / 2 + EDGE, 0)]
-    lines = [f"vclk in_clk 0 {stimulus.pwl(clock)}"]
-    for pin, values in stimulus.levels(cycles).items():
-        points, last = [(0, values[0])], values[0]
-        for index, value in enumerate(values):
-            if value != last:
-                change = edge_time(index) - PERIOD / 2
-                points += [(change, last), (change + EDGE, value)]
-                last = value
-        lines.append(f"v{pin} in_{pin} 0 {stimulus.pwl(points)}")
-    return lines
+    return stimulus.input_sources(cycles, clock_edges)
 
 
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -260,11 +246,11 @@ def sleep_power(folder, header=None, netlist=None):
     # average the macro's own VDD only, since vbench feeds the input buffers and Q loads
     control = [
         "save vdd i(vdd)",
-        f"tran 100p {stop:.6g} 0 2n",
+        f"tran 100p {stop:.6g} 0 2n uic",
         f"meas tran i_clocked avg i(vdd) from={clock_start:.6g} to={clock_end:.6g}",
         f"meas tran i_still avg i(vdd) from={still_start:.6g} to={still_end:.6g}",
-        "let sleep_uw = -i_clocked * v(vdd)[0] * 1e6",
-        "let leakage_uw = -i_still * v(vdd)[0] * 1e6",
+        "let sleep_uw = -i_clocked * vecmax(v(vdd)) * 1e6",
+        "let leakage_uw = -i_still * vecmax(v(vdd)) * 1e6",
         "print sleep_uw",
         "print leakage_uw",
     ]
@@ -290,11 +276,11 @@ def refresh_energy(folder, header=None, netlist=None):
     # current unevenly and was 0.1 pJ off on one idle cycle.
     control = [
         "save vdd i(vdd)",
-        f"tran 100p {stop:.6g} 0 2n",
+        f"tran 100p {stop:.6g} 0 2n uic",
         f"meas tran i_refresh avg i(vdd) from={refresh_start:.6g} to={refresh_end:.6g}",
         f"meas tran i_idle avg i(vdd) from={idle_start:.6g} to={idle_end:.6g}",
-        f"let idle_pj = -i_idle * {idle_end - idle_start:.6g} * v(vdd)[0] * 1e12",
-        f"let refresh_pj = -i_refresh * {refresh_end - refresh_start:.6g} * v(vdd)[0] * 1e12 - idle_pj",
+        f"let idle_pj = -i_idle * {idle_end - idle_start:.6g} * vecmax(v(vdd)) * 1e12",
+        f"let refresh_pj = -i_refresh * {refresh_end - refresh_start:.6g} * vecmax(v(vdd)) * 1e12 - idle_pj",
         "print refresh_pj",
         "print idle_pj",
     ]
@@ -315,8 +301,8 @@ def traffic_duty(folder, temp=None, header=None, netlist=None):
 
     # the low pulse of the middle write, between the crossings of mid-rail
     control += [
-        f"tran 100p {stop:.6g} 0 2n",
-        "let half = v(vdd)[0] / 2",
+        f"tran 100p {stop:.6g} 0 2n uic",
+        "let half = vecmax(v(vdd)) / 2",
         f"meas tran wbl_fall when v(xdut.t_wbl0)=$&half fall=1 td={edge:.6g}",
         f"meas tran wbl_rise when v(xdut.t_wbl0)=$&half rise=1 td={edge:.6g}",
         f"let traffic_duty = (wbl_rise - wbl_fall) / {PERIOD:.6g}",

@@ -29,9 +29,16 @@ def waits(prediction):
     return [prediction * (FIRST_SHARE + SHARE_STEP * index) for index in range(READS)]
 
 
-def schedule(prediction):
+def timing(corner):
+    """The slice's edges at a corner, which keep its windows no longer than the macro's."""
+    if corner not in stimulus.TIMING:
+        raise SliceError(f"no slice edges for corner {corner!r}")
+    return stimulus.TIMING[corner]
+
+
+def schedule(prediction, edges):
     """Write once, read each half's spare row fresh, then one row at each wait after a refresh."""
-    plan = stimulus.Schedule()
+    plan = stimulus.Schedule(edges)
     reads = []
 
     # 0 down column 0 of the top half and column 1 of the bottom half, 1 in the others
@@ -138,7 +145,7 @@ def transistor_retention(results):
 
 
 def run(env, prediction, folder):
-    plan, reads = schedule(prediction)
+    plan, reads = schedule(prediction, timing(env["corner"]))
     log = spice.run(deck(env, plan), "slice_retention", folder, timeout=3600)
     steps = spice.figures(log, ["steps"])["steps"]
     table = spice.load_table(Path(folder) / "slice.txt")

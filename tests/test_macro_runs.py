@@ -195,7 +195,7 @@ def test_the_still_window_starts_a_period_after_the_last_clock_fall():
 
 def test_the_clock_stops_low_after_its_last_edge():
     cycles, clock_edges, _, _ = macro_runs.sleep_schedule()
-    clock = macro_runs.sources(cycles, clock_edges)[0]
+    clock = next(line for line in macro_runs.sources(cycles, clock_edges) if line.startswith("vclk "))
     corners = clock[clock.index("pwl(") + 4:-1].split()
     assert corners[-1] == "0"
     assert float(corners[-2].rstrip("n")) * 1e-9 == pytest.approx(last_fall(clock_edges) + 100e-12)
@@ -204,7 +204,7 @@ def test_the_clock_stops_low_after_its_last_edge():
 
 def test_the_clock_runs_to_the_end_by_default():
     cycles, _, _ = macro_runs.refresh_schedule()
-    clock = macro_runs.sources(cycles)[0]
+    clock = next(line for line in macro_runs.sources(cycles) if line.startswith("vclk "))
     assert f"{edge_time(len(cycles)) * 1e9:.4f}n 0 " in clock
 
 

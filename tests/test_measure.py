@@ -369,3 +369,84 @@ def test_rewrite_margin_without_a_rewrite_fails():
         measure.rewrite_margin(table(cycles, **signals), cycles)
     with pytest.raises(measure.MeasureError):
         measure.rewrite_margin(table(cycles, sleep=[(0, VDD)], wwlr=[(0, 0)]), cycles)
+
+
+def falling(edge, at):
+    """A line resting at VDD that falls at edge + at, crossing 50% there, and rises 3 ns later."""
+    return [(edge + at - 50e-12, VDD), (edge + at + 50e-12, 0), (edge + at + 3e-9, 0), (edge + at + 3.1e-9, VDD)]
+
+
+def rising(edge, at, width):
+    """A line resting at 0 V that crosses 50% upward at edge + at and downward width later."""
+    return [(edge + at - 50e-12, 0), (edge + at + 50e-12, VDD), (edge + at + width - 50e-12, VDD),
+            (edge + at + width + 50e-12, 0)]
+
+
+def window_signals(cycles, reads, writes):
+    """RWL, SAE, WWL and CLR of a run; reads and writes give each cycle's edge offsets in seconds."""
+    signals = {"sae": [(0, 0)], "clr": [(0, 0)]}
+    for half in "tb":
+        signals[f"{half}_wwld"] = [(0, 0)]
+        for row in range(8):
+            signals[f"{half}_rwl{row}"] = [(0, VDD)]
+            signals[f"{half}_wwl{row}"] = [(0, 0)]
+    for index, cycle in enumerate(cycles):
+        edge, half = edge_time(index), "tb"[cycle.addr >> 3]
+        far = "bt"[cycle.addr >> 3]
+        if index in reads:
+            rwl, sae = reads[index]
+            signals[f"{half}_rwl{cycle.addr & 7}"] += falling(edge, rwl)
+            signals["sae"] += rising(edge, sae, 2e-9)
+        if index in writes:
+            row_up, dummy_up, clear_end, row_down, dummy_down = writes[index]
+            signals[f"{half}_wwl{cycle.addr & 7}"] += rising(edge, row_up, row_down - row_up)
+            signals[f"{far}_wwld"] += rising(edge, dummy_up, dummy_down - dummy_up)
+            signals["clr"] += rising(edge, 3e-9, clear_end - 3e-9)
+    return table(cycles, **signals)
+
+
+@pytest.mark.parametrize("first, second", [(1.2e-9, 0.7e-9), (0.7e-9, 1.2e-9)])
+def test_read_window_takes_the_shortest_read(first, second):
+    cycles = [idle(), write(1, 0x00FF), read(1), read(9)]
+    data = window_signals(cycles, {2: (2e-9, 2e-9 + first), 3: (2e-9, 2e-9 + second)},
+                          {1: (4e-9, 4.2e-9, 4.8e-9, 6e-9, 6.1e-9)})
+    found = measure.windows(data, cycles)
+    assert found["read"] == pytest.approx(0.7e-9, abs=20e-12)
+    assert found["clear"] == pytest.approx(0.6e-9, abs=20e-12)
+    assert found["write"] == pytest.approx(1.2e-9, abs=20e-12)
+
+
+@pytest.mark.parametrize("row_up, dummy_up, row_down, dummy_down",
+                         [(4e-9, 4.3e-9, 6e-9, 6.4e-9), (4.3e-9, 4e-9, 6.4e-9, 6e-9)])
+def test_write_windows_take_the_later_rise_and_the_earlier_fall(row_up, dummy_up, row_down, dummy_down):
+    cycles = [idle(), write(9, 0x00FF), read(9)]
+    data = window_signals(cycles, {2: (2e-9, 3e-9)}, {1: (row_up, dummy_up, 5e-9, row_down, dummy_down)})
+    found = measure.windows(data, cycles)
+    assert found["clear"] == pytest.approx(0.7e-9, abs=20e-12)
+    assert found["write"] == pytest.approx(1.0e-9, abs=20e-12)
+
+
+def test_a_clear_that_ends_before_the_word_line_is_negative():
+    cycles = [idle(), write(1, 0x00FF), read(1)]
+    data = window_signals(cycles, {2: (2e-9, 3e-9)}, {1: (4e-9, 4e-9, 3.6e-9, 6e-9, 6e-9)})
+    assert measure.windows(data, cycles)["clear"] == pytest.approx(-0.4e-9, abs=20e-12)
+
+
+def test_windows_without_sense_enable_fail():
+    cycles = [idle(), write(1, 0x00FF), read(1)]
+    data = window_signals(cycles, {}, {1: (4e-9, 4e-9, 4.5e-9, 6e-9, 6e-9)})
+    data["t_rwl1"] = np.interp(data["time"], [0, edge_time(2) + 2e-9, edge_time(2) + 2.1e-9, 1], [VDD, VDD, 0, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.windows(data, cycles)
+
+
+def test_windows_without_a_write_fail():
+    cycles = [idle(), read(1)]
+    data = window_signals(cycles, {1: (2e-9, 3e-9)}, {})
+    with pytest.raises(measure.MeasureError):
+        measure.windows(data, cycles)
+
+
+def test_slice_windows_of_an_unknown_corner_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.slice_windows("nocorner")

@@ -53,9 +53,10 @@ def test_the_aged_reads_count_both_columns(runs):
 
 def test_the_worst_split_of_each_wait_is_its_inverted_block(runs):
     found = figures(runs["wrong_expectation"])
-    # a stored 0 scored as a 1 gives its whole split with the sign swapped, about -920 mV at tt
-    assert -1300 < found["worst_split_mv"] < -600
-    assert -1300 < found["worst_split_40us_mv"] < -600
+    # a stored 0 scored as a 1 gives its whole split with the sign swapped, about -390 mV at tt
+    # on the ff schedule
+    assert -800 < found["worst_split_mv"] < -250
+    assert -800 < found["worst_split_40us_mv"] < -250
     # a stored 1 scored as a 0 in column 0, or a 0 as a 1 in column 1
     assert -1300 < found["worst_split_aged_mv"] < -400
 

@@ -43,8 +43,8 @@ def test_every_march_read_changes_every_bit_of_q():
 def test_the_march_deck_starts_q_at_the_inverse_of_the_first_read():
     text = stimulus.deck("march")
     # the first read is word 0, 0x5555
-    assert ".ic v(q0)=0" in text and ".ic v(q0)={vdd}" not in text
-    assert ".ic v(q1)={vdd}" in text
+    assert "bqpreset0 q0 0 i=(time < {t_ramp+2e-09}) ? (v(q0) - 0) * 0.01 : 0" in text
+    assert "bqpreset1 q1 0 i=(time < {t_ramp+2e-09}) ? (v(q1) - v(vdd)) * 0.01 : 0" in text
 
 
 def test_the_march_reads_512_bits():
@@ -141,3 +141,22 @@ def test_clear_writes_ones_in_both_halves():
 def test_each_deck_is_what_the_generator_writes(name):
     print(f"comparing benches/stim/{name}.sp with the generator", flush=True)
     assert (STIM / f"{name}.sp").read_text() == stimulus.deck(name)
+
+
+def test_sleep_is_high_through_the_supply_ramp():
+    lines = stimulus.input_sources([stimulus.idle(), stimulus.read(0)])
+    assert lines[0] == f".param t_ramp={stimulus.RAMP:.6g}"
+    sleep = next(line for line in lines if line.startswith("vsleep "))
+    corners = sleep[sleep.index("pwl(") + 4:-1].split()
+    assert corners[:2] == ["0.0000n", "{vdd}"]
+    fall = float(corners[-2].rstrip("n")) * 1e-9
+    assert corners[-1] == "0"
+    assert stimulus.RAMP < fall - stimulus.EDGE == pytest.approx(stimulus.edge_time(0) - stimulus.PERIOD / 2)
+
+
+def test_a_run_that_starts_asleep_keeps_sleep_high():
+    lines = stimulus.input_sources([stimulus.idle(sleep=1), stimulus.idle()])
+    sleep = next(line for line in lines if line.startswith("vsleep "))
+    corners = sleep[sleep.index("pwl(") + 4:-1].split()
+    assert corners[1] == "{vdd}"
+    assert float(corners[-2].rstrip("n")) * 1e-9 == pytest.approx(stimulus.edge_time(1) - stimulus.PERIOD / 2 + stimulus.EDGE)
