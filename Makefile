@@ -9,7 +9,7 @@ JOBS := $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 3145
 endif
 CONFIG = signoff/fendram.toml
 
-.PHONY: all stimulus layout sizing march trim flow crossings test pytest signoff pending clean
+.PHONY: all install stimulus layout sizing march trim flow crossings test pytest signoff pending clean
 
 all: stimulus layout
 
@@ -24,8 +24,13 @@ layout:
 sizing:
 	$(PYTHON) sizing/sweep.py
 
+# Python packages of the scripts
+install:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # checkerboard and its inverse over the whole macro at the typical corner
-march: stimulus layout
+march: install
+	@$(MAKE) --no-print-directory stimulus layout
 	$(SIGNOFF) sim $(CONFIG) march --corner tt
 
 # trim controller's Icarus testbench
