@@ -10,7 +10,7 @@
 vvdd VDD 0 {vdd}
 vvss VSS 0 0
 
-* bitlines precharged to VDD, then stepped down by common with the signed difference diff in mV
+* bitlines, stepped by common and diff
 vtop top_source 0 pwl(0 {vdd} 0.5n {vdd} 1.5n {vdd-common+diff/2000})
 vbottom bottom_source 0 pwl(0 {vdd} 0.5n {vdd} 1.5n {vdd-common-diff/2000})
 vidle idle_source 0 pwl(0 {vdd} 0.5n {vdd} 1.5n {vdd-common})
@@ -26,7 +26,7 @@ vspre spre_in 0 pwl(0 0 0.3n 0 0.4n {vdd})
 vsae sae_in 0 pwl(0 0 2.2n 0 2.3n {vdd})
 viso iso_in 0 pwl(0 0 2.2n 0 2.3n {vdd})
 viso_n iso_n_in 0 pwl(0 {vdd} 2.2n {vdd} 2.3n 0)
-* a read of the top half: Q follows SB, the reference side
+* top-half read
 vrdt rdt_in 0 {vdd}
 vrdb rdb_in 0 0
 xspre spre_in VSS VSS VDD VDD SPRE_N sky130_fd_sc_hd__buf_2
@@ -36,7 +36,7 @@ xiso_n iso_n_in VSS VSS VDD VDD ISO_N sky130_fd_sc_hd__buf_2
 xrdt rdt_in VSS VSS VDD VDD RDT sky130_fd_sc_hd__buf_2
 xrdb rdb_in VSS VSS VDD VDD RDB sky130_fd_sc_hd__buf_2
 
-* column 0 under test, column 1 idle at the common level
+* column 0 under test
 xdut RBLT0 RBL_IDLE RBLB0 RBL_IDLE Q0 Q1 SAE ISO ISO_N SPRE_N RDT RDB VDD VSS fendram_sense_pair
 
 * next stage
@@ -49,7 +49,7 @@ croute1 Q1 VSS 15f
 set num_threads=1
 save v(rblt0) v(rblb0) v(xdut.xcolumn0.st) v(xdut.xcolumn0.sb) v(xdut.xcolumn0.tlow) v(xdut.xcolumn0.blow) v(sae) v(q0) v(vdd)
 
-* search the flip point of diff = V(RBLT0) - V(RBLB0) in mV
+* flip point search
 let diff = 0
 let step = 32
 let count = 0
@@ -57,15 +57,15 @@ let broken = 0
 while count < 6
   alterparam diff = $&diff
   reset
-  * Turn bypass off after every reset, which reloads the configuration's bypass=1.
-  * With bypass a coarse step once decided a latch that the circuit decides the other way.
+  * Turn bypass off after every reset, which reloads the configuration's bypass=1, because
+  * with bypass a coarse step once decided a latch the other way from the circuit.
   option bypass=0
   echo "step $&count: device bypass $bypass"
   tran 5p 5n 0 20p
 
-  * check the difference at the inputs just before SAE
-  * The latch pfets leak up to about 1 uA into each input at 85 C, which moves
-  * the inputs by about 1 mV through the 2 kohm source, so allow 3 mV.
+  * check inputs before SAE
+  * Allow 3 mV, because the latch pfets leak up to about 1 uA into each input at 85 C, which
+  * moves the inputs by about 1 mV through the 2 kohm source.
   let settled = time le 2.15e-9
   let before = mean(settled) * length(settled) - 1
   let applied = (v(rblt0)[before] - v(rblb0)[before]) * 1000
@@ -75,7 +75,7 @@ while count < 6
     break
   end
 
-  * check the sense nodes 1.8 ns after SAE
+  * check sense nodes 1.8 ns after SAE
   let resolved = time le 4e-9
   let then = mean(resolved) * length(resolved) - 1
   let top = v(xdut.xcolumn0.st)[then]
@@ -87,8 +87,8 @@ while count < 6
     break
   end
 
-  * check the output at the end, which gives it 1 ns after the nodes' deadline
-  * (an input within a few mV of the flip point can take 1.7 ns to resolve at ss)
+  * Check Q at the end, 1 ns after the nodes' deadline, because an input within a few mV of
+  * the flip point can take 1.7 ns to resolve at ss.
   let last = length(time) - 1
   let reference = v(xdut.xcolumn0.sb)[last]
   let output = v(q0)[last]
@@ -98,7 +98,7 @@ while count < 6
     break
   end
 
-  * check that the dip of the winning node after SAE did not reach its low-threshold inverter
+  * check winner's inverter
   let resolving = time ge 2.2e-9
   let winner_inverter = v(xdut.xcolumn0.tlow) * resolving
   if top < bottom
@@ -111,7 +111,7 @@ while count < 6
     break
   end
 
-  * step toward the flip point
+  * step toward flip point
   if top > bottom
     echo "step $&count: $&diff mV, top wins"
     let diff = diff - step

@@ -5,12 +5,13 @@
 .param vdd=1.8
 .ic v(xdut.act)=0
 
-* Keeps device bypass, because every latch input of the split bench, which runs without it, is
-* far above 100 mV at every corner.
+* Device bypass stays on, because every latch input of the split bench, which runs without it,
+* is far above 100 mV at every corner.
 .control
 set num_threads=1
 save vdd clk i(vdd)
 tran 100p $&t_stop 0 2n
+* average supply power
 meas tran i_avg avg i(vdd) from=$&t_warm to=$&t_stop
 let p_avg_mw = -i_avg * v(vdd)[0] * 1e3
 print p_avg_mw

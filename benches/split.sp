@@ -5,18 +5,20 @@
 .param vdd=1.8
 .ic v(xdut.act)=0
 
-* Dummy 1s start well above the written level. Reads pass only if every pulse writes its 1 from 0 V.
+* Dummy 1s start at 0.7 VDD, so a read passes only if every pulse writes its 1 from 0 V.
 .ic v(xdut.xarrt.xp0_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp1_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp2_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp3_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp4_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp5_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp6_xcd0_sn)={0.7*vdd} v(xdut.xarrt.xp7_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp0_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp1_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp2_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp3_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp4_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp5_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp6_xcd0_sn)={0.7*vdd} v(xdut.xarrb.xp7_xcd0_sn)={0.7*vdd}
 
-* Runs without device bypass. With bypass a read device at sf, -40 C once stopped discharging its
-* RBL halfway, which gave a split of -46 mV where the circuit gives 457 mV.
+* Run without device bypass, because with it a read device at sf, -40 C once stopped
+* discharging its RBL halfway (a split of -46 mV where the circuit gives 457 mV).
 .control
 set num_threads=1
 option bypass=0
 set wr_singlescale
 set wr_vecnames
+* sense nodes, Q and bitlines
 save xdut.xsa.xpair0.xcolumn0.st xdut.xsa.xpair0.xcolumn0.sb xdut.xsa.xpair0.xcolumn1.st xdut.xsa.xpair0.xcolumn1.sb xdut.xsa.xpair1.xcolumn0.st xdut.xsa.xpair1.xcolumn0.sb xdut.xsa.xpair1.xcolumn1.st xdut.xsa.xpair1.xcolumn1.sb xdut.xsa.xpair2.xcolumn0.st xdut.xsa.xpair2.xcolumn0.sb xdut.xsa.xpair2.xcolumn1.st xdut.xsa.xpair2.xcolumn1.sb xdut.xsa.xpair3.xcolumn0.st xdut.xsa.xpair3.xcolumn0.sb xdut.xsa.xpair3.xcolumn1.st xdut.xsa.xpair3.xcolumn1.sb xdut.xsa.xpair4.xcolumn0.st xdut.xsa.xpair4.xcolumn0.sb xdut.xsa.xpair4.xcolumn1.st xdut.xsa.xpair4.xcolumn1.sb xdut.xsa.xpair5.xcolumn0.st xdut.xsa.xpair5.xcolumn0.sb xdut.xsa.xpair5.xcolumn1.st xdut.xsa.xpair5.xcolumn1.sb xdut.xsa.xpair6.xcolumn0.st xdut.xsa.xpair6.xcolumn0.sb xdut.xsa.xpair6.xcolumn1.st xdut.xsa.xpair6.xcolumn1.sb xdut.xsa.xpair7.xcolumn0.st xdut.xsa.xpair7.xcolumn0.sb xdut.xsa.xpair7.xcolumn1.st xdut.xsa.xpair7.xcolumn1.sb vdd clk xdut.sae q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.t_rbl0 xdut.t_rbl1 xdut.t_rbl2 xdut.t_rbl3 xdut.t_rbl4 xdut.t_rbl5 xdut.t_rbl6 xdut.t_rbl7 xdut.t_rbl8 xdut.t_rbl9 xdut.t_rbl10 xdut.t_rbl11 xdut.t_rbl12 xdut.t_rbl13 xdut.t_rbl14 xdut.t_rbl15 xdut.b_rbl0 xdut.b_rbl1 xdut.b_rbl2 xdut.b_rbl3 xdut.b_rbl4 xdut.b_rbl5 xdut.b_rbl6 xdut.b_rbl7 xdut.b_rbl8 xdut.b_rbl9 xdut.b_rbl10 xdut.b_rbl11 xdut.b_rbl12 xdut.b_rbl13 xdut.b_rbl14 xdut.b_rbl15
 tran 100p $&t_stop 0 2n
+* vectors by name
 let sae = v(xdut.sae)
 let t_rbl0 = v(xdut.t_rbl0)
 let t_rbl1 = v(xdut.t_rbl1)

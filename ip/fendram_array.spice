@@ -2,17 +2,17 @@
 
 * gain cell
 .subckt fendram_cell WBL RBL WWL RWL RWLB VSS
-* write device: L of 1 um holds zero-gate leakage near 1 pA at ff 85 C
+* Write device of 1 um length, which holds its zero-gate leakage near 1 pA at ff, 85 C.
 xm1 WBL WWL SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* read device: 0.84/0.3 gives 20 uA at ss -40 C with the boost and a Vt sigma near 10 mV
+* read device, 20 uA at ss
 xm2 RBL SN RWL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* storage: 11 fF to VSS keeps each word-line coupling step under 0.07 V
+* storage capacitor
 xcs SN VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-* read boost: 2.6 fF to RWLB lifts SN by about 0.18 VDD while the row is read
+* Read boost of 2.6 fF to RWLB, which lifts SN by about 0.17 VDD while the row is read.
 xcb SN RWLB sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 .ends fendram_cell
 
-* two columns, 8 data rows and the dummy row
+* two columns
 .subckt fendram_array_pair RBL0 RBL1 WBL0 WBL1
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWLD
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWLD
@@ -33,7 +33,7 @@ xc60 WBL0 RBL0 WWL6 RWL6 RWLB6 VSS fendram_cell
 xc61 WBL1 RBL1 WWL6 RWL6 RWLB6 VSS fendram_cell
 xc70 WBL0 RBL0 WWL7 RWL7 RWLB7 VSS fendram_cell
 xc71 WBL1 RBL1 WWL7 RWL7 RWLB7 VSS fendram_cell
-* dummy row: even column holds 1, odd column 0, set by the bitline drivers
+* dummy row, 1 in even column
 xcd0 WBL0 RBL0 WWLD RWLD RWLBD VSS fendram_cell
 xcd1 WBL1 RBL1 WWLD RWLD RWLBD VSS fendram_cell
 .ends fendram_array_pair

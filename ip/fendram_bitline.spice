@@ -1,60 +1,60 @@
 * fendram bitline periphery
 
 * gates
-* Each gate is a kit cell with one device per series or parallel position at the summed
-* finger width, to keep its drive and input load with fewer devices to evaluate.
+* Each gate copies a kit cell with one device per stack position at the summed finger width,
+* which keeps its drive and input load with fewer devices to evaluate.
 
-* two-input nor, as nor2_1, B next to Y
+* nor2_1, B next to Y
 .subckt fendram_bitline_nor2_1 A B Y VDD VSS
-* as nor2_1: 0.65 um each
+* pull-down
 xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-* as nor2_1: 1 um in series
+* pull-up
 xmpa STACK_AB A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpb Y B STACK_AB VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends fendram_bitline_nor2_1
 
-* two-input nand, as nand2_1, A next to Y
+* nand2_1, A next to Y
 .subckt fendram_bitline_nand2_1 A B Y VDD VSS
-* as nand2_1: 0.65 um in series
+* pull-down
 xmna Y A STACK_AB VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmnb STACK_AB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-* as nand2_1: 1 um each
+* pull-up
 xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends fendram_bitline_nand2_1
 
-* (A1 or A2) nand B1, as o21ai_2
+* o21ai_2
 .subckt fendram_bitline_o21ai_2 A1 A2 B1 Y VDD VSS
-* as o21ai_2: 2 x 0.65 um, B1 next to Y
+* pull-down, B1 next to Y
 xmnb1 Y B1 STACK_N VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xmna1 STACK_N A1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xmna2 STACK_N A2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* as o21ai_2: 2 x 1 um, A2 next to Y
+* pull-up, A2 next to Y
 xmpb1 Y B1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpa1 STACK_P A1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpa2 Y A2 STACK_P VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends fendram_bitline_o21ai_2
 
-* two columns, column 0 even
+* two columns
 .subckt fendram_bitline_pair RBL0 RBL1 WBL0 WBL1 W0 W1 PRE_N POPEN WEN CLR DSEL DSEL_N VDD VSS
 
-* RBL precharge, restores 30 fF from 0.8 V below VDD to within 2 mV in 0.53 ns at ss
+* RBL precharge, 0.53 ns at ss
 xmp0 RBL0 PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1 RBL1 PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pair switch, low-Vt at its shortest length (0.35 um): a standard pfet (Vt near 0.9 V at ss, -40 C)
-* turns off once the pair falls below 1 V
-* A wider switch narrows the gap within the pair but loads the reference RBLs more than it gives back.
+* Pair switch as a low-Vt pfet at its shortest length, because a standard pfet (Vt near 0.9 V
+* at ss, -40 C) turns off once the pair falls below 1 V. A wider one loads the reference RBLs
+* more than it narrows the gap within the pair.
 xms RBL0 POPEN RBL1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* even column write data, dummy bit 1
-* bit gate at 1x into one driver input
+* even column, dummy 1
+* bit gate
 xbit0 DSEL_N W0 BIT_N0 VDD VSS fendram_bitline_nor2_1
-* driver at 2x for a 0.4 ns WBL rise at ss into 9 write-device drains and 8 fF of wire
+* WBL driver, 0.4 ns at ss
 xdrv0 CLR BIT_N0 WEN WBL0 VDD VSS fendram_bitline_o21ai_2
 
-* odd column write data, dummy bit 0, sized as the even column
+* odd column, dummy 0
 xbit1 DSEL W1 BIT_N1 VDD VSS fendram_bitline_nand2_1
 xdrv1 CLR BIT_N1 WEN WBL1 VDD VSS fendram_bitline_o21ai_2
 .ends fendram_bitline_pair

@@ -1,8 +1,8 @@
 * fendram wire loads
 
-* Estimated from a floorplan with a sense and control row of 20 um between the halves and 10 um
-* from each decoder to its array. The drawn array brings its own wiring in its extraction, so only
-* the routes outside it stay here. Each capacitor goes once its block is drawn and extracted.
+* Estimated from a floorplan with a 20 um sense and control row between the halves and 10 um
+* from each decoder to its array. Only the routes outside the drawn array stay here, and each
+* capacitor goes once its block is drawn and extracted.
 .subckt fendram_wires T_RBL0 T_RBL1 T_RBL2 T_RBL3 T_RBL4 T_RBL5 T_RBL6 T_RBL7 T_RBL8 T_RBL9 T_RBL10 T_RBL11
 + T_RBL12 T_RBL13 T_RBL14 T_RBL15 T_WBL0 T_WBL1 T_WBL2 T_WBL3 T_WBL4 T_WBL5 T_WBL6 T_WBL7
 + T_WBL8 T_WBL9 T_WBL10 T_WBL11 T_WBL12 T_WBL13 T_WBL14 T_WBL15 T_RWL0 T_RWL1 T_RWL2 T_RWL3
@@ -18,10 +18,10 @@
 + W8 W9 W10 W11 W12 W13 W14 W15 Q0 Q1 Q2 Q3
 + Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VSS
 
-* the kit's metal capacitance at the corner's cap key: 1.2 high, 0.8 low, 1 typical
+* metal capacitance of the cap key
 .param wire_scale = {sky130_fd_pr__model__cap_vpp_finger__cor}
 
-* top bitlines: 10 um of metal2 from the array's edge into the sense row
+* top bitlines
 ct_rbl0 T_RBL0 VSS {1.4f * wire_scale}
 ct_rbl1 T_RBL1 VSS {1.4f * wire_scale}
 ct_rbl2 T_RBL2 VSS {1.4f * wire_scale}
@@ -54,7 +54,7 @@ ct_wbl12 T_WBL12 VSS {1.2f * wire_scale}
 ct_wbl13 T_WBL13 VSS {1.2f * wire_scale}
 ct_wbl14 T_WBL14 VSS {1.2f * wire_scale}
 ct_wbl15 T_WBL15 VSS {1.2f * wire_scale}
-* read word lines: 10 um of wide metal1 strap from the decoder to the array's edge
+* read word lines
 ct_rwl0 T_RWL0 VSS {2.5f * wire_scale}
 ct_rwl1 T_RWL1 VSS {2.5f * wire_scale}
 ct_rwl2 T_RWL2 VSS {2.5f * wire_scale}
@@ -64,7 +64,7 @@ ct_rwl5 T_RWL5 VSS {2.5f * wire_scale}
 ct_rwl6 T_RWL6 VSS {2.5f * wire_scale}
 ct_rwl7 T_RWL7 VSS {2.5f * wire_scale}
 ct_rwld T_RWLD VSS {2.5f * wire_scale}
-* boost and write word lines: 10 um of metal1 from the decoder to the array's edge
+* boost and write word lines
 ct_rwlb0 T_RWLB0 VSS {1.6f * wire_scale}
 ct_rwlb1 T_RWLB1 VSS {1.6f * wire_scale}
 ct_rwlb2 T_RWLB2 VSS {1.6f * wire_scale}
@@ -84,7 +84,7 @@ ct_wwl6 T_WWL6 VSS {1.6f * wire_scale}
 ct_wwl7 T_WWL7 VSS {1.6f * wire_scale}
 ct_wwld T_WWLD VSS {1.6f * wire_scale}
 
-* bottom bitlines: 10 um of metal2 from the array's edge into the sense row
+* bottom bitlines
 cb_rbl0 B_RBL0 VSS {1.4f * wire_scale}
 cb_rbl1 B_RBL1 VSS {1.4f * wire_scale}
 cb_rbl2 B_RBL2 VSS {1.4f * wire_scale}
@@ -117,7 +117,7 @@ cb_wbl12 B_WBL12 VSS {1.2f * wire_scale}
 cb_wbl13 B_WBL13 VSS {1.2f * wire_scale}
 cb_wbl14 B_WBL14 VSS {1.2f * wire_scale}
 cb_wbl15 B_WBL15 VSS {1.2f * wire_scale}
-* read word lines: 10 um of wide metal1 strap from the decoder to the array's edge
+* read word lines
 cb_rwl0 B_RWL0 VSS {2.5f * wire_scale}
 cb_rwl1 B_RWL1 VSS {2.5f * wire_scale}
 cb_rwl2 B_RWL2 VSS {2.5f * wire_scale}
@@ -127,7 +127,7 @@ cb_rwl5 B_RWL5 VSS {2.5f * wire_scale}
 cb_rwl6 B_RWL6 VSS {2.5f * wire_scale}
 cb_rwl7 B_RWL7 VSS {2.5f * wire_scale}
 cb_rwld B_RWLD VSS {2.5f * wire_scale}
-* boost and write word lines: 10 um of metal1 from the decoder to the array's edge
+* boost and write word lines
 cb_rwlb0 B_RWLB0 VSS {1.6f * wire_scale}
 cb_rwlb1 B_RWLB1 VSS {1.6f * wire_scale}
 cb_rwlb2 B_RWLB2 VSS {1.6f * wire_scale}
@@ -147,7 +147,7 @@ cb_wwl6 B_WWL6 VSS {1.6f * wire_scale}
 cb_wwl7 B_WWL7 VSS {1.6f * wire_scale}
 cb_wwld B_WWLD VSS {1.6f * wire_scale}
 
-* control lines along the sense row and into both halves
+* control lines
 csae SAE VSS {25f * wire_scale}
 ciso ISO VSS {25f * wire_scale}
 ciso_n ISO_N VSS {25f * wire_scale}
@@ -168,7 +168,7 @@ caq1 AQ1 VSS {10f * wire_scale}
 caq2 AQ2 VSS {10f * wire_scale}
 cact ACT VSS {10f * wire_scale}
 cpw PW VSS {5f * wire_scale}
-* write data to both bitline blocks, and read data to the ports and the refresh mux
+* write and read data
 cw0 W0 VSS {10f * wire_scale}
 cw1 W1 VSS {10f * wire_scale}
 cw2 W2 VSS {10f * wire_scale}
