@@ -43,7 +43,7 @@ SLEEP is taken at a low phase of CLK. If you raise SLEEP during the low phase be
 2. Start CLK and release SLEEP at least 6 ns before the first edge that you use.
 3. Write every word before you read it. The cells power up with no defined data.
 
-Releasing SLEEP rewrites the replica cells that time every read. If you skip step 2, the first cycle after power-up ends through a fallback delay, because the replica cells hold no charge, and a read in that cycle has not been characterised. Make it a write, or release SLEEP first. The power-up sequence has not been simulated. The wake bench starts with the replica cells at 0 V and SLEEP released just after a clock edge.
+Releasing SLEEP rewrites the replica cells that time every read. If you skip step 2, the first cycle after power-up ends through a fallback delay, because the replica cells hold no charge, and a read in that cycle has not been characterised. Make it a write, or release SLEEP first. The power-up sequence has not been simulated. The wake bench starts with the replica cells at 0 V, as after a long sleep.
 
 ### Wake
 
@@ -57,7 +57,7 @@ Release SLEEP at a low phase of CLK. The first correct Q comes at most 40 ns aft
 | sf, 1.62 V, -40 C | 23.74 |
 | fs, 1.62 V, 85 C | 23.81 |
 
-Source: wake bench, extracted array, the CI run of commit 0005052.
+Source: wake bench, extracted array, the CI run of commit 0005052. In that run the bench released SLEEP 0.5 ns after a rising edge, 19.5 ns before the first operation. The bench now releases it at both ends of the rule above. A release 6.0 ns before the first operation leaves the replica rewrite the least time, and a release just inside 6 ns of an edge makes the first read wait for the following edge, which gives the longest t_wake.
 
 ## Timing
 
@@ -134,3 +134,25 @@ The controller passes its Icarus testbench (no failures in 17 cases) and closes 
 ![The array layout](fendram_array.png)
 
 The array (two halves of 8 data rows and a dummy row by 16 columns, with both MIM capacitors of every cell) is drawn by layout/fendram_array.py. It has no DRC error in the kit's KLayout deck or in Magic's rules, matches its schematic in netgen, and its read bitline carries 22.8 fF at tt against a budget of 30 fF. Source: the CI run of commit 0005052. The other blocks are not drawn yet, so the macro's area is not given.
+
+## Circuit
+
+Each bit is a 2T gain cell. A long-channel write device (nfet_01v8, 0.42/1 um) stores charge on the gate of a read device (nfet_01v8, 0.84/0.3 um), and a read pulls the read word line RWL low. The storage node also has an 11 fF MIM capacitor to VSS and a 2.6 fF MIM capacitor to RWLB, the complement of RWL, which lifts a stored 1 by about 0.17 VDD while its row is read. Without that boost a written 1 (0.71 V at ss, 1.62 V, -40 C) would sit at the read device's threshold (0.67 V). The levels are those of sizing/tables/cell.md, and doc/notes/cell-read-boost.md explains the choice.
+
+Sensing is differential against a reference from dummy cells. A read of one half also reads the far half's dummy row, which holds 1 in even columns and 0 in odd ones, and the far half's read bitlines are shorted in adjacent pairs, so each column sees a reference midway between a 1 and a 0. The dummy rows are rewritten with every write and refresh. A replica bitline, discharged by ordinary cells that are rewritten in every cycle, fires sense enable through a delay chain whose tap the TRIM pins select. The replica row has the decode gate, word-line drivers and load of a data row, so it falls with the data rows at every corner.
+
+| Block (ip/) | Contents |
+|---|---|
+| fendram_array | fendram_cell, and 9 rows by 16 columns built from fendram_array_pair, drawn by layout/fendram_array.py (doc/array.md) |
+| fendram_bitline | RBL precharge, pair switches and WBL drivers, built from fendram_bitline_pair |
+| fendram_sense | 16 latch sense amplifiers with transmission-gate isolation and set-reset output latches, built from fendram_sense_pair |
+| fendram_replica | replica row, bitline and cells, trip inverter, trim chain, fallback delay, wake rewrite, and the SAE, ISO and ISO_N drivers |
+| fendram_decoder | 3-to-8 row decode with the read, boost and write word-line drivers of one half |
+| fendram_control | input registers, SLEEP clock gate, cycle flag, read enables, pulse chain, clear timing and write-data select |
+| fendram_gates | the inverter, nand, nor and delay stage that the periphery is built from |
+| fendram_wires | the floorplan's estimated wire loads outside the drawn array, as capacitors, until the other blocks are drawn |
+| fendram | the top level |
+
+A rising clock edge with EN high sets the cycle flag ACT. The data half's pair switches open, and the precharge ends one delay cell after they have opened, so it absorbs their gate charge. For a read or a refresh the read enable of the addressed half and that of the far half's dummy row then rise, the addressed row's RWL and the far dummy RWL fall, and the replica's RWL falls in every cycle. The replica bitline trips its inverter, and after the trim delay SAE and ISO rise and ISO_N falls, the RWLs return to VDD and the latches resolve. The output latch takes Q from the reference-side node as soon as its latch has resolved, and holds it until the next read. The sense amplifiers, their enables and the bitline precharge move only in reads and refreshes. In a write the same tap times only the write pulse.
+
+A chain of delay cells from SAE then times the write pulse, which is the same for a write and a refresh. At its start every WBL of both halves is driven low, and the clear ends three delay cells after the far dummy WWL has risen, so that every 1 is written from 0 V for the same time. The WBLs then carry the data (D, or Q for a refresh) in the addressed half and the dummy pattern in the far half, while the addressed row's WWL and the far dummy row's WWL are high. The replica cells are rewritten by the same pulse. When the pulse ends, the cycle flag is cleared, and the bitline and sense-node precharge return. The WBLs park at VDD only after the word lines have fallen. A replica that holds no charge at power-up ends the cycle through a fallback delay from ACT instead.
