@@ -31,11 +31,11 @@ def build(folder, shift_mv=None, drop_tail=False):
         deck = edit(deck, "* next stage\n",
                     f"vshift RBLT0_SHIFTED RBLT0 dc {shift_mv}m\n\n* next stage\n")
 
-    # remove both tails so that the latch can't resolve
+    # remove the column leaf's tail, and so both columns' tails, so that the latch can't resolve
     if drop_tail:
         lines = block.splitlines()
         kept = [line for line in lines if not line.startswith("xtail")]
-        assert len(lines) - len(kept) == 2, "expected two tail devices in the pair"
+        assert len(lines) - len(kept) == 1, "expected one tail device in the column"
         block = "\n".join(kept) + "\n"
 
     (folder / "benches/offset.sp").write_text(deck)
