@@ -127,7 +127,7 @@ The production trim (rtl/fendram_trim.sv, with its host mux rtl/fendram_host_mux
 | CODE_BITS | 7 | width of the code (0 to 127) |
 | STEP_CYCLES | 3200 | cycles in one step of the wait, 64 us at 50 MHz, so the top code waits 8.13 ms |
 
-The controller stores half the longest passing code with valid set. A part that passes the top code stores 63 with saturated set, because it may hold only just over 8.13 ms. The step comes from the model's retention under back-to-back writes at 85 C, 4.47 ms at tt and 5.27 ms at ff (signoff sim of the model bench on commit 1bee515), which fall at codes 69 and 82.
+The reset rst_n takes effect at once and must be released in step with clk, and a start pulse is ignored while busy is high. The controller stores half the longest passing code with valid set. A part that passes the top code stores 63 with saturated set, because it may hold only just over 8.13 ms. The step comes from the model's retention under back-to-back writes at 85 C, 4.47 ms at tt and 5.27 ms at ff (signoff sim of the model bench on commit 1bee515), which fall at codes 69 and 82.
 
 tb/fendram_trim_tb.sv runs the controller in Icarus against tb/fendram_macro_model.sv, a behavioural macro whose cells take the model's retention. The cases whose codes fall where the model's figures put them run at the production step, and the searches that reach the top code, restart after a reset, carry host writes or hold one weak cell run at a step of 100 cycles. tb/run_trim_bench.py compiles and runs the testbench in the folder that signoff gives it, prints each case as it ends, and then prints the failures, cases and cycles.
 
