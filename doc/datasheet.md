@@ -43,7 +43,9 @@ SLEEP is taken at a low phase of CLK. If you raise SLEEP during the low phase be
 2. Start CLK and release SLEEP at least 6 ns before the first edge that you use.
 3. Write every word before you read it. The cells power up with no defined data.
 
-Releasing SLEEP rewrites the replica cells that time every read. If you skip step 2, the first cycle after power-up ends through a fallback delay, because the replica cells hold no charge, and a read in that cycle has not been characterised. Make it a write, or release SLEEP first. The power-up sequence has not been simulated. The wake bench starts with the replica cells at 0 V, as after a long sleep.
+Releasing SLEEP rewrites the replica cells that time every read. If you skip step 2, the first cycle after power-up ends through a fallback delay, because the replica cells hold no charge, and a read in that cycle returns no defined data. Make it a write, or release SLEEP first.
+
+Every whole-macro bench starts with this sequence: VDD ramps from 0 V to its corner's value in 4 ns with SLEEP high, EN low and CLK low, and SLEEP falls 10 ns before the first edge. The wake bench starts with the replica cells at 0 V, as after a long sleep.
 
 ### Wake
 
