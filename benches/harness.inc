@@ -1,12 +1,12 @@
 * whole-macro harness
 
-* supplies: the macro's own, and the bench's drivers and loads
-* Both ramp up from 0 V, and the decks start their transient from there with uic, so no deck
-* solves an operating point.
+* ramp the macro and bench supplies
+* Both supplies start at 0 V and every deck starts its transient there with uic, to avoid the
+* false operating point that the whole macro finds at sf, -40 C.
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 vbench vbench 0 pwl(0 0 {t_ramp} {vdd})
 
-* inputs through kit buffers with real edges
+* buffer every input with kit cells
 xbclk in_clk 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
 xben in_en 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 xbwe in_we 0 0 vbench vbench we sky130_fd_sc_hd__buf_2
@@ -33,18 +33,18 @@ xbd13 in_d13 0 0 vbench vbench d13 sky130_fd_sc_hd__buf_2
 xbd14 in_d14 0 0 vbench vbench d14 sky130_fd_sc_hd__buf_2
 xbd15 in_d15 0 0 vbench vbench d15 sky130_fd_sc_hd__buf_2
 
-* trim code 011 from tie cells
+* tie the trim code to 011
 xtie0 0 0 vbench vbench trim_hi trim_lo sky130_fd_sc_hd__conb_1
 xtrm0 trim_hi 0 0 vbench vbench trim0 sky130_fd_sc_hd__buf_1
 xtrm1 trim_hi 0 0 vbench vbench trim1 sky130_fd_sc_hd__buf_1
 xtrm2 trim_lo 0 0 vbench vbench trim2 sky130_fd_sc_hd__buf_1
 
-* the macro
+* macro under test
 xdut clk en we ref a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + sleep trim0 trim1 trim2 vdd 0 fendram
 
-* each Q drives the first gate of the host logic and 15 fF of route
+* load each Q like the host
 xlq0 q0 0 0 vbench vbench lq0 sky130_fd_sc_hd__inv_1
 xlq1 q1 0 0 vbench vbench lq1 sky130_fd_sc_hd__inv_1
 xlq2 q2 0 0 vbench vbench lq2 sky130_fd_sc_hd__inv_1

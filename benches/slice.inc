@@ -21,13 +21,14 @@ xbitline_bottom B_RBL0 B_RBL1 B_WBL0 B_WBL1 W0 W1 PRE_N POPENB WEN CLR HB HT VDD
 * sense amplifiers between the halves
 xsense T_RBL0 T_RBL1 B_RBL0 B_RBL1 Q0 Q1 SAE ISO ISO_N PRE_N RDT RDB VDD VSS fendram_sense_pair
 
-* next stage: the host's first gate and 15 fF of route on each Q
+* load each Q like the host
 xload0 Q0 VSS VSS VDD VDD LOAD0 sky130_fd_sc_hd__inv_1
 xload1 Q1 VSS VSS VDD VDD LOAD1 sky130_fd_sc_hd__inv_1
 cq0 Q0 VSS 15f
 cq1 Q1 VSS 15f
 
-* wire loads of the floorplan, at the kit's metal capacitance of the corner's cap key
+* floorplan wire loads
+* The loads scale with the kit's finger-capacitor corner factor, so they follow the cap key.
 .param wire_scale = {sky130_fd_pr__model__cap_vpp_finger__cor}
 ct_rbl0 T_RBL0 VSS {6f * wire_scale}
 ct_rbl1 T_RBL1 VSS {6f * wire_scale}
@@ -92,17 +93,16 @@ cb_wwl6 B_WWL6 VSS {13f * wire_scale}
 cb_wwl7 B_WWL7 VSS {13f * wire_scale}
 cb_wwld B_WWLD VSS {13f * wire_scale}
 
-* inverter for the heavily loaded lines
-* Every line has the smallest inverter that gives it a clean edge, because each driver device
-* costs as much run time as a device of the slice. This one has the two-finger devices of
-* sky130_fd_sc_hd__inv_2, each as one instance with nf=2, so ngspice evaluates two devices
-* where the kit cell has four.
+* driver for heavy lines
+* Each line gets the smallest inverter with a clean edge, because a driver device costs as much
+* run time as a slice device. These are the devices of sky130_fd_sc_hd__inv_2 as two nf=2
+* instances, which ngspice evaluates as two devices where the kit cell has four.
 .subckt strong_inverter A Y VDD VSS
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 .ends strong_inverter
 
-* control lines
+* drive the control lines
 xdrive_pre_n PRE_N_IN PRE_N VDD VSS strong_inverter
 xdrive_popent POPENT_IN VSS VSS VDD VDD POPENT sky130_fd_sc_hd__inv_1
 xdrive_popenb POPENB_IN VSS VSS VDD VDD POPENB sky130_fd_sc_hd__inv_1
@@ -114,12 +114,12 @@ xdrive_w0 W0_IN VSS VSS VDD VDD W0 sky130_fd_sc_hd__inv_1
 xdrive_w1 W1_IN VSS VSS VDD VDD W1 sky130_fd_sc_hd__inv_1
 xdrive_sae SAE_IN SAE VDD VSS strong_inverter
 xdrive_iso ISO_IN VSS VSS VDD VDD ISO sky130_fd_sc_hd__inv_1
-* ISO_N follows ISO one gate later, as in the replica, so the latch's header opens after its tail
+* ISO_N comes from ISO one gate later, as in the replica, so the latch header opens after its tail.
 xdrive_iso_n ISO VSS VSS VDD VDD ISO_N sky130_fd_sc_hd__inv_1
 xdrive_rdt RDT_IN VSS VSS VDD VDD RDT sky130_fd_sc_hd__inv_1
 xdrive_rdb RDB_IN VSS VSS VDD VDD RDB sky130_fd_sc_hd__inv_1
 
-* top word lines
+* drive the top word lines
 xdrive_t_wwl0 T_WWL0_IN VSS VSS VDD VDD T_WWL0 sky130_fd_sc_hd__inv_1
 xdrive_t_wwl1 T_WWL1_IN VSS VSS VDD VDD T_WWL1 sky130_fd_sc_hd__inv_1
 xdrive_t_wwl2 T_WWL2_IN VSS VSS VDD VDD T_WWL2 sky130_fd_sc_hd__inv_1
@@ -138,7 +138,7 @@ xdrive_t_rwlb5 T_RWLB5_IN VSS VSS VDD VDD T_RWLB5 sky130_fd_sc_hd__inv_1
 xdrive_t_rwlb6 T_RWLB6_IN VSS VSS VDD VDD T_RWLB6 sky130_fd_sc_hd__inv_1
 xdrive_t_rwlb7 T_RWLB7_IN VSS VSS VDD VDD T_RWLB7 sky130_fd_sc_hd__inv_1
 xdrive_t_rwlbd T_RWLBD_IN VSS VSS VDD VDD T_RWLBD sky130_fd_sc_hd__inv_1
-* Each RWL is driven from its own RWLB, as in the decoder, so RWLB always leads.
+* Each RWL is driven from its RWLB, as in the decoder, so RWLB always leads.
 xdrive_t_rwl0 T_RWLB0 T_RWL0 VDD VSS strong_inverter
 xdrive_t_rwl1 T_RWLB1 T_RWL1 VDD VSS strong_inverter
 xdrive_t_rwl2 T_RWLB2 T_RWL2 VDD VSS strong_inverter
@@ -149,7 +149,7 @@ xdrive_t_rwl6 T_RWLB6 T_RWL6 VDD VSS strong_inverter
 xdrive_t_rwl7 T_RWLB7 T_RWL7 VDD VSS strong_inverter
 xdrive_t_rwld T_RWLBD T_RWLD VDD VSS strong_inverter
 
-* bottom word lines
+* drive the bottom word lines
 xdrive_b_wwl0 B_WWL0_IN VSS VSS VDD VDD B_WWL0 sky130_fd_sc_hd__inv_1
 xdrive_b_wwl1 B_WWL1_IN VSS VSS VDD VDD B_WWL1 sky130_fd_sc_hd__inv_1
 xdrive_b_wwl2 B_WWL2_IN VSS VSS VDD VDD B_WWL2 sky130_fd_sc_hd__inv_1
