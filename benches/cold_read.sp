@@ -1,5 +1,6 @@
 * fendram cold read
 
+* slice and its stimulus
 .include ../ip/fendram_array.spice
 .include ../ip/fendram_bitline.spice
 .include ../ip/fendram_sense.spice
@@ -11,18 +12,18 @@
 
 .control
 set num_threads=1
+* save the measured nodes
 save v(q0) v(q1) v(sae) v(xsense.xcolumn0.st) v(xsense.xcolumn0.sb) v(xsense.xcolumn1.st) v(xsense.xcolumn1.sb)
 tran 0.1n $&t_stop 0 5n
 
-* check each read of both columns against the bits stored
-* Rows alternate between the two patterns where alternate is set.
+* check each read against the bits stored
 let threshold = supply / 2
 let wrong_all = 0
 let read_all = 0
 let split_all = 1e9
 foreach part top bottom
   set block = cold_{$part}
-  * A missing schedule leaves count at 0, which stops the run below.
+  * The count starts at 0, so a missing schedule stops the run below.
   let count = 0
   let count = count_$block
   if count < 1
@@ -41,13 +42,14 @@ foreach part top bottom
     let cycle = first + index * period
     let early = cycle - period / 4
     let sample = cycle + period / 2
+    * alternate the bit by row
     let stored = first_bit
     if alternate * (index - 2 * floor(index / 2)) > 0.5
       let stored = 1 - first_bit
     end
 
     * find sense enable in this cycle
-    * A failed meas keeps the value before it, so each starts from an impossible one.
+    * Each meas starts from an impossible value, because a failed meas keeps the one before.
     let sense_time = -1
     meas tran sense_time when v(sae)=$&threshold rise=1 td=$&early > /dev/null
     if sense_time < early
@@ -60,7 +62,7 @@ foreach part top bottom
     end
 
     foreach column 0 1
-      * take the latch's own nodes as SAE crosses mid-rail
+      * sample both latch nodes at SAE
       let top_level = 1e3
       let bottom_level = 1e3
       set top_node = xsense.xcolumn{$column}.st
@@ -76,7 +78,7 @@ foreach part top bottom
         quit 1
       end
 
-      * score the split toward the stored bit; column 1 holds the complement
+      * score the split toward the stored bit
       let expected = stored
       if $column > 0
         let expected = 1 - stored
@@ -97,13 +99,14 @@ foreach part top bottom
         let block_split = split
       end
 
-      * sample the held Q before the next cycle
+      * sample the held Q
       let level = 1e3
       meas tran level find v(q$column) at=$&sample > /dev/null
       if level > 100
         echo "error: no Q$column sample at $&sample s of $block"
         quit 1
       end
+      * score the held Q
       if level < 0.2 * supply
         let read = read + 1
         if expected
@@ -133,6 +136,7 @@ foreach part top bottom
   end
 end
 
+* print the figures
 let errors = wrong_all
 let bits_read = read_all
 let worst_split_mv = split_all

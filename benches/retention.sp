@@ -1,5 +1,6 @@
 * fendram retention
 
+* slice and its stimulus
 .include ../ip/fendram_array.spice
 .include ../ip/fendram_bitline.spice
 .include ../ip/fendram_sense.spice
@@ -8,28 +9,28 @@
 
 .param vdd=1.98
 .csparam supply={vdd}
-* The default gmin across each junction would leak more than a storage node's own junction.
+* Lower gmin, because the default would leak more across a junction than the junction itself.
 .option gmin=1e-15
 
 .control
 set num_threads=1
+* save the measured nodes
 save v(q0) v(q1) v(sae) v(t_rbl0) v(b_rbl0) v(t_rbl1) v(b_rbl1)
-* Let the waits take steps of up to 500 ns. The PWL breakpoints keep the active cycles
-* fine, and a 50 ns limit gave the same splits within 0.1 mV at ff.
+* The waits may take steps of up to 500 ns, while the PWL breakpoints keep the active cycles
+* fine. A 50 ns limit gave the same splits within 0.1 mV at ff.
 tran 0.1n $&t_stop 0 500n
 
-* Write traffic is not simulated. Traffic as long as a trimmed refresh interval, 20 us at least,
-* is 1,000 write cycles, about ten times the run time of the quiet waits and their reads.
+* Write traffic is not simulated, because a trimmed refresh interval of it (20 us at least) is
+* 1,000 write cycles, about ten times the run time of the quiet waits and their reads.
 
 * check each read against the bits stored
-* The aged blocks read both columns, the others column 0 alone.
 let threshold = supply / 2
 foreach wait quiet10 quiet40 aged10
   let wrong_$wait = 0
   let read_$wait = 0
   let split_$wait = 1e9
-  * A missing schedule leaves the counts at 0, which stops the run below. A part that the
-  * wait does not read is scheduled with no reads.
+  * Counts start at 0, so a missing schedule stops the run below. Parts that a wait does not
+  * read are scheduled with a count of 0.
   let expected_blocks = 0
   let expected_blocks = blocks_$wait
   let found_blocks = 0
@@ -53,7 +54,7 @@ foreach wait quiet10 quiet40 aged10
         let sample = cycle + period / 2
 
         * find sense enable in this cycle
-        * A failed meas keeps the value before it, so each starts from an impossible one.
+        * Each meas starts from an impossible value, because a failed meas keeps the one before.
         let sense_time = -1
         meas tran sense_time when v(sae)=$&threshold rise=1 td=$&early > /dev/null
         if sense_time < early
@@ -68,7 +69,7 @@ foreach wait quiet10 quiet40 aged10
         foreach column 0 1
           let column_index = $column
           if column_index < columns
-            * take both bitlines as SAE crosses mid-rail
+            * sample both bitlines at SAE
             let top_level = 1e3
             let bottom_level = 1e3
             meas tran top_level find v(t_rbl$column) when v(sae)=$&threshold rise=1 td=$&early > /dev/null
@@ -82,7 +83,7 @@ foreach wait quiet10 quiet40 aged10
               quit 1
             end
 
-            * score the split toward the stored bit; column 1 holds the complement
+            * score the split toward the stored bit
             let expected = stored
             if column_index > 0
               let expected = 1 - stored
@@ -103,13 +104,14 @@ foreach wait quiet10 quiet40 aged10
               let block_split = split
             end
 
-            * sample the held Q before the next cycle
+            * sample the held Q
             let level = 1e3
             meas tran level find v(q$column) at=$&sample > /dev/null
             if level > 100
               echo "error: no Q$column sample at $&sample s of $block"
               quit 1
             end
+            * score the held Q
             if level < 0.2 * supply
               let read = read + 1
               if expected
@@ -140,6 +142,7 @@ foreach wait quiet10 quiet40 aged10
       end
     end
   end
+  * check the block counts
   if expected_blocks < 1
     echo "error: no blocks scheduled for $wait"
     quit 1
@@ -150,7 +153,7 @@ foreach wait quiet10 quiet40 aged10
   end
 end
 
-* figures of each wait
+* print the figures
 let errors = wrong_quiet10
 let bits_read = read_quiet10
 let errors_40us = wrong_quiet40
