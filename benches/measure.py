@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the whole-macro benches, from the vectors that each deck writes with wrdata."""
+"""Figures of the whole-macro benches."""
 
 import math
 import os
@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import stimulus  # noqa: E402
 
 SAMPLE_BEFORE_EDGE = 0.2e-9
-WWL_OFF = 0.3  # volts: well below the write device's threshold at every corner
+WWL_OFF = 0.3  # V, well below the write device's threshold at every corner
 WBL_RELEASE = 0.1  # share of VDD
 
 
@@ -111,8 +111,9 @@ def bits_correct(table, cycles):
 
 
 def wbl_margin(table, cycles):
-    """Smallest time from the later of the row's and the far dummy's WWL falling below WWL_OFF to the WBL release.
+    """Smallest time from the last WWL off to the WBL release, over every write and refresh.
 
+    The last WWL off is the later of the row's and the far dummy's WWL falling below WWL_OFF.
     The release is the far half's odd WBL, which holds the dummy 0 through every pulse, rising
     through WBL_RELEASE of VDD.
     """
@@ -139,10 +140,11 @@ def wbl_margin(table, cycles):
 
 
 def windows(table, cycles):
-    """Shortest read and write windows of the run, in seconds, each from 50% crossings.
+    """Shortest read, clear and write windows of the run in seconds, from 50% crossings.
 
-    read: the addressed row's RWL falling to SAE rising. clear: the later of the row's and the
-    far dummy's WWL rising to CLR falling. write: CLR falling to the earlier of those WWLs falling.
+    read    addressed row's RWL falling to SAE rising
+    clear   later of the row's and the far dummy's WWL rising to CLR falling
+    write   CLR falling to the earlier of those WWLs falling
     """
     vdd, found = supply(table), {"read": [], "clear": [], "write": []}
     for index, cycle in enumerate(cycles):
@@ -212,9 +214,9 @@ def clock_to_q(table, cycles):
 
 
 def split(table, cycles, top="t_rbl{bit}", bottom="b_rbl{bit}"):
-    """Smallest split between the data and reference inputs when SAE rises through 50%, over every read column.
+    """Smallest split between data and reference inputs as SAE rises through 50%, over every read bit.
 
-    The inputs are the RBLs by default, or any pair of per-column vectors named by top and bottom.
+    The inputs are the RBLs unless top and bottom name another pair of per-column vectors.
     """
     vdd, worst = supply(table), None
     for index, word in expected_words(cycles).items():
@@ -234,11 +236,11 @@ def split(table, cycles, top="t_rbl{bit}", bottom="b_rbl{bit}"):
 
 
 def clear_level(table, cycles):
-    """Highest storage level of a cell being written 1 when the clear of its write pulse ends.
+    """Highest storage level of a cell being written 1 when CLR falls through 50%.
 
-    The clear ends where CLR falls through 50%. The cells are the saved ones of the written row
-    (vectors HALF_rROW_cBIT) whose new bit is 1, and the saved even cells of the far half's dummy
-    row (vectors HALF_d_cBIT), which are written 1 in the same pulse.
+    The cells are the saved ones of the written row whose new bit is 1 (vectors HALF_rROW_cBIT)
+    and the saved even cells of the far dummy row (vectors HALF_d_cBIT), which the same pulse
+    writes 1.
     """
     vdd, worst = supply(table), None
     for index, cycle in enumerate(cycles):

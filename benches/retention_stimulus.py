@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stimulus of the column-pair slice benches: retention and cold read."""
+"""Stimulus of the column-pair slice benches."""
 
 import argparse
 import dataclasses
@@ -14,15 +14,15 @@ QUIET_WAITS = {"quiet10": 10e-6, "quiet40": 40e-6}
 AGED_WAIT = "quiet10"
 RETENTION_PARTS = ("top_zero", "bottom_one", "top_one", "bottom_zero")
 
-# read cycle edges, from the start of the cycle
-# The word lines return at sense enable, as the macro's read enables do, so that edge takes no
+# read edges from cycle start
+# The word lines return at sense enable, as the macro's read enables do, so that edge costs no
 # time steps of its own.
 POPEN_RISE = 0.0
 PRECHARGE_END = 0.3e-9
 RWLB_RISE = 0.4e-9
 READ_LENGTH = 1.2e-9  # SAE high, and the precharge held off
 
-# write cycle edges: clear window, data, then park once WWL is off
+# write edges from cycle start
 PULSE_START = 0.5e-9
 PARK_DELAY = 0.5e-9  # WBL park after WWL is off
 
@@ -43,12 +43,19 @@ class Timing:
         return self.pulse_end + PARK_DELAY
 
 
-# edges at each corner, so that no window is longer than the macro's
-# A ten-cycle whole-macro probe (writes and reads of rows 0 and 7 in both halves, on the
-# netlists of commit 6f90e06) gave these shortest windows in ns, read, clear and write: tt 0.904,
-# 1.437, 1.439; ss 1.469, 2.263, 2.541; ff 0.669, 1.043, 1.084; sf 1.258, 2.112, 2.570; fs 1.242,
-# 1.766, 1.768. Each edge is set for a window about 10% shorter, after the slice drivers' own
-# delays, and the march compares the macro's windows with SLICE_WINDOWS at every corner.
+# edges at each corner
+# No slice window may be longer than the macro's. A ten-cycle whole-macro probe, which wrote and
+# read rows 0 and 7 in both halves on the netlists of commit 6f90e06, gave these shortest windows.
+#
+#   corner  read (ns)  clear (ns)  write (ns)
+#   tt      0.904      1.437       1.439
+#   ss      1.469      2.263       2.541
+#   ff      0.669      1.043       1.084
+#   sf      1.258      2.112       2.570
+#   fs      1.242      1.766       1.768
+#
+# Each edge is set for a window about 10% shorter after the slice drivers' delays, and the march
+# compares the macro's windows with SLICE_WINDOWS at every corner.
 TIMING = {
     "tt": Timing(sense=1.46e-9, clear_end=1.90e-9, pulse_end=3.16e-9),
     "ss": Timing(sense=2.27e-9, clear_end=2.79e-9, pulse_end=5.02e-9),
@@ -57,10 +64,10 @@ TIMING = {
     "fs": Timing(sense=1.80e-9, clear_end=2.17e-9, pulse_end=3.71e-9),
 }
 
-# slice windows at each corner's own edges, in s (read, clear, write)
-# These are the longest of each kind in a cold-read slice run at the corner, measured from 50%
-# crossings as the march measures the macro's. A deck that runs at several corners takes the
-# earliest edges of them, so its windows are no longer than these.
+# slice windows at each corner's edges (s)
+# Each is the longest of its kind in a cold-read slice run at the corner, from 50% crossings as
+# the march measures the macro's. A deck run at several corners takes their earliest edges, so
+# its windows are no longer than these.
 SLICE_WINDOWS = {
     "tt": {"read": 0.814e-9, "clear": 1.291e-9, "write": 1.296e-9},
     "ss": {"read": 1.330e-9, "clear": 2.036e-9, "write": 2.286e-9},
@@ -85,7 +92,8 @@ HALF_NAMES = {"T": "top", "B": "bottom"}
 BIT_NAMES = {0: "zero", 1: "one"}
 ROWS = [str(row) for row in range(8)] + ["D"]
 
-# rest levels of the driven lines; each RWL follows its RWLB through an inverter
+# rest levels of the driven lines
+# No RWL is listed, because each follows its RWLB through an inverter.
 REST = {"PRE_N": 0, "POPENT": 0, "POPENB": 0, "WEN": 0, "CLR": 0, "HT": 1, "HB": 0,
         "W0": 1, "W1": 0, "SAE": 0, "ISO": 0, "RDT": 0, "RDB": 0}
 for half in HALVES:
@@ -141,8 +149,8 @@ class Schedule:
 
     def refresh(self):
         """Rewrite both dummy rows in one cycle."""
-        # The top half is addressed with W at the dummy pattern (1 in column 0, 0 in column 1),
-        # so both halves' WBLs carry that pattern and both dummy WWLs can rise together.
+        # Address the top half with W at the dummy pattern (1 in column 0, 0 in column 1), so
+        # both halves' WBLs carry that pattern and both dummy WWLs can rise together.
         self.setup("T", 1, 0, read=False)
         self.pulse("WEN", PULSE_START, self.timing.park)
         self.pulse("CLR", PULSE_START, self.timing.clear_end)
@@ -168,17 +176,20 @@ class Schedule:
 
 
 def write_column(schedule, zero_half):
-    """Write 0 down column 0 of one half and 1 down the other, then both dummy rows."""
+    """Write 0 down column 0 of one half and 1 down the other, then both dummy rows.
+
+    Column 1 holds the complement of column 0 in every row.
+    """
     # Write a row of both halves in each cycle, which halves the write cycles. The far half's
-    # bitline drivers carry the dummy pattern, the complement of W here, and its data row's WWL
-    # rises in place of its dummy row's. Column 1 holds the complement of column 0 in every row.
+    # bitline drivers carry the dummy pattern (the complement of W here), and its data row's WWL
+    # rises in place of its dummy row's.
     for row in range(8):
         schedule.write(zero_half, row, 0, 1, far_row=row)
     schedule.refresh()
 
 
 def read_half(schedule, half, bit, columns, alternate=0):
-    """Read the 8 rows of one half in turn; bit is the level stored in column 0 of row 0."""
+    """Read the 8 rows of one half, whose row 0 holds bit in column 0, and return its block entry."""
     first = schedule.now
     for row in range(8):
         schedule.read(half, row)
@@ -195,14 +206,14 @@ def build_retention(timing):
     schedule = Schedule(timing)
     blocks = {}
 
-    # quiet waits with 0 in the top half, then with 0 in the bottom half
+    # quiet waits, 0 in each half in turn
     for zero_half in HALVES:
         write_column(schedule, zero_half)
         written = schedule.now
         for name, duration in QUIET_WAITS.items():
             schedule.wait(written + duration - schedule.now)
 
-            # read the half with 1 in column 0 against the dummy rows written with the data
+            # read 1s against aged dummies
             # Both columns count, so each aged reference meets a 1 and a 0, and over both passes
             # each latch resolves toward either node. Column 0's 1s give the smallest splits.
             if name == AGED_WAIT:
@@ -220,14 +231,14 @@ def build_cold_read(timing):
     schedule = Schedule(timing)
     blocks = {}
 
-    # write a checkerboard of rows and columns in both halves, then both dummy rows
+    # write a checkerboard, then the dummies
     # Even rows are written from the top half and odd rows from the bottom, so every latch
     # reads a 1 and a 0 on each side and each column.
     for row in range(8):
         schedule.write(HALVES[row % 2], row, 0, 1, far_row=row)
     schedule.refresh()
 
-    # read both halves back at once
+    # read both halves back
     for half in HALVES:
         blocks[f"cold_{HALF_NAMES[half]}"] = read_half(schedule, half, int(half == "B"), columns=2, alternate=1)
 
@@ -239,7 +250,7 @@ BUILDERS = {"retention": build_retention, "cold_read": build_cold_read}
 
 
 def pwl(changes, rest):
-    """Source of an inverting driver, so at the complement of the line."""
+    """PWL source of an inverting driver's input, at the complement of the line."""
     points, level = [(0.0, rest)], rest
     for time, after in changes:
         points += [(time, level), (time + EDGE, after)]
@@ -254,7 +265,7 @@ def deck(bench):
              f".csparam t_stop={schedule.now:.9g}",
              f".csparam period={PERIOD:.9g}"]
 
-    # count the blocks of each wait, and give the parts that a wait leaves out no reads
+    # count blocks, zero the missing parts
     waits = {}
     for name in blocks:
         wait, part = name.split("_", 1)

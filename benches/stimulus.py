@@ -9,7 +9,7 @@ from pathlib import Path
 PERIOD = 20e-9
 EDGE = 100e-12
 
-# power-up: VDD ramps from 0 V with SLEEP high, as the datasheet asks
+# power-up ramp with SLEEP high
 RAMP = 4e-9
 HERE = Path(__file__).resolve().parent
 
@@ -54,16 +54,16 @@ def march():
     for inverse in (False, True):
         cycles += [write(a, checkerboard(a, inverse)) for a in range(16)]
 
-        # read each word by REF, which also writes it back
-        # The inverse pass starts at word 1, so every REF changes every bit of Q, the first
-        # one's included, and a REF that never started scores no bit.
+        # read back by REF
+        # The inverse pass starts at word 1, so every REF changes every bit of Q, the first one
+        # included, and a REF that never started scores no bit.
         order = list(range(1, 16)) + [0] if inverse else list(range(16))
         cycles += [refresh(a) for a in order]
     return cycles
 
 
 def access():
-    # every Q bit rises and falls, in both halves
+    # toggle every Q bit in both halves
     words = {3: 0xFFFF, 4: 0x0000, 11: 0xFFFF, 12: 0x0000}
     cycles = [idle(), idle()] + [write(a, d) for a, d in words.items()]
     return cycles + [read(a) for a in (4, 3, 4, 11, 12, 11, 3)]
@@ -75,9 +75,9 @@ SPLIT_WORDS = {0: 0x5555, 1: 0xFFFF, 2: 0x0000, 3: 0x0001, 8: 0xAAAA, 9: 0xFFFF,
 def split():
     cycles = [idle(), idle()] + [write(a, d) for a, d in SPLIT_WORDS.items()]
 
-    # read each half by REF, then write a neighbour and read the last word refreshed
+    # refresh, write a neighbour, reread
     # The neighbour's write renews the far dummy row, so the refreshed 1s meet a fresh reference.
-    # The checkerboard is read back in the top half, because it also shows the 0s that REF wrote.
+    # The checkerboard is reread in the top half, because it also shows the 0s that REF wrote.
     for half, order in ((0, (1, 2, 3, 0)), (8, (0, 2, 3, 1))):
         cycles += [refresh(half + a) for a in order]
         neighbour = (half + order[-1]) ^ 1
@@ -86,12 +86,12 @@ def split():
 
 
 def clear():
-    # each write clears its row and the far dummy row, whose cells start at 0.7 VDD
+    # Both writes clear their row and the far dummy row, which the deck starts at 0.7 VDD.
     return [idle(), write(0, 0xFFFF), write(8, 0xFFFF)]
 
 
 def wake():
-    # the run starts asleep, from the state of a long sleep that INITIAL and the deck's conditions give
+    # start asleep after a long sleep
     return [idle(sleep=1)] * 2 + [idle(), read(5)]
 
 
@@ -106,24 +106,24 @@ def power(seed=7, count=12):
 
 SEQUENCES = {"march": march, "access": access, "split": split, "clear": clear, "wake": wake, "power": power}
 
-# SLEEP releases of the wake runs: the edge they come before, and how long before it
+# wake releases as (edge, lead time)
 # The late release falls just inside 6 ns of edge 2, so the read waits for edge 3 (t_wake). The
-# early one falls exactly 6 ns before the read's edge, which leaves the replica rewrite least time.
+# early one falls 6 ns before the read's edge, which leaves the replica rewrite the least time.
 WAKE_RELEASES = {"late": (2, 5.9e-9), "early": (3, 6.0e-9)}
 
-# words that a run starts with, set by initial conditions on the storage nodes
+# words stored at the start
 INITIAL = {"wake": {5: 0x5A3C}}
 
-# runs whose Q starts at the inverse of their first read, so the first read changes every bit
+# runs whose Q starts inverted
 Q_START = {"march"}
 
-# cycles that a power measurement leaves out at the start
+# warm-up cycles left unmeasured
 WARMUP = {"power": 6}
-ONE_LEVEL = 0.45  # share of VDD: a written 1 after some droop
+ONE_LEVEL = 0.45  # drooped written 1 (share of VDD)
 
 
 def initial_conditions(words):
-    """Storage nodes of the given words and of both dummy rows, and Q at the inverse of the first word."""
+    """Lines that set the words' storage nodes, both dummy rows, and Q at the first word's inverse."""
     lines = []
     for addr, word in words.items():
         half, row = "tb"[addr >> 3], addr & 7
@@ -141,11 +141,10 @@ Q_HOLD = 2e-9  # past the end of the ramp
 
 
 def q_start(word):
-    """Sources that hold Q at the inverse of word through the supply ramp, then let go.
+    """Sources that hold Q at the inverse of word through the ramp, then let go.
 
-    An initial condition on Q would not last through the ramp, which starts from 0 V. Each
-    source is a 10 mS conductance to the level, far stronger than the output latch, until
-    Q_HOLD after the ramp, and no current after it.
+    An initial condition on Q would not survive a ramp from 0 V. Each source is a 10 mS
+    conductance to the level, far stronger than the output latch, until Q_HOLD after the ramp.
     """
     lines = []
     for bit in range(16):
@@ -196,10 +195,10 @@ def pwl(points):
 
 
 def input_sources(cycles, clock_edges=None, sleep=None):
-    """The supply ramp's length and a PWL source for each input pin of the harness.
+    """Lines for the ramp length and a PWL source on each input pin of the harness.
 
-    The clock stops low after its first clock_edges rising edges. Each level is set half a
-    period before its edge, and SLEEP is high through the ramp; sleep replaces SLEEP's source.
+    The clock stops low after clock_edges rising edges. SLEEP is high through the ramp, and a
+    given sleep replaces its source.
     """
     clock_edges = len(cycles) + 1 if clock_edges is None else clock_edges
     clock = [(0, 0)]
@@ -231,7 +230,7 @@ def deck(name):
     if name in Q_START:
         lines += q_start(first_read(cycles))
     if name == "wake":
-        # one SLEEP source for both runs, which the deck moves with alterparam
+        # one SLEEP source, moved by alterparam
         lines += [f".param t_release={release_time('late'):.6g}"]
         lines += [f".csparam t_release_{case}={release_time(case):.6g}" for case in WAKE_RELEASES]
         sleep = f"pwl(0 {{vdd}} {{t_release}} {{vdd}} {{t_release+{EDGE:.6g}}} 0)"
