@@ -44,14 +44,23 @@ def trim_parameters():
 
 
 def trimmed_interval(retention, step, code_bits):
-    """What the trim stores for a part of this retention: half its longest passing code."""
+    """What the trim stores for a part of this retention: half its longest passing code, and half
+    the top code for a part that passes every code."""
     top = 2 ** code_bits - 1
     longest = min(int(retention // step), top)
     if longest < 2:
         raise spice.RunError(f"a retention of {retention:.4g} s passes code {longest}, which fails the trim")
-    if longest == top:
-        return top * step
     return (longest // 2) * step
+
+
+def trim_range(retention, step, code_bits):
+    """Steps below a retention and the steps left above it in the code range; either is
+    negative where the retention is outside the range."""
+    if not np.isfinite(retention) or retention <= 0:
+        raise spice.RunError(f"a retention under traffic of {retention} s")
+    top = 2 ** code_bits - 1
+    below = retention / step
+    return below, top - below
 
 
 def latch_offset_sigma(env, folder):
@@ -60,7 +69,7 @@ def latch_offset_sigma(env, folder):
     body = [line for line in source[1:] if not line.startswith(".include") and not line.startswith(".param vdd")]
     offsets = []
     for seed in range(1, OFFSET_SAMPLES + 1):
-        text = cell_runs.header(env, mismatch=True, seed=seed) + "\n".join(body) + "\n"
+        text = cell_runs.header(env, mismatch=True, seed=seed) + cell_runs.slice_blocks(env) + "\n".join(body) + "\n"
         log = spice.run(text, f"offset_{seed}", folder)
         offsets.append(spice.figures(log, ["offset_mv"])["offset_mv"])
     print(f"latch offsets: {', '.join(f'{value:g}' for value in offsets)} mV")
@@ -79,21 +88,65 @@ def read_device_sigma(env, curves, folder):
     return float(np.std(np.log(reads), ddof=1)) / per_volt, float(np.std(np.log(-leaks), ddof=1))
 
 
+def first_crossing(points):
+    """Wait at which a split first reaches 0, interpolated between two reads, 0 if the first read
+    is already wrong, or None if none is."""
+    if points and points[0][1] <= 0:
+        return 0.0
+    for (wait_before, split_before), (wait, split) in zip(points, points[1:]):
+        if split <= 0 < split_before:
+            return wait_before + (wait - wait_before) * split_before / (split_before - split)
+    return None
+
+
 def transistor_retention(results):
-    """Wait at which the first failing bit's split crosses 0, interpolated between its reads."""
-    timed = [result for result in results if result["row"] != 7]
+    """Earliest crossing of 0 by the split of one column, interpolated between that column's own
+    reads, so between cells that hold the same bit against the same side of the reference pair."""
+    columns = {}
+    for result in results:
+        if result["row"] == 7:
+            continue
+        for column, bit in enumerate(result["expected"]):
+            key = (result["half"], column, bit)
+            columns.setdefault(key, []).append((result["wait"], result["split_mv"][column]))
     best = None
-    for bit in (0, 1):
-        points = [(result["wait"], result["split_mv"][result["expected"].index(bit)]) for result in timed]
-        for (wait_before, split_before), (wait, split) in zip(points, points[1:]):
-            if split <= 0 < split_before:
-                crossing = wait_before + (wait - wait_before) * split_before / (split_before - split)
-                if best is None or crossing < best[0]:
-                    best = (crossing, bit)
-                break
-        if points and points[0][1] <= 0:
-            best = (0.0, bit)
+    for (_, _, bit), points in sorted(columns.items()):
+        crossing = first_crossing(sorted(points))
+        if crossing is not None and (best is None or crossing < best[0]):
+            best = (crossing, bit)
     return best
+
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def transistor_check(env, prediction, folder, traffic):
+    """One slice transient against the model's prediction: the transistors' retention, the
+    error, and the run's steps and CPU time."""
+    label = "WBLs at 0 V" if traffic else "quiet"
+    started = cpu_seconds()
+    results, steps = slice_run.run(env, prediction, folder, traffic)
+    cpu = cpu_seconds() - started
+    for result in results:
+        print(f"{label}, read after {result['wait'] * 1e6:9.1f} us: {result['half']} row {result['row']}, "
+              f"bits {result['bits']} of {result['expected']}, splits "
+              + " ".join(f"{value:.1f}" for value in result["split_mv"]) + " mV")
+    if any(any(result["wrong"]) for result in results if result["row"] == 7):
+        raise spice.RunError(f"a fresh read of the {label} retention transient is wrong")
+
+    # no failing bit gives only a bound
+    measured = transistor_retention(results)
+    waits = slice_run.waits(prediction)
+    if measured is None:
+        measured = (waits[-1], None)
+        print(f"transistors, {label}: no read failed up to the last wait, so the error is a lower bound")
+    elif measured[0] == 0.0:
+        measured = (waits[0], measured[1])
+        print(f"transistors, {label}: the first timed read failed, so the error is a lower bound")
+    error = abs(prediction - measured[0]) / measured[0] * 100
+    print(f"{label} transient: {steps:.0f} steps, {cpu:.0f} s of CPU")
+    return {"transistor_s": measured[0], "error_pct": error, "steps": steps, "cpu_s": cpu, "reads": results}
 
 
 def comparison(env, folder):
@@ -101,37 +154,27 @@ def comparison(env, folder):
     print(f"macro: back-to-back writes of 0x0000 hold a WBL low for {duty:.3f} of each cycle")
     curves = cell_runs.characterise(env, CURVE_TEMPS, folder)
     hot = curves[COMPARISON_TEMP]
-    prediction, bit = model.cell_retention(hot, 0.0, LONGEST)
-    if not np.isfinite(prediction) or prediction <= 0:
-        raise spice.RunError(f"the model gives a quiet retention of {prediction} s at {COMPARISON_TEMP} C")
-    print(f"model: quiet retention {prediction * 1e6:.1f} us at {COMPARISON_TEMP} C, set by a stored {bit}")
+    predictions = {}
+    for name, held in (("quiet", 0.0), ("held", 1.0)):
+        prediction, bit = model.cell_retention(hot, held, LONGEST)
+        if not np.isfinite(prediction) or prediction <= 0:
+            raise spice.RunError(f"the model gives a retention of {prediction} s at duty {held:g}, {COMPARISON_TEMP} C")
+        print(f"model: retention {prediction * 1e6:.1f} us at duty {held:g}, {COMPARISON_TEMP} C, set by a stored {bit}")
+        predictions[name] = prediction
 
-    # transistors
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    results, steps = slice_run.run(env, prediction, folder)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    for result in results:
-        print(f"read after {result['wait'] * 1e6:9.1f} us: {result['half']} row {result['row']}, "
-              f"bits {result['bits']} of {result['expected']}, splits "
-              + " ".join(f"{value:.1f}" for value in result["split_mv"]) + " mV")
-    if any(any(result["wrong"]) for result in results if result["row"] == 7):
-        raise spice.RunError("a fresh read of the retention transient is wrong")
-    measured = transistor_retention(results)
-    waits = slice_run.waits(prediction)
-    if measured is None:
-        # no bit failed: the transistors hold at least to the last wait
-        measured = (waits[-1], None)
-        print("transistors: no read failed up to the last wait, so the error below is a lower bound")
-    elif measured[0] == 0.0:
-        measured = (waits[0], measured[1])
-        print("transistors: the first timed read failed, so the error below is a lower bound")
-    error = abs(prediction - measured[0]) / measured[0] * 100
+    # transistors, quiet and with every WBL at 0 V
+    quiet = transistor_check(env, predictions["quiet"], folder, traffic=False)
+    held = transistor_check(env, predictions["held"], folder, traffic=True)
+    print(f"retention at {COMPARISON_TEMP} C: quiet, model {predictions['quiet'] * 1e6:.1f} us, transistors "
+          f"{quiet['transistor_s'] * 1e6:.1f} us, error {quiet['error_pct']:.1f}%; WBLs at 0 V, model "
+          f"{predictions['held'] * 1e6:.1f} us, transistors {held['transistor_s'] * 1e6:.1f} us, "
+          f"error {held['error_pct']:.1f}%")
 
     # mismatch and bit errors
     read_vt, leak_log = read_device_sigma(env, hot, folder)
     latch = latch_offset_sigma(env, folder)
     spread = model.Mismatch(read_vt=read_vt, latch=latch, leak_log=leak_log)
-    traffic, traffic_bit = model.cell_retention(hot, duty, LONGEST)
+    traffic, _ = model.cell_retention(hot, duty, LONGEST)
     interval = model.interval_at(hot, duty, spread, ERROR_TARGET, LONGEST)
 
     curve = {}
@@ -140,20 +183,31 @@ def comparison(env, folder):
                        "traffic_s": model.cell_retention(cell, duty, LONGEST)[0],
                        "interval_s": model.interval_at(cell, duty, spread, ERROR_TARGET, LONGEST)}
     (Path(folder) / "model.json").write_text(json.dumps(
-        {"corner": env["corner"], "prediction_s": prediction, "transistor_s": measured[0],
+        {"corner": env["corner"], "vdd": env["vdd"], "prediction_s": predictions["quiet"],
+         "transistor_s": quiet["transistor_s"], "held_prediction_s": predictions["held"],
+         "held_transistor_s": held["transistor_s"],
          "curve": {str(temp): values for temp, values in curve.items()},
-         "reads": [{key: value for key, value in result.items()} for result in results]},
+         "reads": quiet["reads"], "held_reads": held["reads"]},
         indent=1, default=float))
-
-    step, code_bits = trim_parameters()
     print(f"model: split sigma from read device {read_vt * 1e3:.2f} mV and latch {latch * 1e3:.2f} mV, "
           f"leakage log sigma {leak_log:.3f}")
-    print(f"trim: {traffic / step:.1f} steps of {step * 1e6:g} us below the retention under traffic")
-    return {"retention_model_us": prediction * 1e6, "retention_transistor_us": measured[0] * 1e6,
-            "retention_error_pct": error, "transient_steps": steps, "transient_cpu_s": cpu,
+
+    # the trim's range against the retention under its own traffic
+    step, code_bits = trim_parameters()
+    below, above = trim_range(traffic, step, code_bits)
+    print(f"trim: {traffic * 1e6:.1f} us under traffic at {env['vdd']:g} V, {COMPARISON_TEMP} C is {below:.1f} steps "
+          f"of {step * 1e6:g} us, {above:.1f} steps below the top code {2 ** code_bits - 1}")
+    return {"retention_model_us": predictions["quiet"] * 1e6, "retention_transistor_us": quiet["transistor_s"] * 1e6,
+            "retention_error_pct": quiet["error_pct"], "transient_steps": quiet["steps"],
+            "transient_cpu_s": quiet["cpu_s"],
+            "traffic_retention_model_us": predictions["held"] * 1e6,
+            "traffic_retention_transistor_us": held["transistor_s"] * 1e6,
+            "traffic_retention_error_pct": held["error_pct"], "traffic_transient_steps": held["steps"],
+            "traffic_transient_cpu_s": held["cpu_s"],
             "retention_traffic_us": traffic * 1e6, "traffic_duty": duty,
             "interval_error_1e6_us": interval * 1e6, "read_vt_sigma_mv": read_vt * 1e3,
-            "latch_sigma_mv": latch * 1e3, "trim_steps_below_retention": traffic / step}
+            "latch_sigma_mv": latch * 1e3, "trim_step_us": step * 1e6,
+            "trim_steps_below_retention": below, "trim_steps_above_retention": above}
 
 
 def standby(env, folder):

@@ -11,6 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "benches"))
 import spice  # noqa: E402
+import macro_runs  # noqa: E402
 import retention_stimulus as slice_timing  # noqa: E402
 
 SWEEP_STEP = 0.01
@@ -26,6 +27,8 @@ SPLIT_ROWS = range(1, 8)
 ZERO_NEIGHBOUR = 0.08
 ONE_NEIGHBOUR = 0.48
 SLICE = HERE.parent / "benches" / "slice.inc"
+SLICE_LEVELS = tuple(HERE.parent / "ip" / name for name in
+                     ("fendram_array.spice", "fendram_bitline.spice", "fendram_sense.spice"))
 READ_NODES = ["sae", "t_rbl0", "t_rbl1", "b_rbl0", "b_rbl1"]
 # a 1 and a 0 in each half after write_column with the zero half on top: row 0, columns 0 and 1
 LEVEL_NODES = {"top_zero": "xarray_top.xc00.sn", "top_one": "xarray_top.xc01.sn",
@@ -72,6 +75,18 @@ def header(env, mismatch=False, seed=None):
     if mismatch:
         lines.append(".param MC_MM_SWITCH=1")
     return "\n".join(lines) + "\n"
+
+
+def slice_blocks(env):
+    """Text of the slice's blocks that signoff's netlist lacks, such as the sense pair, which is
+    built from listed leaves."""
+    defined = set(macro_runs.subcircuits(macro_runs.read_text(env["netlist"], "netlist"), env["netlist"]))
+    blocks = {}
+    for path in SLICE_LEVELS:
+        for name, block in macro_runs.subcircuits(macro_runs.read_text(path, "block"), str(path)).items():
+            if name not in defined and name not in blocks:
+                blocks[name] = block
+    return "\n".join(blocks.values()) + "\n"
 
 
 def dc_deck(env, temps):
@@ -166,7 +181,7 @@ def split_cells(column, vdd):
 
 def levels_deck(env, temps, plan, column):
     """Written levels and read boost of a 1 and a 0, taken in the column-pair slice."""
-    lines = [f".include {SLICE}"]
+    lines = [slice_blocks(env), f".include {SLICE}"]
     lines += [f".ic v({node})={start:.3f}" for node, start in split_cells(column, env["vdd"]).items()]
     for line, changes in plan.changes.items():
         lines.append(f"v{line.lower()} {line}_IN VSS {slice_timing.pwl(changes, slice_timing.REST[line])}")

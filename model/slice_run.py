@@ -10,6 +10,7 @@ BENCHES = HERE.parent / "benches"
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(BENCHES))
 import spice  # noqa: E402
+import cell_runs  # noqa: E402
 import retention_stimulus as stimulus  # noqa: E402
 
 FIRST_SHARE = 0.4
@@ -29,8 +30,16 @@ def waits(prediction):
     return [prediction * (FIRST_SHARE + SHARE_STEP * index) for index in range(READS)]
 
 
-def schedule(prediction):
-    """Write once, read each half's spare row fresh, then one row at each wait after a refresh."""
+def hold_low(plan, level):
+    """Raise or drop WEN and CLR together at the start of the cycle, which holds every WBL of
+    both halves at 0 V while they are high."""
+    for line in ("WEN", "CLR"):
+        plan.set(line, level, plan.now)
+
+
+def schedule(prediction, traffic=False):
+    """Write once, read each half's spare row fresh, then one row at each wait after a refresh.
+    With traffic, every WBL is held at 0 V through the waits."""
     plan = stimulus.Schedule()
     reads = []
 
@@ -46,9 +55,16 @@ def schedule(prediction):
     # rows 0 to 6, alternating halves, each after a refresh of both dummy rows
     for index, wait in enumerate(waits(prediction)):
         start = written + wait - stimulus.PERIOD
-        if start < plan.now:
+        # the WBLs park for one idle cycle before the refresh, so it starts from the usual levels
+        release = start - stimulus.PERIOD if traffic else start
+        if release < plan.now:
             raise SliceError(f"the wait of {wait:.4g} s comes before the previous read ends")
-        plan.wait(start - plan.now)
+        if traffic:
+            hold_low(plan, 1)
+        plan.wait(release - plan.now)
+        if traffic:
+            hold_low(plan, 0)
+            plan.wait(stimulus.PERIOD)
         plan.refresh()
         half = stimulus.HALVES[index % 2]
         reads.append({"cycle": plan.now, "half": half, "row": index // 2, "wait": plan.now - written})
@@ -63,10 +79,11 @@ def expected_bits(half):
     return (zero, 1 - zero)
 
 
-def deck(env, plan):
+def deck(env, plan, table="slice.txt"):
     lines = [f"* fendram retention transient at {env['corner']}",
              f".include {env['header']}",
              f".include {env['netlist']}",
+             cell_runs.slice_blocks(env),
              f".include {BENCHES / 'slice.inc'}",
              "* The default gmin across each junction would leak more than a storage node's own junction.",
              ".option gmin=1e-15"]
@@ -79,7 +96,7 @@ def deck(env, plan):
               f"tran 0.1n {plan.now:.9g} 0 {MAX_STEP:g}",
               "let steps = length(time)",
               'echo "steps = $&steps"',
-              f"wrdata slice.txt {vectors}",
+              f"wrdata {table} {vectors}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -120,26 +137,11 @@ def score(table, reads, vdd):
     return results
 
 
-def transistor_retention(results):
-    """First wait at which a bit of each value reads wrong, bracketed by the wait before it."""
-    timed = [result for result in results if result["row"] != 7]
-    brackets = {}
-    for bit in (0, 1):
-        last_right = 0.0
-        for result in timed:
-            failed = any(wrong for wrong, expected in zip(result["wrong"], result["expected"]) if expected == bit)
-            if failed:
-                brackets[bit] = (last_right, result["wait"])
-                break
-            last_right = result["wait"]
-        else:
-            brackets[bit] = (last_right, np.inf)
-    return brackets
-
-
-def run(env, prediction, folder):
-    plan, reads = schedule(prediction)
-    log = spice.run(deck(env, plan), "slice_retention", folder, timeout=3600)
+def run(env, prediction, folder, traffic=False):
+    """Scored reads and the step count of one transient, quiet or with every WBL at 0 V."""
+    name = "slice_traffic" if traffic else "slice_retention"
+    plan, reads = schedule(prediction, traffic)
+    log = spice.run(deck(env, plan, f"{name}.txt"), name, folder, timeout=3600)
     steps = spice.figures(log, ["steps"])["steps"]
-    table = spice.load_table(Path(folder) / "slice.txt")
+    table = spice.load_table(Path(folder) / f"{name}.txt")
     return score(table, reads, env["vdd"]), steps

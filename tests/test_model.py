@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 import cell_runs  # noqa: E402
 import fendram_model as model  # noqa: E402
+import slice_run  # noqa: E402
 import spice  # noqa: E402
 
 CAPACITANCE = 15e-15
@@ -103,32 +104,88 @@ def test_standby_power():
 def test_trimmed_interval_halves_the_longest_passing_code():
     step = 64e-6
     assert bench.trimmed_interval(5.8e-3, step, 7) == pytest.approx(45 * step)
-    assert bench.trimmed_interval(20e-3, step, 7) == pytest.approx(127 * step)
+    # a part that passes the top code stores half of it, as one that passes 126 does
+    assert bench.trimmed_interval(20e-3, step, 7) == pytest.approx(63 * step)
+    assert bench.trimmed_interval(126.5 * step, step, 7) == pytest.approx(63 * step)
     with pytest.raises(spice.RunError):
         bench.trimmed_interval(1.9 * step, step, 7)
 
 
-def read(wait, expected, splits, row=0):
-    return {"wait": wait, "expected": expected, "split_mv": splits, "row": row}
+def test_trim_range_counts_steps_on_both_sides():
+    below, above = bench.trim_range(2.0e-3, 64e-6, 7)
+    assert below == pytest.approx(31.25)
+    assert above == pytest.approx(95.75)
+    # a part beyond the top code is outside the range
+    assert bench.trim_range(10e-3, 64e-6, 7)[1] < 0
+    for retention in (0.0, -1e-3, float("nan"), float("inf")):
+        with pytest.raises(spice.RunError):
+            bench.trim_range(retention, 64e-6, 7)
+
+
+def read(wait, half, expected, splits, row=0):
+    return {"wait": wait, "half": half, "expected": expected, "split_mv": splits, "row": row}
 
 
 def test_transistor_retention_interpolates_the_split():
-    results = [read(1.0, [1, 0], [100.0, 500.0]), read(2.0, [1, 0], [-100.0, 500.0])]
+    results = [read(1.0, "B", [1, 0], [100.0, 500.0]), read(2.0, "B", [1, 0], [-100.0, 500.0])]
     assert bench.transistor_retention(results) == (pytest.approx(1.5), 1)
 
 
+def test_transistor_retention_stays_within_one_column():
+    # The 1s alternate between column 0 of the bottom half and column 1 of the top half. Within
+    # each column the split crosses 0 at 2.0 and 2.5, and across the two columns at 2.25.
+    results = [read(1.0, "B", [1, 0], [30.0, 300.0]), read(2.0, "T", [0, 1], [300.0, 10.0]),
+               read(3.0, "B", [1, 0], [-30.0, 300.0]), read(4.0, "T", [0, 1], [300.0, -30.0])]
+    assert bench.transistor_retention(results) == (pytest.approx(2.0), 1)
+    # and the top half's column when it crosses first
+    results = [read(1.0, "B", [1, 0], [30.0, 300.0]), read(2.0, "T", [0, 1], [300.0, 10.0]),
+               read(3.0, "B", [1, 0], [10.0, 300.0]), read(4.0, "T", [0, 1], [300.0, -30.0]),
+               read(5.0, "B", [1, 0], [-10.0, 300.0])]
+    assert bench.transistor_retention(results) == (pytest.approx(2.5), 1)
+
+
 def test_transistor_retention_takes_the_earlier_bit_in_either_order():
-    one_first = [read(1.0, [1, 0], [50.0, 300.0]), read(2.0, [1, 0], [-150.0, 100.0]),
-                 read(3.0, [1, 0], [-300.0, -100.0])]
+    one_first = [read(1.0, "B", [1, 0], [50.0, 300.0]), read(2.0, "B", [1, 0], [-150.0, 100.0]),
+                 read(3.0, "B", [1, 0], [-300.0, -100.0])]
     assert bench.transistor_retention(one_first) == (pytest.approx(1.25), 1)
-    zero_first = [read(1.0, [0, 1], [50.0, 300.0]), read(2.0, [0, 1], [-150.0, 100.0]),
-                  read(3.0, [0, 1], [-300.0, -100.0])]
+    zero_first = [read(1.0, "T", [0, 1], [50.0, 300.0]), read(2.0, "T", [0, 1], [-150.0, 100.0]),
+                  read(3.0, "T", [0, 1], [-300.0, -100.0])]
     assert bench.transistor_retention(zero_first) == (pytest.approx(1.25), 0)
 
 
+def test_transistor_retention_of_a_first_read_that_fails():
+    results = [read(1.0, "B", [1, 0], [-5.0, 300.0]), read(2.0, "B", [1, 0], [-50.0, 300.0])]
+    assert bench.transistor_retention(results) == (0.0, 1)
+
+
 def test_transistor_retention_ignores_the_fresh_reads():
-    results = [read(0.0, [1, 0], [-10.0, 500.0], row=7), read(1.0, [1, 0], [100.0, 500.0])]
+    results = [read(0.0, "B", [1, 0], [-10.0, 500.0], row=7), read(1.0, "B", [1, 0], [100.0, 500.0])]
     assert bench.transistor_retention(results) is None
+
+
+def test_traffic_transient_holds_every_wbl_low_between_reads():
+    prediction = 1e-3
+    plan, reads = slice_run.schedule(prediction, traffic=True)
+    quiet_plan, quiet_reads = slice_run.schedule(prediction)
+    assert [read["wait"] for read in reads] == pytest.approx([read["wait"] for read in quiet_reads])
+    timed = [read for read in reads if read["row"] != 7]
+    assert timed[0]["wait"] == pytest.approx(0.4 * prediction, rel=1e-3)
+
+    def high_at(line, time):
+        level = 0
+        for change, after in plan.changes[line]:
+            if change <= time:
+                level = after
+        return level
+
+    # WEN and CLR high through each wait, low in the refresh and read cycles before each read
+    for before, read in zip(reads[1:], timed):
+        middle = (before["cycle"] + read["cycle"]) / 2
+        assert high_at("WEN", middle) and high_at("CLR", middle)
+        assert not high_at("CLR", read["cycle"] + 1e-9)
+    # the quiet transient raises WEN only in its write pulses
+    assert all(end - start < 5e-9 for (start, _), (end, _) in
+               zip(quiet_plan.changes["WEN"][::2], quiet_plan.changes["WEN"][1::2]))
 
 
 def test_figures_must_be_there_and_numbers():
