@@ -213,3 +213,16 @@ def test_the_bench_needs_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(spice.RunError):
         spice.environment()
+
+
+def test_slice_blocks_copy_what_the_netlist_lacks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt fendram_sense_column RBLT RBLB Q SAE ISO ISO_N SPRE_N RDT RDB VDD VSS\n"
+                       ".ends fendram_sense_column\n"
+                       ".subckt fendram_bitline RBL0 VSS\n.ends fendram_bitline\n")
+    text = cell_runs.slice_blocks({"netlist": str(netlist)})
+    assert ".subckt fendram_sense_pair" in text
+    assert ".subckt fendram_sense_column" not in text
+    assert ".subckt fendram_bitline " not in text
+    with pytest.raises(spice.RunError):
+        cell_runs.slice_blocks({"netlist": str(tmp_path / "missing.spice")})
