@@ -12,31 +12,57 @@ module fendram_macro_model (
     output logic [15:0] Q
 );
 
-    // Retention at 85 C in microseconds, for each corner and stored value, under back-to-back
-    // writes of 0x0000 in the cell's half. The figures are the model bench's (signoff sim of the
-    // model bench at tt and ff, 85 C, on commit 1bee515: retention_traffic_us). A stored 0 never
-    // reads wrong there, because it rises only until its write device's leakage balances its
-    // junction's, about 80 mV above VSS, so it takes 1 s here.
+    // Retention at 85 C in microseconds of a stored 1, with no traffic and under back-to-back
+    // writes of 0x0000 in the cell's half (retention_model_us and retention_traffic_us of signoff
+    // sim of the model bench at ff with vdd=1.62, fs and tt, 85 C, on commit 857899c). A stored 0
+    // rises only until its write device's leakage balances its junction's, so it never reads
+    // wrong there and takes 1 s.
     //
-    //   corner   stored 0   stored 1
-    //   ff         (none)     5269
-    //   tt         (none)     4471
+    //   corner          quiet    traffic
+    //   ff, 1.62 V       6475       2018
+    //   fs, 1.62 V       4138       2683
+    //   tt, 1.8 V       10520       4471
     localparam int  CORNER_FF = 0;
-    localparam int  CORNER_TT = 1;
-    localparam real FF_ZERO_US = 1.0e6;
-    localparam real FF_ONE_US  = 5269.0;
-    localparam real TT_ZERO_US = 1.0e6;
-    localparam real TT_ONE_US  = 4471.0;
+    localparam int  CORNER_FS = 1;
+    localparam int  CORNER_TT = 2;
+    localparam real ZERO_US       = 1.0e6;
+    localparam real FF_QUIET_US   = 6475.0;
+    localparam real FF_TRAFFIC_US = 2018.0;
+    localparam real FS_QUIET_US   = 4138.0;
+    localparam real FS_TRAFFIC_US = 2683.0;
+    localparam real TT_QUIET_US   = 10520.0;
+    localparam real TT_TRAFFIC_US = 4471.0;
 
+    localparam real PERIOD_NS = 20.0;
     localparam logic [15:0] DUMMY_WORD = 16'h5555;
 
-    // cells by word * 16 + column, dummy cells by half * 16 + column
+    // Cells by word * 16 + column, dummy cells by half * 16 + column. Each has a quiet and a
+    // traffic retention for either stored value.
     logic [15:0] stored [0:15];
     realtime     written_at [0:15];
     realtime     dummy_written_at [0:1];
     real         retention_zero_us [0:255];
     real         retention_one_us [0:255];
+    real         traffic_zero_us [0:255];
+    real         traffic_one_us [0:255];
     real         dummy_retention_us [0:31];
+    real         dummy_traffic_us [0:31];
+
+    // Traffic is counted in cycles whose write pulse holds a WBL low: a 0 written into the
+    // column, or an odd column of the far half, which takes the dummy 0. Every write or refresh
+    // of a half adds one to its count, and ones_driven counts the cycles that drove a 1 instead,
+    // so a run of writes of 0x0000 costs no loop over the columns. Each word and dummy row keeps
+    // the counts of its last write.
+    longint      half_writes [0:1];
+    longint      ones_driven [0:31];
+    int          ones_changes [0:1];
+    longint      word_own_writes [0:15];
+    longint      word_far_writes [0:15];
+    longint      word_ones [0:255];
+    int          word_ones_changes [0:15];
+    longint      dummy_own_writes [0:1];
+    longint      dummy_ones [0:31];
+    int          dummy_ones_changes [0:1];
 
     integer unknown_inputs = 0;
 
@@ -45,52 +71,105 @@ module fendram_macro_model (
     initial Q = '0;
 
     initial begin
-        for (int word = 0; word < 16; word++) begin
-            stored[word]     = '0;
-            written_at[word] = 0;
+        for (int half = 0; half < 2; half++) begin
+            half_writes[half]        = 0;
+            ones_changes[half]       = 0;
+            dummy_written_at[half]   = 0;
+            dummy_own_writes[half]   = 0;
+            dummy_ones_changes[half] = -1;
         end
-        dummy_written_at[0] = 0;
-        dummy_written_at[1] = 0;
-        fill(FF_ZERO_US, FF_ONE_US);
+        for (int index = 0; index < 32; index++) begin
+            ones_driven[index] = 0;
+            dummy_ones[index]  = 0;
+        end
+        for (int word = 0; word < 16; word++) begin
+            stored[word]            = '0;
+            written_at[word]        = 0;
+            word_own_writes[word]   = 0;
+            word_far_writes[word]   = 0;
+            word_ones_changes[word] = -1;
+        end
+        for (int index = 0; index < 256; index++)
+            word_ones[index] = 0;
+        load_corner(CORNER_FF);
     end
 
     // retention setup
-    task automatic fill(input real zero_us, input real one_us);
+    task automatic fill_traffic(input real zero_us, input real one_us, input real one_traffic_us);
         for (int index = 0; index < 256; index++) begin
             retention_zero_us[index] = zero_us;
             retention_one_us[index]  = one_us;
+            traffic_zero_us[index]   = zero_us;
+            traffic_one_us[index]    = one_traffic_us;
         end
-        for (int index = 0; index < 32; index++)
+        for (int index = 0; index < 32; index++) begin
             dummy_retention_us[index] = DUMMY_WORD[index % 16] ? one_us : zero_us;
+            dummy_traffic_us[index]   = DUMMY_WORD[index % 16] ? one_traffic_us : zero_us;
+        end
+    endtask
+
+    // a part whose retention is the same with and without traffic
+    task automatic fill(input real zero_us, input real one_us);
+        fill_traffic(zero_us, one_us, one_us);
     endtask
 
     task automatic load_corner(input int corner);
-        if (corner == CORNER_TT)
-            fill(TT_ZERO_US, TT_ONE_US);
-        else
-            fill(FF_ZERO_US, FF_ONE_US);
+        case (corner)
+            CORNER_TT: fill_traffic(ZERO_US, TT_QUIET_US, TT_TRAFFIC_US);
+            CORNER_FS: fill_traffic(ZERO_US, FS_QUIET_US, FS_TRAFFIC_US);
+            default:   fill_traffic(ZERO_US, FF_QUIET_US, FF_TRAFFIC_US);
+        endcase
     endtask
 
     task automatic set_cell(input int word, input int column, input real zero_us, input real one_us);
         retention_zero_us[word * 16 + column] = zero_us;
         retention_one_us[word * 16 + column]  = one_us;
+        traffic_zero_us[word * 16 + column]   = zero_us;
+        traffic_one_us[word * 16 + column]    = one_us;
+    endtask
+
+    task automatic set_cell_traffic(input int word, input int column, input real one_us, input real one_traffic_us);
+        retention_one_us[word * 16 + column] = one_us;
+        traffic_one_us[word * 16 + column]   = one_traffic_us;
     endtask
 
     task automatic set_dummy(input int half, input int column, input real retention_us);
         dummy_retention_us[half * 16 + column] = retention_us;
+        dummy_traffic_us[half * 16 + column]   = retention_us;
     endtask
 
-    // shortest retention of any cell in the state that it is read in
+    task automatic set_dummy_traffic(input int half, input int column, input real retention_us,
+                                     input real traffic_us);
+        dummy_retention_us[half * 16 + column] = retention_us;
+        dummy_traffic_us[half * 16 + column]   = traffic_us;
+    endtask
+
+    // Shortest retention of any cell in the state that it is read in. Every data cell holds each
+    // value while its half takes traffic, and each dummy row ages under it, so both figures count.
     function automatic real shortest_us();
         real shortest;
         shortest = retention_zero_us[0];
         for (int index = 0; index < 256; index++) begin
             if (retention_zero_us[index] < shortest) shortest = retention_zero_us[index];
             if (retention_one_us[index] < shortest) shortest = retention_one_us[index];
+            if (traffic_zero_us[index] < shortest) shortest = traffic_zero_us[index];
+            if (traffic_one_us[index] < shortest) shortest = traffic_one_us[index];
         end
-        for (int index = 0; index < 32; index++)
+        for (int index = 0; index < 32; index++) begin
             if (dummy_retention_us[index] < shortest) shortest = dummy_retention_us[index];
+            if (dummy_traffic_us[index] < shortest) shortest = dummy_traffic_us[index];
+        end
         return shortest;
+    endfunction
+
+    // Share of its retention that a cell has used: its age against the quiet figure, and each
+    // cycle of traffic at the difference between the traffic and the quiet rate.
+    function automatic bit expired(input realtime age, input longint low_cycles, input real quiet_us,
+                                   input real traffic_us);
+        real used;
+        used = age / (quiet_us * 1000.0)
+               + low_cycles * PERIOD_NS * (1.0 / (traffic_us * 1000.0) - 1.0 / (quiet_us * 1000.0));
+        return used > 1.0;
     endfunction
 
     // A dummy 1 that has leaked away leaves the pair's reference at the level of a 0, so both
@@ -98,25 +177,40 @@ module fendram_macro_model (
     // reference is taken as the wrong bit, and a pair that lost both dummies reads inverted.
     function automatic logic [15:0] sense(input logic [3:0] word);
         logic [15:0] value;
-        int          far_half;
+        int          half, far_half, index;
         realtime     age, dummy_age;
+        longint      low_cycles;
         logic        bit_stored, lost_one, lost_zero;
-        real         limit_us;
 
+        half      = word[3];
         far_half  = word[3] ? 0 : 1;
         age       = $realtime - written_at[word];
         dummy_age = $realtime - dummy_written_at[far_half];
 
         for (int column = 0; column < 16; column++) begin
+            index      = word * 16 + column;
             bit_stored = stored[word][column];
-            limit_us = bit_stored ? retention_one_us[word * 16 + column]
-                                  : retention_zero_us[word * 16 + column];
-            value[column] = age > limit_us * 1000.0 ? ~bit_stored : bit_stored;
+            low_cycles = half_writes[half] - word_own_writes[word]
+                         - (ones_driven[half * 16 + column] - word_ones[index]);
+            if (column % 2 == 1)
+                low_cycles += half_writes[far_half] - word_far_writes[word];
+            if (bit_stored)
+                value[column] = expired(age, low_cycles, retention_one_us[index], traffic_one_us[index])
+                                ? 1'b0 : 1'b1;
+            else
+                value[column] = expired(age, low_cycles, retention_zero_us[index], traffic_zero_us[index])
+                                ? 1'b1 : 1'b0;
         end
 
+        // The far dummy row is rewritten by every write of this half, so only writes of its own
+        // half hold its WBLs low.
         for (int pair = 0; pair < 8; pair++) begin
-            lost_one  = dummy_age > dummy_retention_us[far_half * 16 + 2 * pair] * 1000.0;
-            lost_zero = dummy_age > dummy_retention_us[far_half * 16 + 2 * pair + 1] * 1000.0;
+            index      = far_half * 16 + 2 * pair;
+            low_cycles = half_writes[far_half] - dummy_own_writes[far_half] - (ones_driven[index] - dummy_ones[index]);
+            lost_one   = expired(dummy_age, low_cycles, dummy_retention_us[index], dummy_traffic_us[index]);
+            index      = index + 1;
+            low_cycles = half_writes[far_half] - dummy_own_writes[far_half] - (ones_driven[index] - dummy_ones[index]);
+            lost_zero  = expired(dummy_age, low_cycles, dummy_retention_us[index], dummy_traffic_us[index]);
             if (lost_one && !lost_zero)
                 value[2 * pair +: 2] = 2'b11;
             else if (lost_zero && !lost_one)
@@ -126,6 +220,33 @@ module fendram_macro_model (
         end
         return value;
     endfunction
+
+    // Count a write or refresh of a word, and take the counts for the word and the far dummy row
+    // that it rewrites. The copies of the column counts are made only when they have changed.
+    task automatic count_write(input logic [3:0] word, input logic [15:0] data);
+        int half, far_half;
+        half     = word[3];
+        far_half = word[3] ? 0 : 1;
+        half_writes[half]++;
+        if (data != '0) begin
+            for (int column = 0; column < 16; column++)
+                if (data[column]) ones_driven[half * 16 + column]++;
+            ones_changes[half]++;
+        end
+        word_own_writes[word] = half_writes[half];
+        word_far_writes[word] = half_writes[far_half];
+        if (word_ones_changes[word] != ones_changes[half]) begin
+            for (int column = 0; column < 16; column++)
+                word_ones[word * 16 + column] = ones_driven[half * 16 + column];
+            word_ones_changes[word] = ones_changes[half];
+        end
+        dummy_own_writes[far_half] = half_writes[far_half];
+        if (dummy_ones_changes[far_half] != ones_changes[far_half]) begin
+            for (int column = 0; column < 16; column++)
+                dummy_ones[far_half * 16 + column] = ones_driven[far_half * 16 + column];
+            dummy_ones_changes[far_half] = ones_changes[far_half];
+        end
+    endtask
 
     // inputs are checked only where they change, to keep the long waits cheap
     logic control_unknown, data_unknown;
@@ -141,10 +262,12 @@ module fendram_macro_model (
             if (REF) begin
                 refreshed = sense(A);
                 Q <= refreshed;
+                count_write(A, refreshed);
                 stored[A]               = refreshed;
                 written_at[A]           = now;
                 dummy_written_at[~A[3]] = now;
             end else if (WE) begin
+                count_write(A, D);
                 stored[A]               = D;
                 written_at[A]           = now;
                 dummy_written_at[~A[3]] = now;

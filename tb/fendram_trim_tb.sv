@@ -338,9 +338,11 @@ module fendram_trim_tb;
         production.reset_case();
         production.host_case();
 
-        // parts of the retention table
+        // parts of the retention table, whose codes the traffic sets
         production.model.load_corner(production.model.CORNER_FF);
         production.fresh_case("ff_table");
+        production.model.load_corner(production.model.CORNER_FS);
+        production.fresh_case("fs_table");
         production.model.load_corner(production.model.CORNER_TT);
         production.fresh_case("tt_table");
 
@@ -386,6 +388,17 @@ module fendram_trim_tb;
         short_step.model.fill(1.0e6, 200.0);
         short_step.model.set_cell(3, 4, 1.0e6, 120.0);
         short_step.fresh_case("weak_1_even_column");
+
+        // Parts that hold far longer without traffic, which a trim that makes too little of it
+        // would store codes for that they can't hold: the whole part, one cell and one dummy 1.
+        short_step.model.fill_traffic(1.0e6, 5000.0, 200.0);
+        short_step.fresh_case("traffic_far_below_quiet");
+        short_step.model.fill(1.0e6, 200.0);
+        short_step.model.set_cell_traffic(3, 4, 200.0, 120.0);
+        short_step.fresh_case("weak_1_under_traffic");
+        short_step.model.fill(1.0e6, 200.0);
+        short_step.model.set_dummy_traffic(1, 6, 200.0, 120.0);
+        short_step.fresh_case("weak_dummy_under_traffic");
         short_step.stop_clock();
 
         $display("summary: %0d cases, %0d failed, %0d cycles",
