@@ -4,7 +4,7 @@
 // shortest retention under the trim's traffic, 2.02 ms for an ff part at 1.62 V, 31 steps up the
 // range, and leave the longest, 4.47 ms for a tt part at 1.8 V, 57 steps below the top code
 // (retention_traffic_us of signoff sim of the model bench at ff with vdd=1.62, fs and tt, 85 C,
-// on commit 857899c; fs gives 2.68 ms).
+// on commit 58429ac; fs gives 2.68 ms).
 module fendram_trim #(
     parameter int CODE_BITS   = 7,
     parameter int STEP_CYCLES = 3200

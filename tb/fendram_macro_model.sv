@@ -14,7 +14,7 @@ module fendram_macro_model (
 
     // Retention at 85 C in microseconds of a stored 1, with no traffic and under back-to-back
     // writes of 0x0000 in the cell's half (retention_model_us and retention_traffic_us of signoff
-    // sim of the model bench at ff with vdd=1.62, fs and tt, 85 C, on commit 857899c). A stored 0
+    // sim of the model bench at ff with vdd=1.62, fs and tt, 85 C, on commit 58429ac). A stored 0
     // rises only until its write device's leakage balances its junction's, so it never reads
     // wrong there and takes 1 s.
     //
