@@ -85,30 +85,40 @@ The plot shows a read of a word that holds a 1 in column 0. The read word line o
 | Energy of one refresh cycle | tt, 1.8 V, 27 C | 20.4 pJ | model bench, extracted array |
 | Standby power with refresh at the trimmed interval | tt, 1.8 V, 27 C | 1.48 uW | model |
 
-Source: the CI run of commit 0005052. Standby power is the sleep power plus 16 refresh cycles in every trimmed interval. The interval is the one that the trim stores for a typical part at 85 C (2,176 us), which you keep at every temperature. The energy of releasing and raising SLEEP around each burst of refreshes is not included. Standby power at other temperatures has not been computed.
+Source: the CI run of commit 0005052. Standby power is the sleep power plus 16 refresh cycles in every trimmed interval. The interval is the one that the trim stores for a typical part from its retention under traffic at 1.8 V and 85 C (2,176 us), which you keep at every temperature. The model bench does not compute a typical part's retention at 1.62 V, where the trim runs, so a trimmed part may store a shorter interval. At code 15, which the shortest part in the retention table stores (960 us), the 16 refresh cycles add 0.34 uW in place of 0.15 uW. The energy of releasing and raising SLEEP around each burst of refreshes is not included. Standby power at other temperatures has not been computed.
 
 ## Retention
 
-A stored 1 loses charge through the junction of its write device, and faster through the write device itself while write traffic holds its write bitline low. A stored 0 rises only until its write device's leakage balances the junction, about 80 mV above VSS at 85 C, and never reaches the read threshold. Retention is therefore set by the 1s. At 85 C with no traffic the transistor-level retention is 11.3 ms at tt and 15.1 ms at ff, and the model predicts 10.5 ms and 13.4 ms, within 7.1% and 11.6% (the specification allows 20%).
+A stored 1 loses charge through the junction of its write device, and faster through the write device itself while write traffic holds its write bitline low. A stored 0 rises only until its write device's leakage balances the junction, about 80 mV above VSS at 85 C, and never reaches the read threshold. Retention is therefore set by the 1s. The lowest supply writes the lowest 1, so retention under traffic is shortest at 1.62 V.
 
-Back-to-back writes of 0x0000 hold a write bitline low for 20% of every cycle at tt and 14% at ff. Under that traffic the model gives a retention of 4.47 ms at tt and 5.27 ms at ff, 85 C.
+| Corner | Supply | Quiet, model | Quiet, transistors | WBLs at 0 V, model | WBLs at 0 V, transistors | WBL duty of traffic | Under traffic, model |
+|---|---|---|---|---|---|---|---|
+| tt | 1.8 V | 10.52 ms | 10.92 ms | 1.351 ms | 1.343 ms | 0.199 | 4.47 ms |
+| ff | 1.98 V | 13.36 ms | 13.96 ms | 1.128 ms | 1.124 ms | 0.142 | 5.27 ms |
+| ff | 1.62 V | 6.47 ms | 6.64 ms | 0.569 ms | 0.559 ms | 0.213 | 2.02 ms |
+| fs | 1.62 V | 4.14 ms | 4.35 ms | 1.261 ms | 1.268 ms | 0.238 | 2.68 ms |
+
+Every figure is at 85 C. Quiet means that every write bitline is parked at VDD. The traffic is back-to-back writes of 0x0000 to one row, and its duty is the share of each cycle for which such writes hold a write bitline of that half low, measured on the whole macro at the corner.
+
+Two figures are checked on transistors. The quiet retention and the retention with every write bitline held at 0 V for the whole wait are each compared with a transient of a two-column slice of the array with its bitline and sense pairs, in which one row is read at each of 14 waits from 0.4 to 1.6 times the model's prediction. The model agrees within 4.9% quiet and within 1.7% with the bitlines at 0 V (the specification allows 20%). The retention under traffic, on which the trim step, the stored interval and the standby power rest, comes from the model alone. It weights the two leakages that those transients check by the measured duty, but no transient holds write traffic at that duty for milliseconds. The production trim measures every part under that traffic, so the stored interval does not rely on the model.
 
 ![Retention against temperature](retention_temperature.png)
 
-The curves come from the model, which takes every parameter from block runs of the cell and of a two-column slice of the array at the corner (schematic), and the stars are the transistor-level retention of that slice at 85 C. The dotted curves give the interval at which the model puts the probability that one bit reads wrong at one in a million under write traffic, with the mismatch of the write device, the read device and the sense latch. Source: model bench, the CI run of commit 0005052.
+The curves come from the model, which takes every parameter from block runs of the cell and of the two-column slice at the corner (schematic), and the stars are the transistor-level quiet retention of that slice at 85 C. The dotted curves give the interval at which the model puts the probability that one bit reads wrong at one in a million under write traffic, with the mismatch of the write device, the read device and the sense latch. These curves and the intervals come from the model alone. Source of the plot: model bench, the CI run of commit 0005052. Source of the table: `signoff sim signoff/fendram.toml model` at tt, ff and fs and at ff with `--at vdd=1.62`, on commit 58429ac.
 
 ## Production trim
 
-The trim runs once per part at 85 C on the tester, through the controller fendram_trim, which sits between your logic and the macro. While it runs, it owns the macro's ports and its busy output is 1. When it ends, busy falls and a host mux gives the ports back to your logic.
+The trim runs once per part at 85 C and 1.62 V on the tester, through the controller fendram_trim, which sits between your logic and the macro. A part's retention under write traffic is shortest there, so the interval that it stores holds over the whole supply and temperature range. A part trimmed at 1.98 V would store an interval that it cannot hold at 1.62 V (an ff part holds 5.27 ms under traffic at 1.98 V and 2.02 ms at 1.62 V). While the trim runs, it owns the macro's ports and its busy output is 1. When it ends, busy falls and a host mux gives the ports back to your logic.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | the macro's clock |
-| rst_n | input | 0 stops any trim and clears valid, fail and code; the next start runs the whole search again |
+| rst_n | input | 0 stops any trim and clears valid, fail, saturated and code; the next start runs the whole search again |
 | start | input | 1 for one cycle starts a trim |
 | busy | output | 1 while the trim runs |
 | valid | output | 1 once a trim has stored a code |
 | fail | output | 1 once a trim has failed, because the longest passing code is below 2 |
+| saturated | output | 1 once a trim has stored a code for a part that passed every code |
 | code[6:0] | output | the stored refresh code |
 | host_en, host_we, host_ref, host_a[3:0], host_d[15:0] | input | your logic's operation, passed to the macro while the trim is idle |
 | host_q[15:0] | output | the macro's Q, passed to your logic |
@@ -123,11 +133,11 @@ The trim searches for the longest interval code that the part survives. A trial 
 4. Read the other half without a refresh, so that its reference is as old as its data.
 5. Refresh the sacrificial words with REF, which rewrites both reference rows and keeps a lost bit lost, and read the other 14 words.
 
-The trial passes when every read matches. Each code is tried with both halves taking the traffic, with the pattern and its inverse, and with words 0 and 8 as the sacrificial words and then words 7 and 15, so that every cell is read in both states against a fresh and an aged reference. The controller binary-searches the codes, and stores half the longest passing code with valid set. A part that passes every code stores 127. A part whose longest passing code is below 2 sets fail and stores no code, and you must reject it.
+The trial passes when every read matches. Each code is tried with both halves taking the traffic, with the pattern and its inverse, and with words 0 and 8 as the sacrificial words and then words 7 and 15, so that every cell is read in both states against a fresh and an aged reference. The controller binary-searches the codes, and stores half the longest passing code with valid set. A part that passes every code stores 63, half the top code, with saturated set, because it may hold only just over the top code. A part whose longest passing code is below 2 sets fail and stores no code, and you must reject it.
 
-Your refresh timer must refresh all 16 words within code times 64 us. The step is chosen from the model, so that an ff part (5.27 ms under traffic at 85 C) and a typical part (4.47 ms) both fall inside the range of 127 steps with far more than 8 steps below the ff part's retention.
+Your refresh timer must refresh all 16 words within code times 64 us. The step and the code width are chosen from the model's retention under traffic in the table above, so that every corner's part falls inside the 127 codes with at least 8 steps below the shortest. The shortest, 2.02 ms for an ff part at 1.62 V, is 31 steps and stores code 15. The longest, 5.27 ms for an ff part at 1.98 V, is 82 steps, and 4.47 ms for a tt part at 1.8 V is 70. The model bench prints these step counts at each corner.
 
-The controller passes its Icarus testbench (no failures in 17 cases) and closes timing at 50 MHz through the OpenROAD flow on sky130_fd_sc_hd, with a setup slack of 6.65 ns and a hold slack of 0.22 ns at the slow and fast corners with a 5% derate and no routing violations. Source: the CI run of commit 0005052.
+The controller passes its Icarus testbench (no failures in 21 cases). The behavioural macro of that testbench gives every cell a quiet retention and one under traffic, and counts the cycles in which writes hold each column's write bitline low, so the half that takes the traffic, the quiet half and the aged reference row each lose charge at their own rate. A trim that makes too little traffic then stores too long a code and fails the cases for ff, fs and tt parts and those whose retention under traffic is far below their quiet one. Source: `signoff sim signoff/fendram.toml trim_bench` on commit 71e4408. The controller closes timing at 50 MHz through the OpenROAD flow on sky130_fd_sc_hd, with a setup slack of 6.65 ns and a hold slack of 0.22 ns at the slow and fast corners with a 5% derate and no routing violations (the CI run of commit 0005052).
 
 ## Layout
 

@@ -10,4 +10,4 @@ The model's decks include only signoff's netlist, which holds the leaves listed 
 
 ## Fix
 
-model/cell_runs.py copies into each slice and offset deck the blocks of ip/fendram_array.spice, ip/fendram_bitline.spice and ip/fendram_sense.spice that the netlist lacks, as the whole-macro runs already do for the upper levels. The model bench then ran through at fs and at ff with 1.62 V.
+model/cell_runs.py copies into each slice and offset deck the blocks of ip/fendram_array.spice, ip/fendram_bitline.spice and ip/fendram_sense.spice that the netlist lacks, as the whole-macro runs already do for the upper levels. The model bench then ran through at tt, ff and fs and at ff with 1.62 V (signoff sim of the model bench on commit 58429ac).

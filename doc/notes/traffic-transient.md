@@ -12,4 +12,4 @@ Over a few microseconds of traffic the integration error of each write cycle's e
 
 ## Fix
 
-None yet. The retention under traffic stays with the model, whose leakage comes from DC runs of the cell with its WBL at VDD and at 0 V, weighted by the duty of back-to-back writes of 0x0000 measured on the macro, and the production trim measures each part under that traffic. The open item retention_traffic in signoff/pending records it. The runs were made by hand on the working tree after commit 0005052, and the script was not kept.
+The model's weighting is checked at its far end instead. A second slice transient in the model bench holds every WBL at 0 V through each wait, with WEN and CLR high, so the bitline drivers pull all four WBLs low and no write edge falls inside the wait. It runs with the same long steps as the quiet transient and is compared with the model at duty 1. The model agrees within 0.4% to 1.7% at tt, ff and fs, 85 C, and at ff with 1.62 V (signoff sim of the model bench on commit 58429ac), each transient taking about 9 s of CPU. A duty between the two ends, as the trim's traffic makes, still rests on the model, and the production trim measures each part under that traffic. The open item retention_traffic in signoff/pending records it.
