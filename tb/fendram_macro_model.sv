@@ -52,7 +52,8 @@ module fendram_macro_model (
     // column, or an odd column of the far half, which takes the dummy 0. Every write or refresh
     // of a half adds one to its count, and ones_driven counts the cycles that drove a 1 instead,
     // so a run of writes of 0x0000 costs no loop over the columns. Each word and dummy row keeps
-    // the counts of its last write.
+    // the counts of its last write. The clear that opens every write pulse lowers every WBL
+    // briefly. It is left out for a column driven 1, and the traffic figure holds it for a 0.
     longint      half_writes [0:1];
     longint      ones_driven [0:31];
     int          ones_changes [0:1];
