@@ -22,6 +22,7 @@ import spice  # noqa: E402
 COMPARISON_TEMP = 85
 CURVE_TEMPS = (45, 65, 85)
 STANDBY_TEMP = 27
+TRIM_VDD = 1.62
 OFFSET_SAMPLES = 8
 LONGEST = 1.0
 CLOCK_PERIOD = 20e-9
@@ -210,14 +211,28 @@ def comparison(env, folder):
             "trim_steps_below_retention": below, "trim_steps_above_retention": above}
 
 
+def at_supply(env, vdd, folder):
+    """The run's environment with its header's supply replaced, for the trim's own conditions."""
+    text, count = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}",
+                          Path(env["header"]).read_text(), flags=re.MULTILINE)
+    if count != 1:
+        raise spice.RunError(f"{env['header']} sets vdd {count} times")
+    header = Path(folder) / f"header_{vdd:g}.spice"
+    header.write_text(text)
+    return {**env, "header": str(header), "vdd": vdd}
+
+
 def standby(env, folder):
-    """Sleep power and refresh energy at the corner, with the interval that the trim stores at 85 C."""
-    duty, _ = macro_runs.traffic_duty(folder, temp=COMPARISON_TEMP)
-    hot = cell_runs.characterise(env, (COMPARISON_TEMP,), folder)[COMPARISON_TEMP]
+    """Sleep power and refresh energy at the corner, with the interval that the trim stores at
+    1.62 V and 85 C."""
+    trim_env = at_supply(env, TRIM_VDD, folder)
+    duty, _ = macro_runs.traffic_duty(folder, temp=COMPARISON_TEMP, header=trim_env["header"])
+    hot = cell_runs.characterise(trim_env, (COMPARISON_TEMP,), folder)[COMPARISON_TEMP]
     traffic, _ = model.cell_retention(hot, duty, LONGEST)
     step, code_bits = trim_parameters()
     interval = trimmed_interval(traffic, step, code_bits)
-    print(f"model: {traffic * 1e6:.1f} us under traffic at {COMPARISON_TEMP} C, so the trim stores {interval * 1e6:.1f} us")
+    print(f"model: {traffic * 1e6:.1f} us under traffic at {TRIM_VDD:g} V, {COMPARISON_TEMP} C, "
+          f"so the trim stores {interval * 1e6:.1f} us")
     sleep, _ = macro_runs.sleep_power(folder)
     refresh, _ = macro_runs.refresh_energy(folder)
     power = model.standby_power(sleep["sleep_uw"] * 1e-6, refresh["refresh_pj"] * 1e-12, interval)

@@ -226,3 +226,16 @@ def test_slice_blocks_copy_what_the_netlist_lacks(tmp_path):
     assert ".subckt fendram_bitline " not in text
     with pytest.raises(spice.RunError):
         cell_runs.slice_blocks({"netlist": str(tmp_path / "missing.spice")})
+
+
+def test_at_supply_replaces_the_header_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n.option seed=1\n")
+    env = bench.at_supply({"header": str(header), "vdd": 1.8, "corner": "tt"}, 1.62, tmp_path)
+    assert env["vdd"] == 1.62 and env["corner"] == "tt"
+    text = Path(env["header"]).read_text()
+    assert ".param vdd=1.62\n" in text and "vdd=1.8" not in text
+    assert header.read_text().count("vdd=1.8") == 1
+    header.write_text(".temp 27\n")
+    with pytest.raises(spice.RunError):
+        bench.at_supply({"header": str(header), "vdd": 1.8}, 1.62, tmp_path)
