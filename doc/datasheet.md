@@ -83,9 +83,9 @@ The plot shows a read of a word that holds a 1 in column 0. The read word line o
 | Sleep power, clock running | tt, 1.8 V, 27 C | 1.33 uW | model bench, extracted array |
 | Leakage, clock held | tt, 1.8 V, 27 C | 0.117 uW | model bench, extracted array |
 | Energy of one refresh cycle | tt, 1.8 V, 27 C | 20.4 pJ | model bench, extracted array |
-| Standby power with refresh at the trimmed interval | tt, 1.8 V, 27 C | 1.48 uW | model |
+| Standby power with refresh at the trimmed interval | tt, 1.8 V, 27 C | 1.61 uW | model |
 
-Source: the CI run of commit 0005052. Standby power is the sleep power plus 16 refresh cycles in every trimmed interval. The interval is the one that the trim stores for a typical part from its retention under traffic at 1.8 V and 85 C (2,176 us), which you keep at every temperature. The model bench does not compute a typical part's retention at 1.62 V, where the trim runs, so a trimmed part may store a shorter interval. At code 15, which the shortest part in the retention table stores (960 us), the 16 refresh cycles add 0.34 uW in place of 0.15 uW. The energy of releasing and raising SLEEP around each burst of refreshes is not included. Standby power at other temperatures has not been computed.
+Source: the CI run of commit 0005052, and for standby power `signoff sim signoff/fendram.toml model --corner tt` on commit 85975ba. Standby power is the sleep power plus 16 refresh cycles in every trimmed interval. The interval is the one that the trim stores for a typical part from its retention under traffic at 1.62 V and 85 C, where the trim runs (2,405 us, so code 18 and 1,152 us), and you keep it at every temperature. The energy of releasing and raising SLEEP around each burst of refreshes is not included. Standby power at other temperatures has not been computed.
 
 ## Retention
 
@@ -97,14 +97,15 @@ A stored 1 loses charge through the junction of its write device, and faster thr
 | ff | 1.98 V | 13.36 ms | 13.96 ms | 1.128 ms | 1.124 ms | 0.142 | 5.27 ms |
 | ff | 1.62 V | 6.47 ms | 6.64 ms | 0.569 ms | 0.559 ms | 0.213 | 2.02 ms |
 | fs | 1.62 V | 4.14 ms | 4.35 ms | 1.261 ms | 1.268 ms | 0.238 | 2.68 ms |
+| tt | 1.62 V | 6.33 ms | 6.66 ms | 0.830 ms | 0.893 ms | 0.246 | 2.41 ms |
 
 Every figure is at 85 C. Quiet means that every write bitline is parked at VDD. The traffic is back-to-back writes of 0x0000 to one row, and its duty is the share of each cycle for which such writes hold a write bitline of that half low, measured on the whole macro at the corner.
 
-Two figures are checked on transistors. The quiet retention and the retention with every write bitline held at 0 V for the whole wait are each compared with a transient of a two-column slice of the array with its bitline and sense pairs, in which one row is read at each of 14 waits from 0.4 to 1.6 times the model's prediction. The model agrees within 4.9% quiet and within 1.7% with the bitlines at 0 V (the specification allows 20%). The retention under traffic, on which the trim step, the stored interval and the standby power rest, comes from the model alone. It weights the two leakages that those transients check by the measured duty, but no transient holds write traffic at that duty for milliseconds. The production trim measures every part under that traffic, so the stored interval does not rely on the model.
+Two figures are checked on transistors. The quiet retention and the retention with every write bitline held at 0 V for the whole wait are each compared with a transient of a two-column slice of the array with its bitline and sense pairs, in which one row is read at each of 14 waits from 0.4 to 1.6 times the model's prediction. The model agrees within 4.9% quiet and within 7.0% with the bitlines at 0 V, against a limit of 20%. The retention under traffic, on which the trim step, the stored interval and the standby power rest, comes from the model alone. It weights the two leakages that those transients check by the measured duty, but no transient holds write traffic at that duty for milliseconds. The production trim measures every part under that traffic, so the stored interval does not rely on the model.
 
 ![Retention against temperature](retention_temperature.png)
 
-The curves come from the model, which takes every parameter from block runs of the cell and of the two-column slice at the corner (schematic), and the stars are the transistor-level quiet retention of that slice at 85 C. The dotted curves give the interval at which the model puts the probability that one bit reads wrong at one in a million under write traffic, with the mismatch of the write device, the read device and the sense latch. These curves and the intervals come from the model alone. Source of the plot: model bench, the CI run of commit 0005052. Source of the table: `signoff sim signoff/fendram.toml model` at tt, ff and fs and at ff with `--at vdd=1.62`, on commit 58429ac.
+The curves come from the model, which takes every parameter from block runs of the cell and of the two-column slice at the corner (schematic), and the stars are the transistor-level quiet retention of that slice at 85 C. The dotted curves give the interval at which the model puts the probability that one bit reads wrong at one in a million under write traffic, with the mismatch of the write device, the read device and the sense latch. These curves and the intervals come from the model alone. Source of the plot: model bench, the CI run of commit 0005052. Source of the table: `signoff sim signoff/fendram.toml model --corner C` for C of tt, ff and fs, which also runs each corner at 1.62 V, on commit 58429ac, and the run at tt and 1.62 V on commit 85975ba.
 
 ## Production trim
 
@@ -135,7 +136,7 @@ The trim searches for the longest interval code that the part survives. A trial 
 
 The trial passes when every read matches. Each code is tried with both halves taking the traffic, with the pattern and its inverse, and with words 0 and 8 as the sacrificial words and then words 7 and 15, so that every cell is read in both states against a fresh and an aged reference. The controller binary-searches the codes, and stores half the longest passing code with valid set. A part that passes every code stores 63, half the top code, with saturated set, because it may hold only just over the top code. A part whose longest passing code is below 2 sets fail and stores no code, and you must reject it.
 
-Your refresh timer must refresh all 16 words within code times 64 us. The step and the code width are chosen from the model's retention under traffic in the table above, so that every corner's part falls inside the 127 codes with at least 8 steps below the shortest. The shortest, 2.02 ms for an ff part at 1.62 V, is 31 steps and stores code 15. The longest, 5.27 ms for an ff part at 1.98 V, is 82 steps, and 4.47 ms for a tt part at 1.8 V is 70. The model bench prints these step counts at each corner.
+Your refresh timer must refresh all 16 words within code times 64 us. The step and the code width are chosen from the model's retention under traffic in the table above, so that every corner's part falls inside the 127 codes with at least 8 steps below the shortest. The shortest, 2.02 ms for an ff part at 1.62 V, is 31 steps and stores code 15, and a typical part at 1.62 V (2.41 ms) stores code 18. The longest, 5.27 ms for an ff part at 1.98 V, is 82 steps, and 4.47 ms for a tt part at 1.8 V is 70. The model bench prints these step counts at each corner.
 
 The controller passes its Icarus testbench (no failures in 21 cases). The behavioural macro of that testbench gives every cell a quiet retention and one under traffic, and counts the cycles in which writes hold each column's write bitline low, so the half that takes the traffic, the quiet half and the aged reference row each lose charge at their own rate. A trim that makes too little traffic then stores too long a code and fails the cases for ff, fs and tt parts and those whose retention under traffic is far below their quiet one. Source: `signoff sim signoff/fendram.toml trim_bench` on commit 71e4408. The controller closes timing at 50 MHz through the OpenROAD flow on sky130_fd_sc_hd, with a setup slack of 6.65 ns and a hold slack of 0.22 ns at the slow and fast corners with a 5% derate and no routing violations (the CI run of commit 0005052).
 
