@@ -51,18 +51,18 @@ module fendram_macro_model (
     // Traffic is counted in cycles whose write pulse holds a WBL low: a 0 written into the
     // column, or an odd column of the far half, which takes the dummy 0. Every write or refresh
     // of a half adds one to its count, and ones_driven counts the cycles that drove a 1 instead,
-    // so a run of writes of 0x0000 costs no loop over the columns. Each word and dummy row keeps
-    // the counts of its last write. The clear that opens every write pulse lowers every WBL
+    // so a write of 0x0000 needs no loop over the columns. Each word and dummy row keeps the
+    // counts of its last write. The clear that opens every write pulse lowers every WBL
     // briefly. It is left out for a column driven 1, and the traffic figure holds it for a 0.
-    longint      half_writes [0:1];
-    longint      ones_driven [0:31];
+    int          half_writes [0:1];
+    int          ones_driven [0:31];
     int          ones_changes [0:1];
-    longint      word_own_writes [0:15];
-    longint      word_far_writes [0:15];
-    longint      word_ones [0:255];
+    int          word_own_writes [0:15];
+    int          word_far_writes [0:15];
+    int          word_ones [0:255];
     int          word_ones_changes [0:15];
-    longint      dummy_own_writes [0:1];
-    longint      dummy_ones [0:31];
+    int          dummy_own_writes [0:1];
+    int          dummy_ones [0:31];
     int          dummy_ones_changes [0:1];
 
     integer unknown_inputs = 0;
@@ -222,30 +222,23 @@ module fendram_macro_model (
         return value;
     endfunction
 
-    // Count a write or refresh of a word, and take the counts for the word and the far dummy row
-    // that it rewrites. The copies of the column counts are made only when they have changed.
-    task automatic count_write(input logic [3:0] word, input logic [15:0] data);
-        int half, far_half;
-        half     = word[3];
-        far_half = word[3] ? 0 : 1;
-        half_writes[half]++;
+    // Count the 1s of a written word, and copy the column counts of its half to the word and those
+    // of the far half to the far dummy row where they have changed since their last copies.
+    task count_ones(input logic [3:0] word, input logic [15:0] data);
         if (data != '0) begin
             for (int column = 0; column < 16; column++)
-                if (data[column]) ones_driven[half * 16 + column]++;
-            ones_changes[half]++;
+                if (data[column]) ones_driven[word[3] * 16 + column]++;
+            ones_changes[word[3]]++;
         end
-        word_own_writes[word] = half_writes[half];
-        word_far_writes[word] = half_writes[far_half];
-        if (word_ones_changes[word] != ones_changes[half]) begin
+        if (word_ones_changes[word] != ones_changes[word[3]]) begin
             for (int column = 0; column < 16; column++)
-                word_ones[word * 16 + column] = ones_driven[half * 16 + column];
-            word_ones_changes[word] = ones_changes[half];
+                word_ones[word * 16 + column] = ones_driven[word[3] * 16 + column];
+            word_ones_changes[word] = ones_changes[word[3]];
         end
-        dummy_own_writes[far_half] = half_writes[far_half];
-        if (dummy_ones_changes[far_half] != ones_changes[far_half]) begin
+        if (dummy_ones_changes[!word[3]] != ones_changes[!word[3]]) begin
             for (int column = 0; column < 16; column++)
-                dummy_ones[far_half * 16 + column] = ones_driven[far_half * 16 + column];
-            dummy_ones_changes[far_half] = ones_changes[far_half];
+                dummy_ones[!word[3] * 16 + column] = ones_driven[!word[3] * 16 + column];
+            dummy_ones_changes[!word[3]] = ones_changes[!word[3]];
         end
     endtask
 
@@ -254,26 +247,54 @@ module fendram_macro_model (
     assign control_unknown = ^{WE, REF, A} === 1'bx;
     assign data_unknown    = ^D === 1'bx;
 
+    // A run of writes of 0x0000 to one word, as in the trim's waits, only counts its length. The
+    // counts that it owes are settled before anything else reads or writes them.
+    logic [4:0] streak_word = 5'h10;
+    int         streak_writes = 0;
+
+    task settle_streak();
+        if (streak_writes != 0) begin
+            half_writes[streak_word[3]] += streak_writes;
+            word_own_writes[streak_word[3:0]] = half_writes[streak_word[3]];
+            streak_writes = 0;
+        end
+    endtask
+
     // a write or refresh of a half also rewrites the far half's dummy row
-    logic [15:0] refreshed;
+    logic [15:0] written;
     realtime     now;
     always @(posedge CLK) begin
         if (EN === 1'b1 && !control_unknown && !(WE && !REF && data_unknown)) begin
             now = $realtime;
-            if (REF) begin
-                refreshed = sense(A);
-                Q <= refreshed;
-                count_write(A, refreshed);
-                stored[A]               = refreshed;
-                written_at[A]           = now;
-                dummy_written_at[~A[3]] = now;
-            end else if (WE) begin
-                count_write(A, D);
-                stored[A]               = D;
-                written_at[A]           = now;
-                dummy_written_at[~A[3]] = now;
+            if (WE && !REF && {1'b0, A} == streak_word && D == '0) begin
+                streak_writes++;
             end else begin
-                Q <= sense(A);
+                settle_streak();
+                if (REF) begin
+                    written = sense(A);
+                    Q <= written;
+                end else begin
+                    written = D;
+                end
+
+                // count the cycle, and take the counts for the word and the far dummy row
+                if (REF || WE) begin
+                    half_writes[A[3]]++;
+                    if (written != '0 || word_ones_changes[A] != ones_changes[A[3]]
+                        || dummy_ones_changes[!A[3]] != ones_changes[!A[3]])
+                        count_ones(A, written);
+                    word_own_writes[A]      = half_writes[A[3]];
+                    word_far_writes[A]      = half_writes[!A[3]];
+                    dummy_own_writes[!A[3]] = half_writes[!A[3]];
+                end else begin
+                    Q <= sense(A);
+                end
+                streak_word = (WE && !REF && written == '0) ? {1'b0, A} : 5'h10;
+            end
+            if (REF || WE) begin
+                stored[A]               = written;
+                written_at[A]           = now;
+                dummy_written_at[~A[3]] = now;
             end
         end else if (EN !== 1'b0) begin
             unknown_inputs++;
