@@ -138,7 +138,7 @@ The trial passes when every read matches. Each code is tried with both halves ta
 
 Your refresh timer must refresh all 16 words within code times 64 us. The step and the code width are chosen from the model's retention under traffic in the table above, so that every corner's part falls inside the 127 codes with at least 8 steps below the shortest. The shortest, 2.02 ms for an ff part at 1.62 V, is 31 steps and stores code 15, and a typical part at 1.62 V (2.41 ms) stores code 18. The longest, 5.27 ms for an ff part at 1.98 V, is 82 steps, and 4.47 ms for a tt part at 1.8 V is 70. The model bench prints these step counts at each corner.
 
-The controller passes its Icarus testbench (no failures in 21 cases). The behavioural macro of that testbench gives every cell a quiet retention and one under traffic, and counts the cycles in which writes hold each column's write bitline low, so the half that takes the traffic, the quiet half and the aged reference row each lose charge at their own rate. A trim that makes too little traffic then stores too long a code and fails the cases for ff, fs and tt parts and those whose retention under traffic is far below their quiet one. Source: `signoff sim signoff/fendram.toml trim_bench` on commit 71e4408. The controller closes timing at 50 MHz through the OpenROAD flow on sky130_fd_sc_hd, with a setup slack of 6.65 ns and a hold slack of 0.22 ns at the slow and fast corners with a 5% derate and no routing violations (the CI run of commit 0005052).
+The controller passes its Icarus testbench (no failures in 21 cases). The behavioural macro of that testbench gives every cell a quiet retention and one under traffic, and counts the cycles in which writes hold each column's write bitline low, so the half that takes the traffic, the quiet half and the aged reference row each lose charge at their own rate. A trim that makes too little traffic then stores too long a code and fails the cases for ff, fs and tt parts and those whose retention under traffic is far below their quiet one. Source: `signoff sim signoff/fendram.toml trim_bench` on commit 828a719. The controller closes timing at 50 MHz through the OpenROAD flow on sky130_fd_sc_hd, with a setup slack of 6.65 ns and a hold slack of 0.22 ns at the slow and fast corners with a 5% derate and no routing violations (the CI run of commit 0005052).
 
 ## Layout
 
