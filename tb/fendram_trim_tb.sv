@@ -389,8 +389,8 @@ module fendram_trim_tb;
         short_step.model.set_cell(3, 4, 1.0e6, 120.0);
         short_step.fresh_case("weak_1_even_column");
 
-        // Parts that hold far longer without traffic, which a trim that makes too little of it
-        // would store codes for that they can't hold: the whole part, one cell and one dummy 1.
+        // Parts that hold far longer without traffic: the whole part, one cell and one dummy 1.
+        // A trim that makes too little traffic stores too long a code for each.
         short_step.model.fill_traffic(1.0e6, 5000.0, 200.0);
         short_step.fresh_case("traffic_far_below_quiet");
         short_step.model.fill(1.0e6, 200.0);
