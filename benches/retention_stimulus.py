@@ -84,6 +84,26 @@ def hardest(*corners):
                   pulse_end=min(t.pulse_end - t.clear_end for t in timings) + min(t.clear_end for t in timings))
 
 
+# each corner's own supply
+SUPPLY = {"tt": 1.8, "ss": 1.62, "ff": 1.98, "sf": 1.62, "fs": 1.62}
+
+
+def corner_timing(corner, vdd):
+    """Edges of a slice run at a corner and supply.
+
+    A run at another supply than its corner's own, which no macro run covers, takes the earliest
+    edges of its corner and of every corner at that supply.
+    """
+    if corner not in TIMING:
+        raise KeyError(f"no edges for corner {corner!r}")
+    if abs(vdd - SUPPLY[corner]) < 1e-6:
+        return TIMING[corner]
+    same = [other for other, supply in SUPPLY.items() if abs(supply - vdd) < 1e-6]
+    if not same:
+        raise ValueError(f"no corner runs at {vdd} V")
+    return hardest(corner, *same)
+
+
 # corners of each slice deck
 DECK_CORNERS = {"retention": ("ff",), "cold_read": ("ss", "sf")}
 

@@ -136,3 +136,21 @@ def test_every_slice_corner_has_its_windows():
     for corners in slice_stimulus.DECK_CORNERS.values():
         slice_stimulus.hardest(*corners)
     assert set(slice_stimulus.SLICE_WINDOWS) == set(slice_stimulus.TIMING)
+
+
+def test_a_run_at_its_corners_own_supply_takes_its_edges():
+    assert slice_stimulus.corner_timing("ff", 1.98) == slice_stimulus.TIMING["ff"]
+    assert slice_stimulus.corner_timing("ss", 1.62) == slice_stimulus.TIMING["ss"]
+
+
+def test_a_run_at_another_supply_takes_the_earliest_edges_of_that_supply():
+    low = slice_stimulus.corner_timing("ff", 1.62)
+    for corner in ("ff", "ss", "sf", "fs"):
+        timing = slice_stimulus.TIMING[corner]
+        assert low.sense <= timing.sense
+        assert low.clear_end <= timing.clear_end
+        assert low.pulse_end - low.clear_end <= timing.pulse_end - timing.clear_end + 1e-15
+    with pytest.raises(ValueError):
+        slice_stimulus.corner_timing("ff", 1.7)
+    with pytest.raises(KeyError):
+        slice_stimulus.corner_timing("nocorner", 1.8)
