@@ -3,7 +3,7 @@
 .subckt fendram_control CLK EN WE REF A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + SLEEP SAE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + AQ0 AQ1 AQ2 HT HB RDENT RDENB RDT RDB WPUL PRE_N POPENT POPENB WEN CLR W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15
-+ ACT ACTD RRDEN PW AWAKE T_WWLD B_WWLD RD VDD VSS
++ ACT ACTD RRDEN PW AWAKE T_WWLD B_WWLD T_WWLON B_WWLON RD VDD VSS
 
 * clock gate: SLEEP is latched while CLK is low, so the clock stops and restarts at a low phase
 xslpn SLEEP VSS VSS VDD VDD AWAKE sky130_fd_sc_hd__inv_2
@@ -98,11 +98,10 @@ xwpul P1 P3_N WR VSS VSS VDD VDD WPUL sky130_fd_sc_hd__and3_4
 * replica cells are rewritten in every cycle with the same pulse
 xpw P1 P3_N VSS VSS VDD VDD PW sky130_fd_sc_hd__and2_1
 
-* WBL drive: cleared to 0 V from the start of the pulse, then data, until ACT falls
-* ACT passes a delay cell here, so the WBLs are released well after WWL has fallen
-xactw ACT VSS VSS VDD VDD ACTW sky130_fd_sc_hd__dlygate4sd3_1
-* WEN and CLR each carry about 80 fF in each half
-xwena ACTW P1 WR VSS VSS VDD VDD WENI sky130_fd_sc_hd__and3_1
+* WBL drive
+* WEN rises with the pulse and falls only once WWLON of both halves is low, so the WBLs are
+* released from the word lines themselves. WEN and CLR each carry about 80 fF in each half.
+xwena PW T_WWLON B_WWLON WR VSS VSS VDD VDD WENI sky130_fd_sc_hd__o31a_1
 xwen WENI VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_8
 
 * The clear ends three delay cells (1.9 ns at ss, -40 C, 0.8 ns at ff, 85 C) after the far dummy

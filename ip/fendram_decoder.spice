@@ -81,7 +81,7 @@ xmn WWL SELECT_N VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=1
 .subckt fendram_decoder A0 A1 A2 HSEL HSEL_N RDEN RDEND WPUL
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWLD
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLBD
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWLD VDD VSS
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWLD WWLON VDD VSS
 
 * address buffers, each output into 8 decode gates
 xaddrn0 A0 A0_N VDD VSS fendram_decoder_inv_4
@@ -143,4 +143,20 @@ xwdrv5 WRITE_SELECT_N5 WWL5 VDD VSS fendram_decoder_write
 xwdrv6 WRITE_SELECT_N6 WWL6 VDD VSS fendram_decoder_write
 xwdrv7 WRITE_SELECT_N7 WWL7 VDD VSS fendram_decoder_write
 xwdrvd WRITE_SELECT_ND WWLD VDD VSS fendram_decoder_write
+
+* any write word line up
+* A ratioed nor on the word lines themselves, so the control releases the WBLs only once the
+* last WWL of the half is off. Its long pull-up delays WWLON's fall, which is the margin kept
+* before the release. It draws current only while a WWL is high.
+xmon0 WWL_OFF WWL0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmon1 WWL_OFF WWL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmon2 WWL_OFF WWL2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmon3 WWL_OFF WWL3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmon4 WWL_OFF WWL4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmon5 WWL_OFF WWL5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmon6 WWL_OFF WWL6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmon7 WWL_OFF WWL7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmond WWL_OFF WWLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmonp WWL_OFF VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwwlon WWL_OFF WWLON VDD VSS fendram_decoder_inv_1
 .ends fendram_decoder

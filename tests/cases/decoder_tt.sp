@@ -30,7 +30,7 @@ xbufferwpul WPUL_SOURCE VSS VSS VDD VDD WPUL sky130_fd_sc_hd__buf_2
 xhalf A0 A1 A2 HSEL HSEL_N RDEN_HALF RDEN_DUMMY WPUL
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWLD
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLBD
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWLD VDD VSS fendram_decoder
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWLD WWLON VDD VSS fendram_decoder
 
 * word-line loads, 16 cells and 20 fF of wire each
 crwl0 RWL0 VSS 45f
