@@ -39,7 +39,7 @@ xrdat13 GCLKB D13 VSS VSS VDD VDD DQ13 sky130_fd_sc_hd__dfxtp_1
 xrdat14 GCLKB D14 VSS VSS VDD VDD DQ14 sky130_fd_sc_hd__dfxtp_1
 xrdat15 GCLKB D15 VSS VSS VDD VDD DQ15 sky130_fd_sc_hd__dfxtp_1
 
-* cycle flag: set by EN at the edge, cleared at the end of the word-line pulse
+* cycle flag
 xract GCLKA EN DONE_N VSS VSS VDD VDD ACT sky130_fd_sc_hd__dfrtp_4
 
 * operation and half
@@ -90,7 +90,14 @@ xpc8 PY5 VSS VSS VDD VDD PY6 sky130_fd_sc_hd__clkdlybuf4s50_1
 xpc9 PY6 VSS VSS VDD VDD PY7 sky130_fd_sc_hd__clkdlybuf4s50_1
 xpc10 PY7 VSS VSS VDD VDD P3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xp3n P3 VSS VSS VDD VDD P3_N sky130_fd_sc_hd__inv_2
-xdone P3_N VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__buf_2
+
+* cycle flag clear
+* ACT is reset by a pulse of two delay cells from the rise of P3, not by P3 itself, because P3
+* stays high until the chain has run down after ACT. After a fallback cycle that held the reset
+* to within 1.3 ns of the next edge. One cell left ACT only 0.1 ns past its fall at ss, -40 C.
+xp3d1 P3_N VSS VSS VDD VDD P3_NX sky130_fd_sc_hd__clkdlybuf4s50_1
+xp3d2 P3_NX VSS VSS VDD VDD P3_ND sky130_fd_sc_hd__clkdlybuf4s50_1
+xdone P3 P3_ND VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__nand2_1
 
 * word-line pulse for the row and the far dummy row, on writes and refreshes
 xwpul P1 P3_N WR VSS VSS VDD VDD WPUL sky130_fd_sc_hd__and3_4
