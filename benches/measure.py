@@ -250,6 +250,41 @@ def rewrite_margin(table, cycles, initial=None):
     return edge - fall[0]
 
 
+def fallback_clear(table, cycles):
+    """From the end of the cycle flag's clear in the first operation's cycle to the next rising CLK edge.
+
+    That cycle must end through the fallback: the replica's trip may not rise before the end of
+    the fallback chain (TO8), and ACT must fall while DONE_N is low.
+    """
+    vdd = supply(table)
+    first = next((index for index, cycle in enumerate(cycles) if cycle.en and not cycle.sleep), None)
+    if first is None:
+        raise MeasureError("no operation")
+    edge, following = stimulus.edge_time(first), stimulus.edge_time(first + 1)
+    fallback = crossings(table, "to8", vdd / 2, True, edge, following)
+    if not fallback:
+        raise MeasureError(f"cycle {first}: the fallback chain never fired")
+    if crossings(table, "trip", vdd / 2, True, edge, fallback[0]):
+        raise MeasureError(f"cycle {first}: the replica tripped, so the cycle did not end through the fallback")
+    start = crossings(table, "done_n", vdd / 2, False, fallback[0], following)
+    if not start:
+        raise MeasureError(f"cycle {first}: the cycle flag was never cleared")
+    end = crossings(table, "done_n", vdd / 2, True, start[0], following + stimulus.PERIOD)
+    if not end:
+        raise MeasureError(f"cycle {first}: the clear of the cycle flag never ended")
+    if not crossings(table, "act", vdd / 2, False, start[0], end[0]):
+        raise MeasureError(f"cycle {first}: ACT did not fall during its clear")
+    clock = crossings(table, "clk", vdd / 2, True, following - 1e-9, following + 2e-9)
+    if not clock:
+        raise MeasureError(f"cycle {first + 1}: no rising clock edge")
+    return clock[0] - end[0]
+
+
+def bits_wrong(table, cycles):
+    """Bits of Q that differ from the stored word at the end of every reading cycle."""
+    return 16 * len(expected_words(cycles)) - bits_correct(table, cycles)
+
+
 def main(bench, folder):
     cycles = stimulus.SEQUENCES[bench]()
     if bench == "wake":
@@ -269,6 +304,9 @@ def main(bench, folder):
         print(f"split_mv = {split(table, cycles) * 1e3:.3f}")
         print(f"node_split_mv = {split(table, cycles, 'st{bit}', 'sb{bit}') * 1e3:.3f}")
         print(f"bits_correct = {bits_correct(table, cycles)}")
+    elif bench == "fallback":
+        print(f"bits_wrong = {bits_wrong(table, cycles)}")
+        print(f"flag_free_ns = {fallback_clear(table, cycles) * 1e9:.4f}")
     elif bench == "clear":
         print(f"clear_mv = {clear_level(table, cycles) * 1e3:.2f}")
     else:

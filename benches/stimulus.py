@@ -92,6 +92,11 @@ def wake():
     return [idle(sleep=1)] * 2 + [idle(), read(5)]
 
 
+def fallback():
+    # the replica starts at 0 V and SLEEP is never released, so the first write ends through the fallback
+    return [idle(), write(3, 0xA5C3), write(12, 0x3C5A), read(12)]
+
+
 def power(seed=7, count=12):
     generator = random.Random(seed)
     cycles = [idle(), idle()] + [write(a, checkerboard(a)) for a in range(4)]
@@ -101,7 +106,8 @@ def power(seed=7, count=12):
     return cycles
 
 
-SEQUENCES = {"march": march, "access": access, "split": split, "clear": clear, "wake": wake, "power": power}
+SEQUENCES = {"march": march, "access": access, "split": split, "clear": clear, "wake": wake, "power": power,
+             "fallback": fallback}
 
 # SLEEP releases of the wake runs: the edge they come before, and how long before it
 # The late release falls just inside 6 ns of edge 2, so the read waits for edge 3 (t_wake). The
@@ -112,7 +118,7 @@ WAKE_RELEASES = {"late": (2, 5.9e-9), "early": (3, 6.0e-9)}
 INITIAL = {"wake": {5: 0x5A3C}}
 
 # runs whose Q starts at the inverse of their first read, so the first read changes every bit
-Q_START = {"march"}
+Q_START = {"march", "fallback"}
 
 # cycles that a power measurement leaves out at the start
 WARMUP = {"power": 6}

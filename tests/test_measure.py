@@ -369,3 +369,57 @@ def test_rewrite_margin_without_a_rewrite_fails():
         measure.rewrite_margin(table(cycles, **signals), cycles)
     with pytest.raises(measure.MeasureError):
         measure.rewrite_margin(table(cycles, sleep=[(0, VDD)], wwlr=[(0, 0)]), cycles)
+
+
+FALLBACK_CYCLES = stimulus.fallback()
+
+
+def fallback_signals(fallback=7e-9, trip=None, clear=(12e-9, 12.6e-9), act_down=12.2e-9):
+    """The first write's cycle ends through TO8; times are after that cycle's edge."""
+    edge = edge_time(1)
+
+    def pulse(start, stop, high=VDD, low=0.0):
+        return [(0, low), (edge + start, low), (edge + start + 50e-12, high), (edge + stop, high), (edge + stop + 50e-12, low)]
+
+    signals = {"to8": pulse(fallback, 15e-9), "act": pulse(0.5e-9, act_down)}
+    signals["trip"] = pulse(trip, 15e-9) if trip is not None else [(0, 0)]
+    signals["done_n"] = pulse(clear[0], clear[1], high=0.0, low=VDD) if clear else [(0, VDD)]
+    return signals
+
+
+def test_fallback_clear_runs_from_the_end_of_the_clear_to_the_next_edge():
+    data = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **fallback_signals())
+    expected = edge_time(2) + 25e-12 - (edge_time(1) + 12.6e-9 + 25e-12)
+    print(f"flag free {measure.fallback_clear(data, FALLBACK_CYCLES) * 1e9:.3f} ns before the edge")
+    assert measure.fallback_clear(data, FALLBACK_CYCLES) == pytest.approx(expected, abs=20e-12)
+    later = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **fallback_signals(clear=(12e-9, 18.7e-9)))
+    assert measure.fallback_clear(later, FALLBACK_CYCLES) == pytest.approx(expected - 6.1e-9, abs=20e-12)
+
+
+def test_fallback_clear_refuses_a_cycle_that_the_replica_ended():
+    data = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **fallback_signals(trip=4e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.fallback_clear(data, FALLBACK_CYCLES)
+    after = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **fallback_signals(trip=9e-9))
+    assert measure.fallback_clear(after, FALLBACK_CYCLES) > 0
+
+
+def test_fallback_clear_fails_without_a_clear_or_a_fall_of_act():
+    for signals in (fallback_signals(clear=None), fallback_signals(act_down=14e-9),
+                    fallback_signals(fallback=25e-9)):
+        data = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **signals)
+        with pytest.raises(measure.MeasureError):
+            measure.fallback_clear(data, FALLBACK_CYCLES)
+    missing = fallback_signals()
+    del missing["trip"]
+    with pytest.raises(measure.MeasureError):
+        measure.fallback_clear(table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **missing), FALLBACK_CYCLES)
+
+
+def test_fallback_bits_wrong_counts_the_read_after_the_fallback():
+    words = measure.expected_words(FALLBACK_CYCLES)
+    assert words == {3: 0x3C5A}
+    good = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **q_bits(words, {3: 3e-9}, start=0xC3A5))
+    assert measure.bits_wrong(good, FALLBACK_CYCLES) == 0
+    held = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **q_bits({}, {}, start=0xC3A5))
+    assert measure.bits_wrong(held, FALLBACK_CYCLES) == 16
