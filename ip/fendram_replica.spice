@@ -70,24 +70,12 @@ xl1 VDD RBLR VSS VDD VSS VSS fendram_cell
 xl2 VDD RBLR VSS VDD VSS VSS fendram_cell
 xl3 VDD RBLR VSS VDD VSS VSS fendram_cell
 
-* bitline periphery as on a real RBL: precharge, an open pair switch, isolation into a sense node
-* The replica is read in every cycle, so its precharge ends with ACTD and not with PRE_N.
-xmpre RBLR ACTD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpair RBLR VDD PAIRD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmprd PAIRD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmisop RBLR VSS RSN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmison RBLR VDD RSN VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* sense node load: one side of a latch before sense enable, its precharge and its output inverter
-xmlnd RSN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlng VSS RSN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlpd RSN VDD HEADR VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmlpg VDD RSN HEADR VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmhead HEADR VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmspa RSN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmspb RSN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xminvp RSN_N RSN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xminvn RSN_N RSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bitline periphery of a real RBL
+* The array's own bitline pair and sense column, tied so that the pair switch stays open, the
+* isolation passes, and the latch, header, WBL drivers and output stage draw nothing. The
+* replica is read in every cycle, so both precharges end with ACTD and not with PRE_N.
+xpair RBLR PAIRD WBL_IDLE0 WBL_IDLE1 VSS VSS ACTD VDD VSS VSS VSS VDD VDD VSS fendram_bitline_pair
+xsense RBLR VDD Q_IDLE VSS VSS VDD ACTD VSS VSS VDD VSS fendram_sense_column
 
 * trip inverter: a strong pfet puts the trip point near 0.6 VDD, so it fires on a smaller fall
 xmtp TRIP RBLR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
