@@ -92,9 +92,8 @@ xpc10 PY7 VSS VSS VDD VDD P3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xp3n P3 VSS VSS VDD VDD P3_N sky130_fd_sc_hd__inv_2
 
 * cycle flag clear
-* ACT is reset by a pulse of two delay cells from the rise of P3, not by P3 itself, because P3
-* stays high until the chain has run down after ACT. After a fallback cycle that held the reset
-* to within 1.3 ns of the next edge. One cell left ACT only 0.1 ns past its fall at ss, -40 C.
+* ACT is reset by a pulse of two delay cells from the rise of P3. P3 itself stays high until the
+* chain has run down behind ACT, which after a fallback cycle held the reset almost to the next edge.
 xp3d1 P3_N VSS VSS VDD VDD P3_NX sky130_fd_sc_hd__clkdlybuf4s50_1
 xp3d2 P3_NX VSS VSS VDD VDD P3_ND sky130_fd_sc_hd__clkdlybuf4s50_1
 xdone P3 P3_ND VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__nand2_1
