@@ -12,4 +12,4 @@ DONE_N is now the nand of P3 and of P3_N delayed by two clkdlybuf4s50 cells. It 
 
 ## Check
 
-The fallback bench starts at ss with the replica cells at 0 V and never releases SLEEP, so its first write ends through the fallback. It then writes word 12 and reads it back, and prints the bits read wrong (after_fallback, at most 0 at ss) and the time from the end of the clear pulse to the next edge. `signoff sim signoff/fendram.toml fallback --corner ss` on commit 280c06f gave 0 bits wrong and 6.43 ns. In that run the fallback fired 6.35 ns after the edge, the pulse lasted from 12.56 to 13.74 ns, and ACT fell at 13.05 ns. In the two normal cycles after it the pulse lasted 1.09 to 1.19 ns and ACT fell 0.49 ns into it.
+The fallback bench starts at ss with the replica cells at 0 V and never releases SLEEP, so its first write ends through the fallback. It then writes word 12 and reads it back, and prints the bits read wrong (after_fallback, at most 0 at ss) and the time from the end of the clear pulse to the next edge. `signoff sim signoff/fendram.toml fallback --corner ss` on commit 280c06f gave 0 bits wrong and 6.43 ns. In that run the fallback fired 6.35 ns after the edge, the pulse lasted from 12.56 to 13.74 ns, and ACT fell at 13.05 ns. In the two normal cycles after it the pulse lasted 1.09 to 1.19 ns and ACT fell 0.49 ns into it. The same deck run with `signoff sim` on a probe configuration that points at the ip/ of 6f90e06 gave 0 bits wrong and 1.89 ns, with the reset held from 12.69 to 18.29 ns after the edge.

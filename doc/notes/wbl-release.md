@@ -24,4 +24,4 @@ The wbl_release row asks for march.wbl_margin_ns of at least 0.5 ns at every cor
 | fs | | 1.24 to 1.27 | 1.94 to 1.97 | 3.70 to 3.82 |
 | sf | | 1.55 to 1.62 | 2.37 to 2.50 | 5.07 to 5.40 |
 
-On 6f90e06 the clear ended 1.18 to 1.20 ns (ff) and 2.57 to 2.63 ns (ss) after the far dummy WWL rose, and the pulse lasted 2.21 to 2.34 ns and 5.43 to 5.60 ns. At ss the time from P1 to P3 was 5.13 to 5.30 ns on 280c06f against 5.26 to 5.36 ns on 6f90e06, although the pulse chain was not changed, and at ff it was 2.22 to 2.25 ns on both. Every read of the probe was correct at every corner.
+On 6f90e06 the clear ended 1.18 to 1.20 ns (ff) and 2.57 to 2.63 ns (ss) after the far dummy WWL rose, and the pulse lasted 2.21 to 2.34 ns and 5.43 to 5.60 ns. At ss the time from P1 to P3 was 5.13 to 5.30 ns on 280c06f against 5.26 to 5.36 ns on 6f90e06, although the pulse chain was not changed, and at ff it was 2.22 to 2.25 ns on both. Every read of the probe was correct at every corner. The clear bench (`signoff sim signoff/fendram.toml clear --corner ff`, and ss) on 75f846d gave clear_mv of 25.36 mV at ff and -1.88 mV at ss.
