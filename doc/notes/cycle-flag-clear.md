@@ -4,7 +4,7 @@
 
 The cycle flag ACT (a dfrtp_4) was held in reset by P3_N from the rise of P3 until P3 fell again. P3 falls only after ACT has fallen and the pulse chain has run down behind it, so the reset lasted far longer than the flip-flop needs. In a cycle that the replica's fallback ends at power-up, the review found the reset released 1.32 ns before the next edge at ss, 1.62 V, -40 C, against a recovery time of 0.68 ns. A later release would drop the next operation with Q holding its old word.
 
-A first repair reset ACT with a pulse of one clkdlybuf4s50 cell from the rise of P3. In a whole-macro probe at ss, -40 C, that pulse lasted 0.59 ns and ACT crossed mid-rail only 0.10 ns before it ended (0.12 ns at ff), which is too little to be sure that both latches of the flip-flop were reset.
+A first repair reset ACT with a pulse of one clkdlybuf4s50 cell from the rise of P3. In the whole-macro probe of doc/notes/wbl-release.md at ss, -40 C, run on the tree of 9a05471 with that pulse and the replica load of 280c06f (never committed), the pulse lasted 0.59 ns and ACT crossed mid-rail only 0.10 ns before it ended (0.12 ns at ff), which is too little to be sure that both latches of the flip-flop were reset.
 
 ## Fix
 
