@@ -19,7 +19,7 @@ CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky13
 VDD = 1.8
 NS = 1e-9
 ROWS = [str(row) for row in range(8)] + ["D"]
-WORD_LINES = [f"{kind}{row}" for kind in ("RWL", "RWLB", "WWL") for row in ROWS]
+WORD_LINES = [f"{kind}{row}" for kind in ("RWL", "RWLB", "WWL") for row in ROWS] + ["WWLON"]
 READ_BITLINES = [f"RBL{column}" for column in range(16)]
 WRITE_BITLINES = [f"WBL{column}" for column in range(16)]
 
@@ -27,9 +27,9 @@ WRITE_BITLINES = [f"WBL{column}" for column in range(16)]
 DECODER_PHASES = [
     ("idle", 0.9, (), None),
     ("read of row 5", 2.7, ("RWL5", "RWLB5"), (1.1, 4.5)),
-    ("write of row 5", 4.7, ("WWL5",), (3.5, 6.0)),
+    ("write of row 5", 4.7, ("WWL5", "WWLON"), (3.5, 6.0)),
     ("read of the dummy row", 7.7, ("RWLD", "RWLBD"), (6.1, 9.5)),
-    ("write of the dummy row", 9.7, ("WWLD",), (8.5, 11.0)),
+    ("write of the dummy row", 9.7, ("WWLD", "WWLON"), (8.5, 11.0)),
 ]
 DECODER_STOP = 11 * NS
 SETTLED = 0.2

@@ -65,8 +65,8 @@ cwwld WWLD VSS 75f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWLD RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLBD WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWLD
+save RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWLD RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLBD WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWLD WWLON
 tran 10p 11n
-wrdata decoder.txt RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWLD RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLBD WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWLD
+wrdata decoder.txt RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWLD RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLBD WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWLD WWLON
 .endc
 .end
