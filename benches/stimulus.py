@@ -95,6 +95,11 @@ def wake():
     return [idle(sleep=1)] * 2 + [idle(), read(5)]
 
 
+def fallback():
+    # the replica starts at 0 V and SLEEP is never released, so the first write ends through the fallback
+    return [idle(), write(3, 0xA5C3), write(12, 0x3C5A), read(12)]
+
+
 def power(seed=7, count=12):
     generator = random.Random(seed)
     cycles = [idle(), idle()] + [write(a, checkerboard(a)) for a in range(4)]
@@ -104,7 +109,8 @@ def power(seed=7, count=12):
     return cycles
 
 
-SEQUENCES = {"march": march, "access": access, "split": split, "clear": clear, "wake": wake, "power": power}
+SEQUENCES = {"march": march, "access": access, "split": split, "clear": clear, "wake": wake, "power": power,
+             "fallback": fallback}
 
 # wake releases as (edge, lead time)
 # The late release falls just inside 6 ns of edge 2, so the read waits for edge 3 (t_wake). The
@@ -114,8 +120,11 @@ WAKE_RELEASES = {"late": (2, 5.9e-9), "early": (3, 6.0e-9)}
 # words stored at the start
 INITIAL = {"wake": {5: 0x5A3C}}
 
+# runs that power up with SLEEP low, so nothing rewrites the replica before the first edge
+POWER_UP_AWAKE = {"fallback"}
+
 # runs whose Q starts inverted
-Q_START = {"march"}
+Q_START = {"march", "fallback"}
 
 # warm-up cycles left unmeasured
 WARMUP = {"power": 6}
@@ -194,7 +203,7 @@ def pwl(points):
     return f"pwl({text})"
 
 
-def input_sources(cycles, clock_edges=None, sleep=None):
+def input_sources(cycles, clock_edges=None, sleep=None, awake=False):
     """Lines for the ramp length and a PWL source on each input pin of the harness.
 
     The clock stops low after clock_edges rising edges. SLEEP is high through the ramp, and a
@@ -210,7 +219,7 @@ def input_sources(cycles, clock_edges=None, sleep=None):
         if pin == "sleep" and sleep is not None:
             lines.append(f"vsleep in_sleep 0 {sleep}")
             continue
-        first = 1 if pin == "sleep" else values[0]
+        first = 1 if pin == "sleep" and not awake else values[0]
         points, last = [(0, first)], first
         for index, value in enumerate(values):
             if value != last:
@@ -236,7 +245,7 @@ def deck(name):
         sleep = f"pwl(0 {{vdd}} {{t_release}} {{vdd}} {{t_release+{EDGE:.6g}}} 0)"
         lines += input_sources(cycles, sleep=sleep)
     else:
-        lines += input_sources(cycles)
+        lines += input_sources(cycles, awake=name in POWER_UP_AWAKE)
     return "\n".join(lines) + "\n"
 
 

@@ -3,7 +3,7 @@
 .subckt fendram_control CLK EN WE REF A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + SLEEP SAE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + AQ0 AQ1 AQ2 HT HB RDENT RDENB RDT RDB WPUL PRE_N POPENT POPENB WEN CLR W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15
-+ ACT ACTD RRDEN PW AWAKE T_WWLD B_WWLD RD VDD VSS
++ ACT ACTD RRDEN PW AWAKE T_WWLD B_WWLD T_WWLON B_WWLON RD VDD VSS
 
 * clock gate: SLEEP is latched while CLK is low, so the clock stops and restarts at a low phase
 xslpn SLEEP VSS VSS VDD VDD AWAKE sky130_fd_sc_hd__inv_2
@@ -39,7 +39,7 @@ xrdat13 GCLKB D13 VSS VSS VDD VDD DQ13 sky130_fd_sc_hd__dfxtp_1
 xrdat14 GCLKB D14 VSS VSS VDD VDD DQ14 sky130_fd_sc_hd__dfxtp_1
 xrdat15 GCLKB D15 VSS VSS VDD VDD DQ15 sky130_fd_sc_hd__dfxtp_1
 
-* cycle flag: set by EN at the edge, cleared at the end of the word-line pulse
+* cycle flag
 xract GCLKA EN DONE_N VSS VSS VDD VDD ACT sky130_fd_sc_hd__dfrtp_4
 
 * operation and half
@@ -90,7 +90,13 @@ xpc8 PY5 VSS VSS VDD VDD PY6 sky130_fd_sc_hd__clkdlybuf4s50_1
 xpc9 PY6 VSS VSS VDD VDD PY7 sky130_fd_sc_hd__clkdlybuf4s50_1
 xpc10 PY7 VSS VSS VDD VDD P3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xp3n P3 VSS VSS VDD VDD P3_N sky130_fd_sc_hd__inv_2
-xdone P3_N VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__buf_2
+
+* cycle flag clear
+* ACT is reset by a pulse of two delay cells from the rise of P3. P3 itself stays high until the
+* chain has run down behind ACT, which after a fallback cycle held the reset almost to the next edge.
+xp3d1 P3_N VSS VSS VDD VDD P3_NX sky130_fd_sc_hd__clkdlybuf4s50_1
+xp3d2 P3_NX VSS VSS VDD VDD P3_ND sky130_fd_sc_hd__clkdlybuf4s50_1
+xdone P3 P3_ND VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__nand2_1
 
 * word-line pulse for the row and the far dummy row, on writes and refreshes
 xwpul P1 P3_N WR VSS VSS VDD VDD WPUL sky130_fd_sc_hd__and3_4
@@ -98,11 +104,10 @@ xwpul P1 P3_N WR VSS VSS VDD VDD WPUL sky130_fd_sc_hd__and3_4
 * replica cells are rewritten in every cycle with the same pulse
 xpw P1 P3_N VSS VSS VDD VDD PW sky130_fd_sc_hd__and2_1
 
-* WBL drive: cleared to 0 V from the start of the pulse, then data, until ACT falls
-* ACT passes a delay cell here, so the WBLs are released well after WWL has fallen
-xactw ACT VSS VSS VDD VDD ACTW sky130_fd_sc_hd__dlygate4sd3_1
-* WEN and CLR each carry about 80 fF in each half
-xwena ACTW P1 WR VSS VSS VDD VDD WENI sky130_fd_sc_hd__and3_1
+* WBL drive
+* WEN rises with the pulse and falls only once WWLON of both halves is low, so the WBLs are
+* released from the word lines themselves. WEN and CLR each carry about 80 fF in each half.
+xwena PW T_WWLON B_WWLON WR VSS VSS VDD VDD WENI sky130_fd_sc_hd__o31a_1
 xwen WENI VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_8
 
 * The clear ends three delay cells (1.9 ns at ss, -40 C, 0.8 ns at ff, 85 C) after the far dummy
