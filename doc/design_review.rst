@@ -165,3 +165,83 @@ The first whole-macro netlists were reviewed by reading them and by short simula
      - medium
      - The model shows that quiet retention at 85 C is set by the 1s, not by a rising 0, which stalls about 80 mV above VSS (doc/notes/model-trip-level.md). Under traffic it gives 4.47 ms at tt and 5.27 ms at ff, so steps of 3,200 cycles (64 us) and a 7-bit code reach 8.13 ms and put the two parts at codes 69 and 82.
      - Model bench (`signoff sim signoff/fendram.toml model` on commit 1bee515). Row trim_bench: cases ff_table and tt_table store codes 41 and 34 from the model's figures (commit f268be9).
+
+Review of the signed-off macro
+------------------------------
+
+The tree of commit 0a097af, on which every row was met, was reviewed by reading every netlist, bench, stimulus generator, the model, the trim logic and the documents, and by short probes of copies of the tree. The findings are about benches that were easier than the macro, orderings with little margin, and the trim's guard band. The CI run named in the last column is that of the commit that repaired them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The retention, cold-read and model slices took SAE, the clear and WWL from one fixed schedule, which at ff gave 1.03 ns from RWL to SAE and 1.66 ns of writing after the clear, where the macro gives 0.67 and 1.08 ns.
+     - high
+     - The slice's edges are set per corner (benches/retention_stimulus.py, TIMING) about 10% inside the shortest windows of a ten-cycle whole-macro probe, after the slice drivers' own delays. A deck that runs at several corners takes the earliest edges of them, and a model run at a supply other than its corner's takes the earliest edges of every corner at that supply. The slice's windows at each corner's edges are kept in SLICE_WINDOWS, and the march prints the macro's shortest windows beside them.
+     - Rows slice_read_window, slice_clear_window and slice_write_window at every corner, CIWINDOWS. retention_10us, retention_bits, retention_40us, aged_reference, cold_mismatch_read and model_retention ran on the new edges in the same run.
+   * - 21
+     - The WBLs were released one dlygate4sd3 after ACT fell, 0.32 to 0.36 ns after the later word line at ff, 1.98 V, and no row held the margin.
+     - medium
+     - Each decoder drives WWLON, a ratioed nor of its nine WWLs, and WEN falls only after both halves' WWLON have fallen (doc/notes/wbl-release.md).
+     - Row wbl_release (at least 0.5 ns at every corner), from the later of the row's and the far dummy's WWL: CIWBL.
+   * - 22
+     - t_wake was set by a release 19.5 ns before the first operation, and the datasheet's release rule was never simulated.
+     - medium
+     - The wake bench releases SLEEP twice from a replica at 0 V: 6.0 ns before the first read's edge, and 5.9 ns before an edge with EN low so that the read waits a period more. The first release showed the replica's rewrite ending 0.40 ns after the edge at ss, so the wake pulse now has six delay cells (doc/notes/wake-rewrite-margin.md).
+     - Rows t_wake and wake_rewrite at every corner: CIWAKE.
+   * - 23
+     - After a cycle that ended through the fallback, ACT was released 1.32 ns before the next edge at ss, -40 C.
+     - high
+     - ACT is cleared by a pulse of two delay cells from the rise of P3 (doc/notes/cycle-flag-clear.md).
+     - Row after_fallback at ss: the fallback bench powers up with SLEEP low and the replica at 0 V, checks that the first cycle ends through the fallback, and writes and reads a word in the two cycles after it. CIFALLBACK.
+   * - 24
+     - The first REF of the inverse pass expected the word that the last REF of the first pass had left on Q, so 16 bits were scored with no read.
+     - medium
+     - The inverse pass starts at word 1, and Q starts at the inverse of the first read, held there through the power-up ramp.
+     - tests/test_stimulus.py checks that every read of the march changes every bit of Q; row march.
+   * - 25
+     - The trim's supply was not stated, and an ff part trimmed at 1.98 V is refreshed 28% later than its cells hold at 1.62 V.
+     - medium
+     - The trim runs at 1.62 V and 85 C. The model bench runs at ff and fs process at 1.62 V as well, and the step (3,200 cycles, 64 us) and the 7-bit code keep every part in range.
+     - Rows trim_range and trim_range_low_supply (at least 8 steps below the retention under traffic): CITRIM. The datasheet's trim section gives the supply and the reason.
+   * - 26
+     - A part that passed the top code stored 127 and was refreshed with no guard band.
+     - medium
+     - Such a part stores 63 and sets the saturated output.
+     - Icarus case all_passing, row trim_bench.
+   * - 27
+     - The behavioural macro gave each cell one retention, so a trim that made too little write traffic still passed 16 of 17 cases.
+     - medium
+     - The behavioural macro counts the cycles that hold each column's WBL low, and each cell and dummy cell has a quiet and a traffic retention typed in from the model runs of commit 58429ac.
+     - Row trim_bench: 21 cases. A mutation that writes the traffic once per step fails 7 of them (run by hand on the branch, not kept).
+   * - 28
+     - The retention under write traffic, on which the step and the stored interval rest, was not checked on transistors.
+     - medium
+     - The model bench runs a second slice transient with every WBL held at 0 V and compares it with the model at duty 1, interpolating within one column. The datasheet says which figures the transistors check.
+     - Rows model_traffic_retention and model_traffic_retention_low_supply: CIMODEL. The retention at the trim's own duty stays an open item (retention_traffic in signoff/pending).
+   * - 29
+     - The replica copied the bitline and sense devices by hand.
+     - low
+     - The replica's bitline load is a fendram_bitline_pair and a fendram_sense_column (doc/notes/replica-load.md).
+     - access bench at ss: CIACCESS.
+   * - 30
+     - The README repeated the datasheet and carried a stale trim section, and `make march` failed on a fresh clone for want of gdstk.
+     - low
+     - The README opens with the macro, its diagram and its results, and points to the datasheet. `make march` installs the Python packages first.
+     - Read on this commit; `make march` run on a fresh clone with an empty HOME up to the start of the simulation.
+   * - 31
+     - sizing/sweep.py named the kit's path.
+     - low
+     - It reads PDK_ROOT.
+     - tests/test_sizing.py.
+   * - 32
+     - The clear bench kept device bypass for an analog level.
+     - low
+     - It runs without bypass.
+     - Rows clear (every corner) and clear_ss: CICLEAR.

@@ -15,7 +15,7 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 NETLISTS = {
     "march": "extracted array", "access": "extracted array", "split": "extracted array",
     "wake": "extracted array", "power": "extracted array", "clear": "extracted array",
-    "rbl": "extracted array", "retention": "schematic slice", "cold_read": "schematic slice",
+    "rbl": "extracted array", "fallback": "extracted array", "retention": "schematic slice", "cold_read": "schematic slice",
     "offset": "schematic sense pair", "model": "model, schematic cell and slice, extracted macro",
     "trim_bench": "Icarus, behavioural macro", "trim_flow": "OpenROAD flow",
 }

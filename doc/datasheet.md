@@ -168,4 +168,4 @@ Sensing is differential against a reference from dummy cells. A read of one half
 
 A rising clock edge with EN high sets the cycle flag ACT. The data half's pair switches open, and the precharge ends one delay cell after they have opened, so it absorbs their gate charge. For a read or a refresh the read enable of the addressed half and that of the far half's dummy row then rise, the addressed row's RWL and the far dummy RWL fall, and the replica's RWL falls in every cycle. The replica bitline trips its inverter, and after the trim delay SAE and ISO rise and ISO_N falls, the RWLs return to VDD and the latches resolve. The output latch takes Q from the reference-side node as soon as its latch has resolved, and holds it until the next read. The sense amplifiers, their enables and the bitline precharge move only in reads and refreshes. In a write the same tap times only the write pulse.
 
-A chain of delay cells from SAE then times the write pulse, which is the same for a write and a refresh. At its start every WBL of both halves is driven low, and the clear ends three delay cells after the far dummy WWL has risen, so that every 1 is written from 0 V for the same time. The WBLs then carry the data (D, or Q for a refresh) in the addressed half and the dummy pattern in the far half, while the addressed row's WWL and the far dummy row's WWL are high. The replica cells are rewritten by the same pulse. When the pulse ends, the cycle flag is cleared, and the bitline and sense-node precharge return. The WBLs park at VDD only after the word lines have fallen. A replica that holds no charge at power-up ends the cycle through a fallback delay from ACT instead.
+A chain of delay cells from SAE then times the write pulse, which is the same for a write and a refresh. At its start every WBL of both halves is driven low, and the clear ends three delay cells after the far dummy WWL has risen, so that every 1 is written from 0 V for the same time. The WBLs then carry the data (D, or Q for a refresh) in the addressed half and the dummy pattern in the far half, while the addressed row's WWL and the far dummy row's WWL are high. The replica cells are rewritten by the same pulse. When the pulse ends, a short pulse clears the cycle flag, and the bitline and sense-node precharge return. The WBLs park at VDD only after the last word line of both halves has fallen, which each decoder signals on a line that is high while any of its word lines is up. A replica that holds no charge at power-up ends the cycle through a fallback delay from ACT instead, and the same short pulse then clears the flag, so the next edge can start an operation.
