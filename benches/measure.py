@@ -262,8 +262,8 @@ def clear_level(table, cycles):
     return worst
 
 
-def wake_time(table, cycles, initial=None):
-    """From SLEEP falling through 50% to the last Q crossing of the first read after it, with Q then correct."""
+def first_read_after_release(table, cycles, initial=None):
+    """VDD, the time SLEEP falls through 50%, and the index and word of the first read after it."""
     vdd = supply(table)
     release = crossings(table, "sleep", vdd / 2, False)
     if not release:
@@ -272,28 +272,27 @@ def wake_time(table, cycles, initial=None):
     first = min((index for index in words if stimulus.edge_time(index) > release[0]), default=None)
     if first is None:
         raise MeasureError("no read after SLEEP fell")
+    return vdd, release[0], first, words[first]
+
+
+def wake_time(table, cycles, initial=None):
+    """From SLEEP falling through 50% to the last Q crossing of the first read after it, with Q then correct."""
+    vdd, release, first, word = first_read_after_release(table, cycles, initial)
     end = stimulus.edge_time(first + 1) - SAMPLE_BEFORE_EDGE
-    if sampled_word(table, end, vdd) != words[first]:
-        raise MeasureError(f"the first read after SLEEP gave {sampled_word(table, end, vdd):#06x}, not {words[first]:#06x}")
-    settled = release[0]
+    if sampled_word(table, end, vdd) != word:
+        raise MeasureError(f"the first read after SLEEP gave {sampled_word(table, end, vdd):#06x}, not {word:#06x}")
+    settled = release
     for bit in range(16):
         for rising in (True, False):
-            settled = max([settled] + crossings(table, f"q{bit}", vdd / 2, rising, release[0], end))
-    return settled - release[0]
+            settled = max([settled] + crossings(table, f"q{bit}", vdd / 2, rising, release, end))
+    return settled - release
 
 
 def rewrite_margin(table, cycles, initial=None):
     """From the replica's write word line falling below WWL_OFF after SLEEP falls to the first read's edge."""
-    vdd = supply(table)
-    release = crossings(table, "sleep", vdd / 2, False)
-    if not release:
-        raise MeasureError("SLEEP never fell")
-    words = expected_words(cycles, initial)
-    first = min((index for index in words if stimulus.edge_time(index) > release[0]), default=None)
-    if first is None:
-        raise MeasureError("no read after SLEEP fell")
+    vdd, release, first, _word = first_read_after_release(table, cycles, initial)
     edge = stimulus.edge_time(first)
-    rise = crossings(table, "wwlr", vdd / 2, True, release[0], edge + stimulus.PERIOD)
+    rise = crossings(table, "wwlr", vdd / 2, True, release, edge + stimulus.PERIOD)
     if not rise:
         raise MeasureError("the replica was not rewritten after SLEEP fell")
     fall = crossings(table, "wwlr", WWL_OFF, False, rise[0], edge + stimulus.PERIOD)
