@@ -70,7 +70,8 @@ def latch_offset_sigma(env, folder):
     body = [line for line in source[1:] if not line.startswith(".include") and not line.startswith(".param vdd")]
     offsets = []
     for seed in range(1, OFFSET_SAMPLES + 1):
-        text = cell_runs.header(env, mismatch=True, seed=seed) + cell_runs.slice_blocks(env) + "\n".join(body) + "\n"
+        deck = "\n".join(body) + "\n"
+        text = cell_runs.header(env, mismatch=True, seed=seed) + cell_runs.slice_blocks(env, deck) + deck
         log = spice.run(text, f"offset_{seed}", folder)
         offsets.append(spice.figures(log, ["offset_mv"])["offset_mv"])
     print(f"latch offsets: {', '.join(f'{value:g}' for value in offsets)} mV")

@@ -77,15 +77,20 @@ def header(env, mismatch=False, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def slice_blocks(env):
-    """Text of the slice's blocks that signoff's netlist lacks, such as the sense pair, which is
-    built from listed leaves."""
+def slice_blocks(env, text=""):
+    """Text of the blocks that signoff's netlist lacks: the slice's upper levels, such as the
+    sense pair, which is built from listed leaves, and the kit's standard cells that those levels
+    or the deck's own text call, such as a bench's drivers."""
     defined = set(macro_runs.subcircuits(macro_runs.read_text(env["netlist"], "netlist"), env["netlist"]))
     blocks = {}
     for path in SLICE_LEVELS:
         for name, block in macro_runs.subcircuits(macro_runs.read_text(path, "block"), str(path)).items():
             if name not in defined and name not in blocks:
                 blocks[name] = block
+    calls = macro_runs.instantiated(text + "\n" + SLICE.read_text())
+    for block in blocks.values():
+        calls |= macro_runs.instantiated(block)
+    blocks.update(macro_runs.kit_blocks(calls, defined | set(blocks)))
     return "\n".join(blocks.values()) + "\n"
 
 

@@ -107,6 +107,21 @@ def kit_cells(environment=os.environ):
     return Path(root) / KIT_CELLS
 
 
+def kit_blocks(calls, defined, kit=None):
+    """Definitions of the kit's standard cells among calls that are not in defined, by name."""
+    wanted = sorted(name for name in calls - defined if name.startswith(KIT_PREFIX))
+    if not wanted:
+        return {}
+    kit = Path(kit) if kit else kit_cells()
+    library = subcircuits(read_text(kit, "kit cell library"), str(kit))
+    cells = {}
+    for name in wanted:
+        if name not in library:
+            raise RunError(f"{name} is neither in the netlist nor in {kit}")
+        cells[name] = library[name]
+    return cells
+
+
 def assemble(title, header, netlist, sources, control, upper_files=None, harness=None, kit=None):
     """Text of a whole-macro deck around signoff's header and netlist."""
     upper_files = UPPER_FILES if upper_files is None else upper_files
@@ -127,16 +142,7 @@ def assemble(title, header, netlist, sources, control, upper_files=None, harness
     calls = instantiated(harness_text)
     for block in upper.values():
         calls |= instantiated(block)
-    wanted = sorted(name for name in calls - defined - set(upper) if name.startswith(KIT_PREFIX))
-    library = {}
-    if wanted:
-        kit = Path(kit) if kit else kit_cells()
-        library = subcircuits(read_text(kit, "kit cell library"), str(kit))
-    cells = {}
-    for name in wanted:
-        if name not in library:
-            raise RunError(f"{name} is neither in the netlist nor in {kit}")
-        cells[name] = library[name]
+    cells = kit_blocks(calls, defined | set(upper), kit)
 
     # check that every call has a definition
     unknown = sorted(calls - defined - set(upper) - set(cells))

@@ -245,3 +245,13 @@ def test_at_supply_replaces_the_header_supply(tmp_path):
 def test_a_slice_run_at_an_unknown_corner_fails():
     with pytest.raises(slice_run.SliceError):
         slice_run.edges({"corner": "nocorner", "vdd": "1.8"})
+
+
+def test_slice_blocks_take_the_kit_cells_that_a_deck_calls(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt fendram_cell WBL RBL WWL RWL RWLB VSS\n.ends fendram_cell\n")
+    deck = "xdrive in VSS VSS VDD VDD out sky130_fd_sc_hd__buf_2\n"
+    text = cell_runs.slice_blocks({"netlist": str(netlist)}, deck)
+    assert text.lower().count(".subckt sky130_fd_sc_hd__buf_2 ") == 1
+    netlist.write_text(netlist.read_text() + ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
+    assert ".subckt sky130_fd_sc_hd__buf_2 " not in cell_runs.slice_blocks({"netlist": str(netlist)}, deck).lower()
