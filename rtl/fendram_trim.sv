@@ -1,10 +1,10 @@
 // fendram production trim
 
 // The trim runs at 1.62 V and 85 C. Steps of 3,200 cycles (64 us) and 7 code bits put the
-// shortest retention under the trim's traffic, 2.02 ms for an ff part at 1.62 V, 31 steps up the
-// range, and leave the longest, 4.47 ms for a tt part at 1.8 V, 57 steps below the top code
-// (retention_traffic_us of signoff sim of the model bench at ff with vdd=1.62, fs and tt, 85 C,
-// on commit 58429ac; fs gives 2.68 ms).
+// shortest retention under the trim's traffic, 1.41 ms for an ff part at 1.62 V, 22 steps up the
+// range, and leave the longest, 4.21 ms for an ff part at 1.98 V, 61 steps below the top code
+// (retention_traffic_us of signoff sim of the model bench at tt, ff and fs, 85 C, with vdd=1.62
+// as well, on commit e1848d1; fs at 1.62 V gives 3.14 ms and tt at 1.8 V 4.02 ms).
 module fendram_trim #(
     parameter int CODE_BITS   = 7,
     parameter int STEP_CYCLES = 3200

@@ -14,24 +14,24 @@ module fendram_macro_model (
 
     // Retention at 85 C in microseconds of a stored 1, with no traffic and under back-to-back
     // writes of 0x0000 in the cell's half (retention_model_us and retention_traffic_us of signoff
-    // sim of the model bench at ff with vdd=1.62, fs and tt, 85 C, on commit 58429ac). A stored 0
+    // sim of the model bench at ff with vdd=1.62, fs and tt, 85 C, on commit e1848d1). A stored 0
     // rises only until its write device's leakage balances its junction's, so it never reads
     // wrong there and takes 1 s.
     //
     //   corner          quiet    traffic
-    //   ff, 1.62 V       6475       2018
-    //   fs, 1.62 V       4138       2683
-    //   tt, 1.8 V       10520       4471
+    //   ff, 1.62 V       4768       1405
+    //   fs, 1.62 V       5015       3139
+    //   tt, 1.8 V        9827       4018
     localparam int  CORNER_FF = 0;
     localparam int  CORNER_FS = 1;
     localparam int  CORNER_TT = 2;
     localparam real ZERO_US       = 1.0e6;
-    localparam real FF_QUIET_US   = 6475.0;
-    localparam real FF_TRAFFIC_US = 2018.0;
-    localparam real FS_QUIET_US   = 4138.0;
-    localparam real FS_TRAFFIC_US = 2683.0;
-    localparam real TT_QUIET_US   = 10520.0;
-    localparam real TT_TRAFFIC_US = 4471.0;
+    localparam real FF_QUIET_US   = 4768.0;
+    localparam real FF_TRAFFIC_US = 1405.0;
+    localparam real FS_QUIET_US   = 5015.0;
+    localparam real FS_TRAFFIC_US = 3139.0;
+    localparam real TT_QUIET_US   = 9827.0;
+    localparam real TT_TRAFFIC_US = 4018.0;
 
     localparam real PERIOD_NS = 20.0;
     localparam logic [15:0] DUMMY_WORD = 16'h5555;
