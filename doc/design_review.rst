@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of fendram was reviewed before any design work, by reading the specification, the plan and the locked limits, and working concrete cases through them by hand. A second review of the plan later added five cases, and a review of the first whole-macro netlists added nine findings. The tables keep them in that order. Each line gives the failing case, its severity, the fix in the design, and the run or test that covers it, or says plainly that nothing covers it yet and which part will.
+The plan of fendram was reviewed before any design work, by reading the specification, the plan and the locked limits, and working concrete cases through them by hand. A second review of the plan later added five cases, a review of the first whole-macro netlists added nine findings, and a review of the signed-off macro thirteen more. The tables keep them in that order. Each line gives the failing case, its severity, the fix in the design, and the run or test that covers it, or says plainly that nothing covers it yet and which part will.
 
 Severity is high where the case makes the macro read or write wrong data at a corner of the specification, medium where it costs a limit's margin, and low where it costs only time in verification.
 
@@ -184,22 +184,22 @@ The tree of commit 0a097af, on which every row was met, was reviewed by reading 
      - The retention, cold-read and model slices took SAE, the clear and WWL from one fixed schedule, which at ff gave 1.03 ns from RWL to SAE and 1.66 ns of writing after the clear, where the macro gives 0.67 and 1.08 ns.
      - high
      - The slice's edges are set per corner (benches/retention_stimulus.py, TIMING) about 10% inside the shortest windows of a ten-cycle whole-macro probe, after the slice drivers' own delays. A deck that runs at several corners takes the earliest edges of them, and a model run at a supply other than its corner's takes the earliest edges of every corner at that supply. The slice's windows at each corner's edges are kept in SLICE_WINDOWS, and the march prints the macro's shortest windows beside them.
-     - Rows slice_read_window, slice_clear_window and slice_write_window at every corner, CIWINDOWS. retention_10us, retention_bits, retention_40us, aged_reference, cold_mismatch_read and model_retention ran on the new edges in the same run.
+     - Rows slice_read_window, slice_clear_window and slice_write_window at every corner, margins of the macro over the slice of 0.038, 0.109, 0.036, 0.028 and 0.074 ns (RWL to SAE), 0.118, 0.239, 0.103, 0.236 and 0.158 ns (clear after WWL) and 0.179, 0.213, 0.091, 0.232 and 0.130 ns (writing after the clear) at tt, ss, ff, sf and fs in the .ci/run of commit e1848d1. At ff the macro gives 0.642 ns from RWL to SAE and 1.073 ns of writing against the slice's 0.606 and 0.982 ns, at ss 1.439 and 2.499 ns against 1.330 and 2.286 ns. retention_10us, retention_bits, retention_40us, aged_reference, cold_mismatch_read and model_retention ran on the new edges in the same run.
    * - 21
      - The WBLs were released one dlygate4sd3 after ACT fell, 0.32 to 0.36 ns after the later word line at ff, 1.98 V, and no row held the margin.
      - medium
      - Each decoder drives WWLON, a ratioed nor of its nine WWLs, and WEN falls only after both halves' WWLON have fallen (doc/notes/wbl-release.md).
-     - Row wbl_release (at least 0.5 ns at every corner), from the later of the row's and the far dummy's WWL: CIWBL.
+     - Row wbl_release (at least 0.5 ns at every corner), from the later of the row's and the far dummy's WWL: 0.968, 1.736, 0.640, 1.516 and 1.202 ns at tt, ss, ff, sf and fs in the .ci/run of commit e1848d1.
    * - 22
      - t_wake was set by a release 19.5 ns before the first operation, and the datasheet's release rule was never simulated.
      - medium
      - The wake bench releases SLEEP twice from a replica at 0 V: 6.0 ns before the first read's edge, and 5.9 ns before an edge with EN low so that the read waits a period more. The first release showed the replica's rewrite ending 0.40 ns after the edge at ss, so the wake pulse now has six delay cells (doc/notes/wake-rewrite-margin.md).
-     - Rows t_wake and wake_rewrite at every corner: CIWAKE.
+     - Rows t_wake and wake_rewrite at every corner: t_wake of 29.12, 31.40, 28.34, 30.14 and 30.47 ns and a rewrite margin of 2.90, 0.67, 3.62, 1.14 and 2.49 ns at tt, ss, ff, sf and fs in the .ci/run of commit e1848d1.
    * - 23
      - After a cycle that ended through the fallback, ACT was released 1.32 ns before the next edge at ss, -40 C.
      - high
      - ACT is cleared by a pulse of two delay cells from the rise of P3 (doc/notes/cycle-flag-clear.md).
-     - Row after_fallback at ss: the fallback bench powers up with SLEEP low and the replica at 0 V, checks that the first cycle ends through the fallback, and writes and reads a word in the two cycles after it. CIFALLBACK.
+     - Row after_fallback at ss: the fallback bench powers up with SLEEP low and the replica at 0 V, checks that the first cycle ends through the fallback, and writes and reads a word in the two cycles after it. No bit wrong, and the flag is clear 6.22 ns before the next edge, in the .ci/run of commit e1848d1 (1.89 ns on the tree before the repair, in a probe of the same bench).
    * - 24
      - The first REF of the inverse pass expected the word that the last REF of the first pass had left on Q, so 16 bits were scored with no read.
      - medium
@@ -209,7 +209,7 @@ The tree of commit 0a097af, on which every row was met, was reviewed by reading 
      - The trim's supply was not stated, and an ff part trimmed at 1.98 V is refreshed 28% later than its cells hold at 1.62 V.
      - medium
      - The trim runs at 1.62 V and 85 C. The model bench runs at ff and fs process at 1.62 V as well, and the step (3,200 cycles, 64 us) and the 7-bit code keep every part in range.
-     - Rows trim_range and trim_range_low_supply (at least 8 steps below the retention under traffic): CITRIM. The datasheet's trim section gives the supply and the reason.
+     - Rows trim_range and trim_range_low_supply (at least 8 steps below the retention under traffic): 22.0 steps for an ff part at 1.62 V, 49.0 at fs, 62.8 at tt and 65.8 at ff with 1.98 V in the .ci/run of commit e1848d1. The datasheet's trim section gives the supply and the reason.
    * - 26
      - A part that passed the top code stored 127 and was refreshed with no guard band.
      - medium
@@ -218,18 +218,18 @@ The tree of commit 0a097af, on which every row was met, was reviewed by reading 
    * - 27
      - The behavioural macro gave each cell one retention, so a trim that made too little write traffic still passed 16 of 17 cases.
      - medium
-     - The behavioural macro counts the cycles that hold each column's WBL low, and each cell and dummy cell has a quiet and a traffic retention typed in from the model runs of commit 58429ac.
-     - Row trim_bench: 21 cases. A mutation that writes the traffic once per step fails 7 of them (run by hand on the branch, not kept).
+     - The behavioural macro counts the cycles that hold each column's WBL low, and each cell and dummy cell has a quiet and a traffic retention typed in from the model bench of the CI run of commit e1848d1.
+     - Row trim_bench: 21 cases. A mutation that writes the traffic once per step failed 7 of them with the figures of the model runs of commit 58429ac (run by hand, not kept).
    * - 28
      - The retention under write traffic, on which the step and the stored interval rest, was not checked on transistors.
      - medium
      - The model bench runs a second slice transient with every WBL held at 0 V and compares it with the model at duty 1, interpolating within one column. The datasheet says which figures the transistors check.
-     - Rows model_traffic_retention and model_traffic_retention_low_supply: CIMODEL. The retention at the trim's own duty stays an open item (retention_traffic in signoff/pending).
+     - Rows model_traffic_retention and model_traffic_retention_low_supply: within 0.9, 0.6 and 4.2% at tt, ff and fs, and 4.0% at ff with 1.62 V, in the .ci/run of commit e1848d1. The retention at the trim's own duty stays an open item (retention_traffic in signoff/pending).
    * - 29
      - The replica copied the bitline and sense devices by hand.
      - low
      - The replica's bitline load is a fendram_bitline_pair and a fendram_sense_column (doc/notes/replica-load.md).
-     - access bench at ss: CIACCESS.
+     - access bench at ss: 5.50 ns at -40 C and 5.20 ns at 85 C, all 112 bits correct, in the .ci/run of commit e1848d1.
    * - 30
      - The README repeated the datasheet and carried a stale trim section, and `make march` failed on a fresh clone for want of gdstk.
      - low
@@ -244,4 +244,4 @@ The tree of commit 0a097af, on which every row was met, was reviewed by reading 
      - The clear bench kept device bypass for an analog level.
      - low
      - It runs without bypass.
-     - Rows clear (every corner) and clear_ss: CICLEAR.
+     - Rows clear (every corner) and clear_ss: 7.67, 11.87, 29.11, 11.65 and 40.16 mV at tt, ss, ff, sf and fs in the .ci/run of commit e1848d1.
