@@ -87,7 +87,7 @@ doc/results_table.py generates the table from the values.csv files that the run 
 | Trimmed refresh interval of a typical part | model | 1,088 us |
 | Standby power at tt, 27 C | model | 1.67 uW |
 
-The planted faults clear_from_pulse_start (the row clear_ss), sleep_clock_gate_enabled (p_standby), trim_halving_off_by_one (trim_bench) and missing_rbl_via (the array's LVS) were all caught. Both signoff/fendram.toml and signoff/fendram_array.toml ended SIGNOFF PASS, because every open item in signoff/pending is the project's own and no row of the locked limits fails. The run took 39 minutes with 7 runs at once and 234 CPU-minutes, against the 200 that CI may take. p_active is met by 0.1 uW, and t_access_4ns, a stretch row, is missed.
+The planted faults clear_from_pulse_start (the row clear_ss), sleep_clock_gate_enabled (p_standby), trim_halving_off_by_one (trim_bench) and missing_rbl_via (the array's LVS) were all caught. Both signoff/fendram.toml and signoff/fendram_array.toml ended SIGNOFF PASS, because every open item in signoff/pending is the project's own and no row of the locked limits fails. The run took 39 minutes with 7 runs at once and 234 CPU-minutes, against the 200 that CI may take. p_active is met by 0.1 uW, and t_access_4ns, a stretch row, is missed. The .ci/run of commit 08b609c, which changed only the trim testbench's retention table and documents, gave the same figures in every cell of the table and took 38 minutes and 224 CPU-minutes.
 
 ## Running it
 

@@ -58,4 +58,4 @@ The march alone takes about 180 to 200 CPU-minutes. Each active cycle costs 20 t
 
 Every run at sf starts from a false operating point. ngspice's dynamic gmin stepping fails and true gmin stepping ends on a solution in which the clock buffer's output sits at 0.76 V with its input at 0 V and VDD supplies about 1 A. The transient recovers and every figure at sf was correct, but each run at sf costs several CPU-minutes more than at ss. doc/notes/sf-operating-point.md traces it to true gmin stepping and records what was tried.
 
-The .ci/run of commit e1848d1, the first with the power-up ramp, took 39 minutes with 7 runs at once and 234 CPU-minutes (230 sampled). Its sampler filed the march at 104.1, the split at 43.1, the retention samples at 14.1, the model at 14.1, the access bench at 7.9, the clear bench at 7.7, the wake bench at 7.2, the offset search at 6.8, the power bench at 5.1, the cold reads at 4.6 and the fallback bench at 1.4 CPU-minutes, and the three planted faults of the macro at 7.2. The march at sf took 27 minutes against more than 39 before the ramp.
+The .ci/run of commit e1848d1, the first with the power-up ramp, took 39 minutes with 7 runs at once and 234 CPU-minutes (230 sampled). Its sampler filed the march at 104.1, the split at 43.1, the retention samples at 14.1, the model at 14.1, the access bench at 7.9, the clear bench at 7.7, the wake bench at 7.2, the offset search at 6.8, the power bench at 5.1, the cold reads at 4.6 and the fallback bench at 1.4 CPU-minutes, and the three planted faults of the macro at 7.2. The march at sf took 27 minutes against more than 39 before the ramp. The .ci/run of commit 08b609c gave the same figures and took 38 minutes and 224 CPU-minutes (221 sampled).
