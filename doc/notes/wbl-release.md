@@ -14,7 +14,7 @@ The write pulse and the clear window do not depend on the fall of WEN and are un
 
 ## Check
 
-The wbl_release row asks for march.wbl_margin_ns of at least 0.5 ns at every corner. `signoff sim signoff/fendram.toml march --corner ff` on commit 75f846d gave 0.6395 ns with 512 bits correct. A probe of the whole macro with the march bench's saved nodes and the sequence idle, write word 0, write word 9, REF word 0, REF word 9 (stimulus.deck, run with `signoff sim` on a probe configuration that lists the project's cells) gave these figures. The tree of 6f90e06 was probed at ff and ss only.
+The wbl_release row asks for march.wbl_margin_ns of at least 0.5 ns at every corner. `signoff sim signoff/fendram.toml march --corner ff` on commit 75f846d gave 0.6395 ns with 512 bits correct, and the same run at ss gave 1.737 ns with 512 bits correct. A probe of the whole macro with the march bench's saved nodes and the sequence idle, write word 0, write word 9, REF word 0, REF word 9 (stimulus.deck, run with `signoff sim` on a probe configuration that lists the project's cells) gave these figures. The tree of 6f90e06 was probed at ff and ss only.
 
 | Corner | Margin on 6f90e06 (ns) | Margin on 280c06f (ns) | Clear end after far dummy WWL on 280c06f (ns) | WWL pulse on 280c06f (ns) |
 |---|---|---|---|---|
