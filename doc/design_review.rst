@@ -184,7 +184,7 @@ The tree of commit 0a097af, on which every row was met, was reviewed by reading 
      - The retention, cold-read and model slices took SAE, the clear and WWL from one fixed schedule, which at ff gave 1.03 ns from RWL to SAE and 1.66 ns of writing after the clear, where the macro gives 0.67 and 1.08 ns.
      - high
      - The slice's edges are set per corner (benches/retention_stimulus.py, TIMING) about 10% inside the shortest windows of a ten-cycle whole-macro probe, after the slice drivers' own delays. A deck that runs at several corners takes the earliest edges of them, and a model run at a supply other than its corner's takes the earliest edges of every corner at that supply. The slice's windows at each corner's edges are kept in SLICE_WINDOWS, and the march prints the macro's shortest windows beside them.
-     - Rows slice_read_window, slice_clear_window and slice_write_window at every corner, margins of the macro over the slice of 0.038, 0.109, 0.036, 0.028 and 0.074 ns (RWL to SAE), 0.118, 0.239, 0.103, 0.236 and 0.158 ns (clear after WWL) and 0.179, 0.213, 0.091, 0.232 and 0.130 ns (writing after the clear) at tt, ss, ff, sf and fs in the .ci/run of commit e1848d1. At ff the macro gives 0.642 ns from RWL to SAE and 1.073 ns of writing against the slice's 0.606 and 0.982 ns, at ss 1.439 and 2.499 ns against 1.330 and 2.286 ns. retention_10us, retention_bits, retention_40us, aged_reference, cold_mismatch_read and model_retention ran on the new edges in the same run.
+     - Rows slice_read_window, slice_clear_window and slice_write_window at every corner, margins of the macro over the slice of 0.038, 0.109, 0.036, 0.028 and 0.074 ns (RWL to SAE), 0.118, 0.239, 0.103, 0.236 and 0.158 ns (clear after WWL) and 0.179, 0.213, 0.091, 0.232 and 0.130 ns (writing after the clear) at tt, ss, ff, sf and fs in the .ci/run of commit e1848d1. At ff the macro gives 0.642 ns from RWL to SAE and 1.073 ns of writing against the slice's 0.606 and 0.982 ns, at ss 1.439 and 2.499 ns against 1.330 and 2.286 ns. retention_10us, retention_bits, retention_40us, aged_reference, cold_mismatch_read and model_retention ran on the new edges in the same run. The model's slices also run at tt, 85 C and at ff with 1.62 V, where no march runs: ten-cycle whole-macro probes there (`signoff sim` of a probe deck with `--at temp=85` and `--at vdd=1.62` on commit a87e894) gave shortest windows of 0.878, 1.440 and 1.483 ns and of 1.021, 1.486 and 1.698 ns (read, clear, write), longer than the slice's 0.814, 1.291 and 1.296 ns at tt (measured at 27 C) and 0.606, 0.936 and 0.982 ns at ff's edges. The slice's own windows at tt, 85 C were not measured.
    * - 21
      - The WBLs were released one dlygate4sd3 after ACT fell, 0.32 to 0.36 ns after the later word line at ff, 1.98 V, and no row held the margin.
      - medium

@@ -4,9 +4,9 @@
 .subckt fendram_cell WBL RBL WWL RWL RWLB VSS
 * Write device of 1 um length, which holds its zero-gate leakage near 1 pA at ff, 85 C.
 xm1 WBL WWL SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* read device, 20 uA at ss
+* read device, 0.84/0.3 for 20 uA at ss, -40 C with the boost and a Vt sigma near 10 mV
 xm2 RBL SN RWL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* storage capacitor
+* storage, 11 fF, which keeps each word-line coupling step under 0.07 V
 xcs SN VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 * Read boost of 2.6 fF to RWLB, which lifts SN by about 0.17 VDD while the row is read.
 xcb SN RWLB sky130_fd_pr__cap_mim_m3_1 w=1 l=1
