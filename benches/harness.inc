@@ -7,7 +7,7 @@ vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 vbench vbench 0 pwl(0 0 {t_ramp} {vdd})
 
 * buffer every input with kit cells
-xbclk in_clk 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
+xbclk in_clk 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
 xben in_en 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 xbwe in_we 0 0 vbench vbench we sky130_fd_sc_hd__buf_2
 xbref in_ref 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2
@@ -32,6 +32,33 @@ xbd12 in_d12 0 0 vbench vbench d12 sky130_fd_sc_hd__buf_2
 xbd13 in_d13 0 0 vbench vbench d13 sky130_fd_sc_hd__buf_2
 xbd14 in_d14 0 0 vbench vbench d14 sky130_fd_sc_hd__buf_2
 xbd15 in_d15 0 0 vbench vbench d15 sky130_fd_sc_hd__buf_2
+
+* route from each driver to its macro pin
+crclk clk 0 20f
+cren en 0 20f
+crwe we 0 20f
+crref ref 0 20f
+crsleep sleep 0 20f
+cra0 a0 0 20f
+cra1 a1 0 20f
+cra2 a2 0 20f
+cra3 a3 0 20f
+crd0 d0 0 20f
+crd1 d1 0 20f
+crd2 d2 0 20f
+crd3 d3 0 20f
+crd4 d4 0 20f
+crd5 d5 0 20f
+crd6 d6 0 20f
+crd7 d7 0 20f
+crd8 d8 0 20f
+crd9 d9 0 20f
+crd10 d10 0 20f
+crd11 d11 0 20f
+crd12 d12 0 20f
+crd13 d13 0 20f
+crd14 d14 0 20f
+crd15 d15 0 20f
 
 * tie the trim code to 011
 xtie0 0 0 vbench vbench trim_hi trim_lo sky130_fd_sc_hd__conb_1

@@ -18,7 +18,8 @@ from stimulus import EDGE, PERIOD, edge_time, idle, refresh, write  # noqa: E402
 
 # upper levels, which signoff's netlist leaves out
 UPPER_FILES = tuple(ROOT / "ip" / name for name in
-                    ("fendram.spice", "fendram_bitline.spice", "fendram_sense.spice", "fendram_wires.spice"))
+                    ("fendram.spice", "fendram_control.spice", "fendram_replica.spice", "fendram_bitline.spice",
+                     "fendram_sense.spice", "fendram_wires.spice"))
 HARNESS = ROOT / "benches" / "harness.inc"
 KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 KIT_PREFIX = "sky130_fd_sc_hd__"
