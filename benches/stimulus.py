@@ -100,12 +100,12 @@ def fallback():
     return [idle(), write(3, 0xA5C3), write(12, 0x3C5A), read(12)]
 
 
-def power(seed=7, count=12):
-    generator = random.Random(seed)
-    cycles = [idle(), idle()] + [write(a, checkerboard(a)) for a in range(4)]
-    for index in range(count):
-        addr = generator.randrange(16)
-        cycles.append(write(addr, generator.randrange(1 << 16)) if index % 2 else read(addr))
+def power():
+    # Every word starts with the checkerboard. Each write stores the inverse in the top half and
+    # each read takes the bottom half, so D and every Q bit change in every operation.
+    cycles = [idle(), idle()]
+    for row in (6, 7) + tuple(range(8)):
+        cycles += [write(row, checkerboard(row, inverse=True)), read(row + 8)]
     return cycles
 
 
@@ -118,7 +118,7 @@ SEQUENCES = {"march": march, "access": access, "split": split, "clear": clear, "
 WAKE_RELEASES = {"late": (2, 5.9e-9), "early": (3, 6.0e-9)}
 
 # words stored at the start
-INITIAL = {"wake": {5: 0x5A3C}}
+INITIAL = {"wake": {5: 0x5A3C}, "power": {addr: checkerboard(addr) for addr in range(16)}}
 
 # runs that power up with SLEEP low, so nothing rewrites the replica before the first edge
 POWER_UP_AWAKE = {"fallback"}

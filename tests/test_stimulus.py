@@ -100,13 +100,17 @@ def test_the_split_reads_back_refreshed_ones_and_zeros():
     assert any(0 < word < 0xFFFF and bin(word).count("1") == 8 for word in read_back)
 
 
-def test_the_power_run_keeps_its_seed_and_alternates():
+def test_the_power_run_toggles_d_and_q_in_every_measured_operation():
     cycles = stimulus.power()
-    assert 16 <= len(cycles) <= 20
-    assert cycles == stimulus.power(seed=7, count=24)[:len(cycles)]
     warm = stimulus.WARMUP["power"]
-    assert [c.en for c in cycles[:2]] == [0, 0] and all(c.we for c in cycles[2:warm])
-    assert [c.we for c in cycles[warm:]] == [index % 2 for index in range(len(cycles) - warm)]
+    assert [c.en for c in cycles[:2]] == [0, 0]
+    assert [c.we for c in cycles[2:]] == [(index + 1) % 2 for index in range(len(cycles) - 2)]
+    words = measure.expected_words(cycles, stimulus.INITIAL["power"])
+    writes = [c.data for c in cycles[warm - 2:] if c.we]
+    reads = [words[index] for index in sorted(words) if index >= warm - 2]
+    for run in (writes, reads):
+        assert all(a ^ b == 0xFFFF for a, b in zip(run, run[1:]))
+    assert len(writes) == len(reads) == 9
 
 
 def test_the_access_run_is_unchanged():
