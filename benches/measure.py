@@ -331,6 +331,28 @@ def fallback_clear(table, cycles):
     return clock[0] - end[0]
 
 
+def fallback_chain_free(table, cycles):
+    """From the fall of the fallback chain's output (TO8) after the first operation's cycle to the next rising CLK edge.
+
+    Negative when the chain is still high at that edge.
+    """
+    vdd = supply(table)
+    first = next((index for index, cycle in enumerate(cycles) if cycle.en and not cycle.sleep), None)
+    if first is None:
+        raise MeasureError("no operation")
+    edge, following = stimulus.edge_time(first), stimulus.edge_time(first + 1)
+    fallback = crossings(table, "to8", vdd / 2, True, edge, following)
+    if not fallback:
+        raise MeasureError(f"cycle {first}: the fallback chain never fired")
+    fall = crossings(table, "to8", vdd / 2, False, fallback[0], following + stimulus.PERIOD)
+    if not fall:
+        raise MeasureError(f"cycle {first}: the fallback chain did not fall within the next cycle")
+    clock = crossings(table, "clk", vdd / 2, True, following - 1e-9, following + 2e-9)
+    if not clock:
+        raise MeasureError(f"cycle {first + 1}: no rising clock edge")
+    return clock[0] - fall[0]
+
+
 def bits_wrong(table, cycles):
     """Bits of Q that differ from the stored word at the end of every reading cycle."""
     return 16 * len(expected_words(cycles)) - bits_correct(table, cycles)
@@ -366,6 +388,7 @@ def main(bench, folder):
     elif bench == "fallback":
         print(f"bits_wrong = {bits_wrong(table, cycles)}")
         print(f"flag_free_ns = {fallback_clear(table, cycles) * 1e9:.4f}")
+        print(f"chain_free_ns = {fallback_chain_free(table, cycles) * 1e9:.4f}")
     elif bench == "clear":
         print(f"clear_mv = {clear_level(table, cycles) * 1e3:.2f}")
     else:

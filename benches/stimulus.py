@@ -96,8 +96,10 @@ def wake():
 
 
 def fallback():
-    # the replica starts at 0 V and SLEEP is never released, so the first write ends through the fallback
-    return [idle(), write(3, 0xA5C3), write(12, 0x3C5A), read(12)]
+    # The replica starts at 0 V and SLEEP is never released, so the first write ends through the
+    # fallback. The cycles after it write the other half, read both words, and rewrite and reread
+    # the first.
+    return [idle(), write(0, 0x5555), write(9, 0xAAAA), read(0), read(9), write(0, 0xAAAA), read(0)]
 
 
 def power():

@@ -497,10 +497,37 @@ def test_fallback_clear_fails_without_a_clear_or_a_fall_of_act():
         measure.fallback_clear(table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **missing), FALLBACK_CYCLES)
 
 
+def test_fallback_chain_free_runs_from_the_fall_of_the_chain_to_the_next_edge():
+    data = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **fallback_signals())
+    expected = edge_time(2) + 25e-12 - (edge_time(1) + 15e-9 + 25e-12)
+    assert measure.fallback_chain_free(data, FALLBACK_CYCLES) == pytest.approx(expected, abs=20e-12)
+    late = fallback_signals()
+    late["to8"] = [(0, 0), (edge_time(1) + 7e-9, 0), (edge_time(1) + 7.05e-9, VDD), (edge_time(2) + 2.4e-9, VDD),
+                   (edge_time(2) + 2.45e-9, 0)]
+    data = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **late)
+    assert measure.fallback_chain_free(data, FALLBACK_CYCLES) == pytest.approx(-2.4e-9, abs=20e-12)
+
+
+def test_fallback_chain_free_fails_without_a_fall_or_a_chain():
+    stuck = fallback_signals()
+    stuck["to8"] = [(0, 0), (edge_time(1) + 7e-9, 0), (edge_time(1) + 7.05e-9, VDD)]
+    for signals in (stuck, fallback_signals(fallback=25e-9)):
+        data = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **signals)
+        with pytest.raises(measure.MeasureError):
+            measure.fallback_chain_free(data, FALLBACK_CYCLES)
+    missing = fallback_signals()
+    del missing["to8"]
+    with pytest.raises(measure.MeasureError):
+        measure.fallback_chain_free(table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **missing), FALLBACK_CYCLES)
+
+
 def test_fallback_bits_wrong_counts_the_read_after_the_fallback():
     words = measure.expected_words(FALLBACK_CYCLES)
-    assert words == {3: 0x3C5A}
-    good = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **q_bits(words, {3: 3e-9}, start=0xC3A5))
+    assert words == {3: 0x5555, 4: 0xAAAA, 6: 0xAAAA}
+    delays = {index: 3e-9 for index in words}
+    good = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **q_bits(words, delays, start=0xAAAA))
     assert measure.bits_wrong(good, FALLBACK_CYCLES) == 0
-    held = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **q_bits({}, {}, start=0xC3A5))
+    held = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **q_bits({}, {}, start=0xAAAA))
     assert measure.bits_wrong(held, FALLBACK_CYCLES) == 16
+    cleared = table(FALLBACK_CYCLES, clk=clock(FALLBACK_CYCLES), **q_bits({**words, 6: 0x0000}, delays, start=0xAAAA))
+    assert measure.bits_wrong(cleared, FALLBACK_CYCLES) == 8
