@@ -174,15 +174,21 @@ cdone DONE VSS {2f * sky130_fd_pr__model__cap_vpp_finger__cor}
 xpot ACTT_N POPENT VDD VSS fendram_inv wn=2 wp=8
 xpob ACTB_N POPENB VDD VSS fendram_inv wn=2 wp=8
 
-* Precharge ends two stages after the data half's pair switches have opened, so it absorbs their
-* gate kick on the data RBLs. The replica takes ACTD, which ends its precharge in every cycle.
-xopen POPENT POPENB ACTD_N VDD VSS fendram_nor2 wn=3 wp=1
+* Precharge ends four stages after the data half's pair switches have opened, so it absorbs their
+* gate kick on the data RBLs. Two stages left 10 mV of the kick on them at ss, -40 C. The replica
+* takes ACTD, which ends its precharge in every cycle.
+xopen POPENT POPENB OPEN_N VDD VSS fendram_nor2 wn=0.65 wp=1
+xopenp OPEN_N OPEN VDD VSS fendram_inv wn=0.65 wp=1.3
+* ACTD_N: 3 um nfet into three read-enable gates and the ACTD inverter
+xactdn OPEN ACTD_N VDD VSS fendram_inv wn=3 wp=1.3
 xactd ACTD_N ACTD VDD VSS fendram_inv wn=1 wp=2
+copen_n OPEN_N VSS {0.5f * sky130_fd_pr__model__cap_vpp_finger__cor}
+copen OPEN VSS {2f * sky130_fd_pr__model__cap_vpp_finger__cor}
 cactd_n ACTD_N VSS {4f * sky130_fd_pr__model__cap_vpp_finger__cor}
 cactd ACTD VSS {4f * sky130_fd_pr__model__cap_vpp_finger__cor}
 * The bitlines stay precharged through write cycles, where nothing reads them, so PRE_N and its
 * 170 fF move only in reads and refreshes.
-xpren POPENT POPENB RD PRE_GATE_N VDD VSS fendram_control_oai21 wn=2 wp=1
+xpren OPEN RD PRE_GATE_N VDD VSS fendram_nand2 wn=2 wp=1
 * PRE_N: 10 um pfet ends the precharge in 0.2 ns at ss, 5 um nfet restarts it
 xpre PRE_GATE_N PRE_N VDD VSS fendram_inv wn=5 wp=10
 cpre_gate_n PRE_GATE_N VSS {1f * sky130_fd_pr__model__cap_vpp_finger__cor}
