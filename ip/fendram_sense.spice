@@ -33,13 +33,37 @@ xlow_top_p TLOW ST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xlow_top_n TLOW ST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlow_bottom_p BLOW SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlow_bottom_n BLOW SB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* SET_N falls when the data node is low (ST for RDT, SB for RDB) and RESET_N when the reference
-* node is low, so Q holds while RDT and RDB are both low.
-xset RDT TLOW RDB BLOW VSS VSS VDD VDD SET_N sky130_fd_sc_hd__a22oi_1
-xreset RDT BLOW RDB TLOW VSS VSS VDD VDD RESET_N sky130_fd_sc_hd__a22oi_1
-* set-reset output latch, the Q side at 2x for 15 fF of route and the host's gate
-xq SET_N QN VSS VSS VDD VDD Q sky130_fd_sc_hd__nand2_2
-xqn RESET_N Q VSS VSS VDD VDD QN sky130_fd_sc_hd__nand2_1
+* Output latch. The set stacks pull LATCH_N low when the data node falls (ST for RDT, SB for
+* RDB) and the reset stacks pull LATCH low when the reference node falls, so Q holds while RDT
+* and RDB are both low. The stack devices on TLOW and BLOW are low-Vt and on top, because those
+* inputs arrive last and rise slowly through the inverters' 0.42 um pfets.
+xset_top LATCH_N TLOW SET_TOP VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.18 pd=2.98 ps=2.7
+xset_top_select SET_TOP RDT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
+xset_bottom LATCH_N BLOW SET_BOTTOM VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.18 pd=2.98 ps=2.7
+xset_bottom_select SET_BOTTOM RDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
+xreset_top LATCH BLOW RESET_TOP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.075 pd=1.58 ps=1.3
+xreset_top_select RESET_TOP RDT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xreset_bottom LATCH TLOW RESET_BOTTOM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.075 pd=1.58 ps=1.3
+xreset_bottom_select RESET_BOTTOM RDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+
+* cross-coupled pair
+* The LATCH pfet is long so that a 0.5 um reset stack beats it at sf, -40 C. The LATCH_N pfet
+* is 1.2 um because it raises the Q driver's gate in a reset, and the set stack still beats it
+* at sf by about 2 to 1.
+xlatch_p LATCH LATCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_n LATCH LATCH_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch_bar_p LATCH_N LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xlatch_bar_n LATCH_N LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Q driver, for 10 fF of route, 15 fF at the host, its gate and the write-back select
+xdrive_p Q LATCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrive_n Q LATCH_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* local wiring
+ctlow TLOW VSS {0.5f * sky130_fd_pr__model__cap_vpp_finger__cor}
+cblow BLOW VSS {0.5f * sky130_fd_pr__model__cap_vpp_finger__cor}
+clatch LATCH VSS {0.5f * sky130_fd_pr__model__cap_vpp_finger__cor}
+clatch_n LATCH_N VSS {0.5f * sky130_fd_pr__model__cap_vpp_finger__cor}
 .ends fendram_sense_column
 
 * two columns
