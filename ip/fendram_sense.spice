@@ -47,9 +47,9 @@ xreset_bottom LATCH TLOW RESET_BOTTOM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.
 xreset_bottom_select RESET_BOTTOM RDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
 
 * cross-coupled pair
-* The LATCH pfet is long so that a 0.5 um reset stack beats it at sf, -40 C. The LATCH_N pfet
-* is 1.2 um because it raises the Q driver's gate in a reset, and the set stack still beats it
-* at sf by about 2 to 1.
+* The pfets are ratioed against the stacks at sf, 1.62 V, -40 C, where both stacks still flip
+* the pair with the pfets 1.5 times as wide and fail at twice. The LATCH_N pfet is the wider
+* one because it raises the Q driver's gate in a reset.
 xlatch_p LATCH LATCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatch_n LATCH LATCH_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatch_bar_p LATCH_N LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
