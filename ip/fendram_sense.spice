@@ -33,10 +33,14 @@ xlow_top_p TLOW ST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xlow_top_n TLOW ST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlow_bottom_p BLOW SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlow_bottom_n BLOW SB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Output latch. The set stacks pull LATCH_N low when the data node falls (ST for RDT, SB for
 * RDB) and the reset stacks pull LATCH low when the reference node falls, so Q holds while RDT
 * and RDB are both low. The stack devices on TLOW and BLOW are low-Vt and on top, because those
-* inputs arrive last and rise slowly through the inverters' 0.42 um pfets.
+* inputs arrive last and rise slowly through the inverters' 0.42 um pfets, and they are kept
+* narrow to load those pfets less than the a22oi inputs did. The RDT and RDB devices below are
+* wider, since their gates settle long before SAE. The reset stacks are half the set stacks'
+* width because they only fight the long pfet on LATCH.
 xset_top LATCH_N TLOW SET_TOP VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.18 pd=2.98 ps=2.7
 xset_top_select SET_TOP RDT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
 xset_bottom LATCH_N BLOW SET_BOTTOM VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.18 pd=2.98 ps=2.7
@@ -48,14 +52,16 @@ xreset_bottom_select RESET_BOTTOM RDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 * cross-coupled pair
 * The pfets are ratioed against the stacks at sf, 1.62 V, -40 C, where both stacks still flip
-* the pair with the pfets 1.5 times as wide and fail at twice. The LATCH_N pfet is the wider
-* one because it raises the Q driver's gate in a reset.
+* the pair with the pfets 1.5 times as wide and the set stacks fail at twice. The LATCH_N pfet
+* is the wider one because it raises the Q driver's gate in a reset.
 xlatch_p LATCH LATCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatch_n LATCH LATCH_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatch_bar_p LATCH_N LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xlatch_bar_n LATCH_N LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Q driver, for 10 fF of route, 15 fF at the host, its gate and the write-back select
+* The nfet is low-Vt because Q falls at the end of the longer path, after LATCH falls and
+* LATCH_N rises.
 xdrive_p Q LATCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdrive_n Q LATCH_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
