@@ -62,7 +62,7 @@ xmmp1 MKEEP_P MASTER_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xmmp2 MASTER CKN MKEEP_P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmmn2 MASTER CKP MKEEP_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmmn1 MKEEP_N MASTER_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* slave input: 2 um pfets set FLAG within 0.1 ns of CKN at ss
+* slave input: 2 um pfets set FLAG with CKN, one stage ahead of CKP
 xmsp1 SPASS_P MASTER VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsp2 FLAG CKN SPASS_P VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsn2 FLAG CKP SPASS_N VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -110,7 +110,7 @@ xmrp READ SELECT_N W VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.18
 * clock gates: SLEEP is latched while CLK is low, so the clock stops and restarts at a low phase
 xawake SLEEP AWAKE VDD VSS fendram_inv wn=0.65 wp=1
 xclkn CLK CLK_N VDD VSS fendram_inv wn=0.42 wp=0.64
-* CKN falls in 0.1 ns at ss into nine registers and the CKP inverter
+* CKN falls in 0.16 ns at ss, -40 C into nine registers and the CKP inverter
 xgate SLEEP CLK CLK_N CKN VDD VSS fendram_control_gate wn=3 wp=1.5
 * CKP: 1.5 um nfet and 3 um pfet into nine registers
 xckp CKN CKP VDD VSS fendram_inv wn=1.5 wp=3
@@ -135,7 +135,7 @@ xra2 A2 AQ2 AQ2_N CKN CKP VDD VSS fendram_control_register wn=1.3 wp=2 wc=1
 
 * half selects, one register each, so HT and HB switch together from their own slaves
 * HT and HB each carry the decoders, 32 bitline gates and the sense select, about 150 fF, which
-* 4 um nfets and 6 um pfets switch in 0.25 ns at ss.
+* 4 um nfets and 6 um pfets switch in 0.2 ns at ss, -40 C.
 xa3n A3 A3_N VDD VSS fendram_inv wn=0.42 wp=0.64
 xrht A3_N HT HT_N CKN CKP VDD VSS fendram_control_register wn=4 wp=6 wc=1.5
 xrhb A3 HB HB_N CKN CKP VDD VSS fendram_control_register wn=4 wp=6 wc=1.5
@@ -170,7 +170,7 @@ cenable_bottom_n ENABLE_BOTTOM_N VSS {0.5f * sky130_fd_pr__model__cap_vpp_finger
 cdone DONE VSS {2f * sky130_fd_pr__model__cap_vpp_finger__cor}
 
 * data-half pair switches open for the whole cycle
-* 8 um pfets open eight 4 um pair switches and 12 fF of wire in 0.15 ns at ss.
+* 8 um pfets open eight 4 um pair switches and 12 fF of wire in 0.21 ns at ss, -40 C.
 xpot ACTT_N POPENT VDD VSS fendram_inv wn=2 wp=8
 xpob ACTB_N POPENB VDD VSS fendram_inv wn=2 wp=8
 
@@ -189,24 +189,24 @@ cactd ACTD VSS {4f * sky130_fd_pr__model__cap_vpp_finger__cor}
 * The bitlines stay precharged through write cycles, where nothing reads them, so PRE_N and its
 * 170 fF move only in reads and refreshes.
 xpren OPEN RD PRE_GATE_N VDD VSS fendram_nand2 wn=2 wp=1
-* PRE_N: 10 um pfet ends the precharge in 0.2 ns at ss, 5 um nfet restarts it
+* PRE_N: 10 um pfet ends the precharge in 0.24 ns at ss, -40 C, 5 um nfet restarts it
 xpre PRE_GATE_N PRE_N VDD VSS fendram_inv wn=5 wp=10
 cpre_gate_n PRE_GATE_N VSS {1f * sky130_fd_pr__model__cap_vpp_finger__cor}
 
-* read windows, after the precharge has ended, and cleared with the cycle flag itself
+* read windows, with the precharge's end, and cleared with the cycle flags themselves
 * Clearing them with SAE alone let the late ACTD raise them again after SAE fell at the end of the cycle.
 xsaen SAE SAE_N VDD VSS fendram_inv wn=0.65 wp=1
 xgatet SAE_N ACTT RD READ_TOP_N VDD VSS fendram_nand3 wn=0.65 wp=0.65
 xgateb SAE_N ACTB RD READ_BOTTOM_N VDD VSS fendram_nand3 wn=0.65 wp=0.65
 * each drives 8 decode gates of its own half, the far half's dummy decode gate and 10 fF of wire
-* 6 um pfets in series raise it in 0.2 ns at ss.
+* 6 um pfets in series raise it in 0.27 ns at ss, -40 C.
 xrdent READ_TOP_N ACTD_N RDENT VDD VSS fendram_nor2 wn=1 wp=6
 xrdenb READ_BOTTOM_N ACTD_N RDENB VDD VSS fendram_nor2 wn=1 wp=6
 csae_n SAE_N VSS {2f * sky130_fd_pr__model__cap_vpp_finger__cor}
 cread_top_n READ_TOP_N VSS {1f * sky130_fd_pr__model__cap_vpp_finger__cor}
 cread_bottom_n READ_BOTTOM_N VSS {1f * sky130_fd_pr__model__cap_vpp_finger__cor}
 
-* the replica's read window, in every cycle, from the same gate as a half's
+* the replica's read window, in every cycle, through the same nor as a half's
 xgater ACTT ACTB SAE_N READ_REPLICA_N VDD VSS fendram_control_oai21 wn=0.65 wp=0.65
 xrrden READ_REPLICA_N ACTD_N RRDEN VDD VSS fendram_nor2 wn=1 wp=6
 cread_replica_n READ_REPLICA_N VSS {1f * sky130_fd_pr__model__cap_vpp_finger__cor}
