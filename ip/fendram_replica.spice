@@ -139,7 +139,7 @@ cwire_to8 TO8 VSS {2f * sky130_fd_pr__model__cap_vpp_finger__cor}
 
 * trim chain: seven steps after the trip, taps T0 (the trip) to T7
 * Each step passes only while the selected tap is at or beyond it, so the steps past the tap
-* stay still. Minimum nands, and outputs at twice that to drive the pass gates.
+* stay still. Minimum nands, and 0.65/1.3 um inverters to drive the pass gates.
 xt1 TRIP S0_N T1_N VDD VSS fendram_nand2 wn=0.42 wp=0.42
 xt1b T1_N T1 VDD VSS fendram_inv wn=0.65 wp=1.3
 xt2 T1 PASS2 T2_N VDD VSS fendram_nand2 wn=0.42 wp=0.42
@@ -231,11 +231,11 @@ cwire_sae_timing SAE_TIMING VSS {2f * sky130_fd_pr__model__cap_vpp_finger__cor}
 xactrdn ACT RD ACT_READ_N VDD VSS fendram_nand2 wn=0.42 wp=0.42
 xactrd ACT_READ_N ACT_READ VDD VSS fendram_inv wn=0.65 wp=0.65
 cwire_act_read ACT_READ VSS {1f * sky130_fd_pr__model__cap_vpp_finger__cor}
-* 3 um nfets in series drive the three drivers' 10 um of gate
+* 3 um nfets in series drive the three drivers' 22 um of gate
 xsa TSEL TO8 ACT_READ SAEI_N VDD VSS fendram_replica_o21ai wn=3 wp=1.5
 cwire_saei_n SAEI_N VSS {3f * sky130_fd_pr__model__cap_vpp_finger__cor}
 * Only the rising edges of SAE and ISO time the read, so their pfets take most of the width.
-* 8 um lifts SAE's 16 tails and 25 fF of wire within 0.15 ns at ss.
+* The o21ai and an 8 um pfet lift SAE's 16 tails and 25 fF of wire 0.32 ns after TSEL at ss, -40 C.
 xsae SAEI_N SAE VDD VSS fendram_inv wn=1.3 wp=8
 * ISO carries 32 isolation pfets of 2/0.35, three times SAE's gate load
 xiso SAEI_N ISO VDD VSS fendram_inv wn=1.3 wp=10
