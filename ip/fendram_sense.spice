@@ -52,9 +52,9 @@ xreset_bottom_select RESET_BOTTOM RDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 * cross-coupled pair
 * The pfets are ratioed against the stacks at sf, 1.62 V, -40 C, where both stacks still flip
-* the pair with the pfets 1.5 times as wide. The LATCH_N pfet is the wider one because it
-* raises the Q driver's gate in a reset.
-xlatch_p LATCH LATCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the pair with the pfets 1.5 times as wide and the set stacks fail at twice. The LATCH_N pfet
+* is the wider one because it raises the Q driver's gate in a reset.
+xlatch_p LATCH LATCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatch_n LATCH LATCH_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlatch_bar_p LATCH_N LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xlatch_bar_n LATCH_N LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -62,8 +62,8 @@ xlatch_bar_n LATCH_N LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * Q driver, for 10 fF of route, 15 fF at the host, its gate and the write-back select
 * The nfet is low-Vt because Q falls at the end of the longer path, after LATCH falls and
 * LATCH_N rises.
-xdrive_p Q LATCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdrive_n Q LATCH_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive_p Q LATCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrive_n Q LATCH_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * local wiring
 ctlow TLOW VSS {0.5f * sky130_fd_pr__model__cap_vpp_finger__cor}
