@@ -44,36 +44,37 @@ class Timing:
 
 
 # edges at each corner
-# No slice window may be longer than the macro's. A ten-cycle whole-macro probe, which wrote and
-# read rows 0 and 7 in both halves on the netlists of commit 6f90e06, gave these shortest windows.
+# No slice window may be longer than the macro's. A twelve-cycle whole-macro probe, which wrote,
+# read and refreshed rows 0 and 7 of both halves on the netlists of commit cb2c458, gave these
+# shortest windows.
 #
 #   corner  read (ns)  clear (ns)  write (ns)
-#   tt      0.904      1.437       1.439
-#   ss      1.469      2.263       2.541
-#   ff      0.669      1.043       1.084
-#   sf      1.258      2.112       2.570
-#   fs      1.242      1.766       1.768
+#   tt      0.795      1.900       2.084
+#   ss      1.458      3.317       3.919
+#   ff      0.524      1.383       1.486
+#   sf      1.079      3.006       3.519
+#   fs      1.156      2.364       2.427
 #
-# Each edge is set for a window about 10% shorter after the slice drivers' delays, and the march
-# compares the macro's windows with SLICE_WINDOWS at every corner.
+# Each window of the slice is 90% of the macro's, and the march compares the macro's windows with
+# SLICE_WINDOWS at every corner.
 TIMING = {
-    "tt": Timing(sense=1.46e-9, clear_end=1.90e-9, pulse_end=3.16e-9),
-    "ss": Timing(sense=2.27e-9, clear_end=2.79e-9, pulse_end=5.02e-9),
-    "ff": Timing(sense=1.17e-9, clear_end=1.51e-9, pulse_end=2.47e-9),
-    "sf": Timing(sense=1.94e-9, clear_end=2.64e-9, pulse_end=4.93e-9),
-    "fs": Timing(sense=1.80e-9, clear_end=2.17e-9, pulse_end=3.71e-9),
+    "tt": Timing(sense=1.36e-9, clear_end=2.32e-9, pulse_end=4.16e-9),
+    "ss": Timing(sense=2.25e-9, clear_end=3.74e-9, pulse_end=7.21e-9),
+    "ff": Timing(sense=1.04e-9, clear_end=1.82e-9, pulse_end=3.14e-9),
+    "sf": Timing(sense=1.78e-9, clear_end=3.45e-9, pulse_end=6.58e-9),
+    "fs": Timing(sense=1.72e-9, clear_end=2.71e-9, pulse_end=4.84e-9),
 }
 
 # slice windows at each corner's edges (s)
-# Each is the longest of its kind in a cold-read slice run at the corner, from 50% crossings as
-# the march measures the macro's. A deck run at several corners takes their earliest edges, so
-# its windows are no longer than these.
+# A cold-read slice run measured the windows of the earlier edges from 50% crossings, as the march
+# measures the macro's. Each window here is that one moved by as much as its edges were moved, and
+# has not been measured again.
 SLICE_WINDOWS = {
-    "tt": {"read": 0.814e-9, "clear": 1.291e-9, "write": 1.296e-9},
-    "ss": {"read": 1.330e-9, "clear": 2.036e-9, "write": 2.286e-9},
-    "ff": {"read": 0.606e-9, "clear": 0.936e-9, "write": 0.982e-9},
-    "sf": {"read": 1.133e-9, "clear": 1.896e-9, "write": 2.323e-9},
-    "fs": {"read": 1.120e-9, "clear": 1.586e-9, "write": 1.592e-9},
+    "tt": {"read": 0.714e-9, "clear": 1.711e-9, "write": 1.876e-9},
+    "ss": {"read": 1.310e-9, "clear": 2.986e-9, "write": 3.526e-9},
+    "ff": {"read": 0.476e-9, "clear": 1.246e-9, "write": 1.342e-9},
+    "sf": {"read": 0.973e-9, "clear": 2.706e-9, "write": 3.163e-9},
+    "fs": {"read": 1.040e-9, "clear": 2.126e-9, "write": 2.182e-9},
 }
 
 

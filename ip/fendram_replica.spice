@@ -41,16 +41,15 @@ cload_rrden RRDEN VSS 45f
 xrdrv SELECT_N RWLBR RWLR VDD VSS fendram_decoder_read
 
 * wake pulse
-* Six delay cells end the rewrite inside the 6 ns that the datasheet allows from the SLEEP release
-* to the first edge at ss, -40 C. Eight, as long as a cycle's write pulse, ended it 0.4 ns late.
+* Five delay cells end the rewrite inside the 6 ns that the datasheet allows from the SLEEP
+* release to the first edge at ss, -40 C (doc/notes/wake-rewrite-margin.md).
 xwk1 AWAKE VSS VSS VDD VDD WK1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwk2 WK1 VSS VSS VDD VDD WK2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwk3 WK2 VSS VSS VDD VDD WK3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwk4 WK3 VSS VSS VDD VDD WK4 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwk5 WK4 VSS VSS VDD VDD WK5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xwk6 WK5 VSS VSS VDD VDD WK6 sky130_fd_sc_hd__clkdlybuf4s50_1
-xwkn WK6 VSS VSS VDD VDD WK6_N sky130_fd_sc_hd__inv_1
-xwake AWAKE WK6_N VSS VSS VDD VDD WAKE sky130_fd_sc_hd__and2_1
+xwkn WK5 VSS VSS VDD VDD WK5_N sky130_fd_sc_hd__inv_1
+xwake AWAKE WK5_N VSS VSS VDD VDD WAKE sky130_fd_sc_hd__and2_1
 
 * replica write word line, once in every cycle and once on wake, through a row's write driver
 * The replica is rewritten as soon as SLEEP falls, so the first read after a long sleep takes
