@@ -23,6 +23,7 @@ UPPER_FILES = tuple(ROOT / "ip" / name for name in
 HARNESS = ROOT / "benches" / "harness.inc"
 KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 KIT_PREFIX = "sky130_fd_sc_hd__"
+DEVICE_PREFIX = "sky130_fd_pr__"  # the kit's devices, which the header's models define
 
 # sleep run: a write, then SLEEP with the clock running, then SLEEP with the clock held low
 SLEEP_WORD = (5, 0x5A3C)
@@ -89,7 +90,7 @@ def subcircuits(text, source="netlist"):
 
 
 def instantiated(text):
-    """Lower-case names of the subcircuits that the X lines of a SPICE text call."""
+    """Lower-case names of the subcircuits that the X lines of a SPICE text call, the kit's devices left out."""
     names = set()
     for _, statement in statements(text):
         if statement[0].lower() != "x":
@@ -97,7 +98,8 @@ def instantiated(text):
         words = [word for word in statement.split() if "=" not in word]
         if len(words) < 2:
             raise RunError(f"instance without a subcircuit: {statement}")
-        names.add(words[-1].lower())
+        if not words[-1].lower().startswith(DEVICE_PREFIX):
+            names.add(words[-1].lower())
     return names
 
 

@@ -49,6 +49,12 @@ def test_the_deck_takes_missing_harness_cells_from_the_kit():
     assert f".include {CASES / 'harness.inc'}" in text
 
 
+def test_a_device_of_the_kit_is_no_subcircuit_call():
+    text = ("xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+            "xinv a y vdd vss fendram_inv wn=0.65 wp=1\n")
+    assert macro_runs.instantiated(text) == {"fendram_inv"}
+
+
 def test_the_deck_keeps_continuation_lines_of_a_copied_block():
     text = deck()
     assert "+ RBL3 VDD VSS" in text
