@@ -245,3 +245,8 @@ The tree of commit 0a097af, on which every row was met, was reviewed by reading 
      - low
      - It runs without bypass.
      - Rows clear (every corner) and clear_ss: 7.67, 11.87, 29.11, 11.65 and 40.16 mV at tt, ss, ff, sf and fs in the .ci/run of commit e1848d1.
+   * - 38
+     - Kit cells simulated without their layout parasitics hid about 1 ns of access time and 0.12 mW.
+     - high
+     - Kit cells extracted from their layouts; custom control, replica and sense output (doc/notes/kit-cell-parasitics.md).
+     - Rows t_access, after_fallback, fallback_flag_free, fallback_chain_free; p_active stays open.
