@@ -13,9 +13,9 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 
 # what each bench simulates: the whole macro on the drawn array's extraction, or schematic slices
 NETLISTS = {
-    "march": "extracted array", "access": "extracted array", "split": "extracted array",
-    "wake": "extracted array", "power": "extracted array", "clear": "extracted array",
-    "rbl": "extracted array", "fallback": "extracted array", "retention": "schematic slice", "cold_read": "schematic slice",
+    "march": "extracted array and kit cells", "access": "extracted array and kit cells", "split": "extracted array and kit cells",
+    "wake": "extracted array and kit cells", "power": "extracted array and kit cells", "clear": "extracted array and kit cells",
+    "rbl": "extracted array and kit cells", "fallback": "extracted array and kit cells", "retention": "schematic slice", "cold_read": "schematic slice",
     "offset": "schematic sense pair", "model": "model, schematic cell and slice, extracted macro",
     "trim_bench": "Icarus, behavioural macro", "trim_flow": "OpenROAD flow",
 }

@@ -71,7 +71,7 @@ def test_rows_and_values_come_from_several_files(tmp_path):
 
 
 def test_each_row_names_the_netlist_of_its_bench():
-    assert results_table.netlist({"figure": "split.split_mv"}) == "extracted array"
+    assert results_table.netlist({"figure": "split.split_mv"}) == "extracted array and kit cells"
     assert results_table.netlist({"figure": "retention.errors"}) == "schematic slice"
     assert results_table.netlist({"figure": "model.p_standby_uw"}) == "model, schematic cell and slice, extracted macro"
     assert results_table.netlist({"figure": "nobench.figure"}) == "not built"

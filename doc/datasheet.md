@@ -4,7 +4,7 @@ fendram is a 256-bit embedded DRAM macro for SKY130, organised as 16 words of 16
 
 Each bit is a two-transistor gain cell with a storage capacitor. The charge leaks away over milliseconds, so your system must refresh every word within the interval that the trim stores. A refresh is one REF cycle per word.
 
-Every figure below names the run that made it and says whether it comes from the transistor-level schematic, the extracted layout of the array, or the retention model. The read and retention plots are drawn by doc/plots.py from that run's results, and the layout picture by layout/fendram_array.py.
+Every figure below names the run that made it and says whether it comes from the transistor-level schematic, the extracted layout of the array, or the retention model. The kit's standard cells that remain in the periphery (the delay cells of the write pulse, the clear and the wake rewrite, and the WEN, CLR and word-line pulse drivers) are simulated in every run from the kit's own layouts, extracted with their junction areas and wiring. The read and retention plots are drawn by doc/plots.py from that run's results, and the layout picture by layout/fendram_array.py.
 
 ## Ports
 
@@ -158,14 +158,14 @@ Sensing is differential against a reference from dummy cells. A read of one half
 |---|---|
 | fendram_array | fendram_cell, and 9 rows by 16 columns built from fendram_array_pair, drawn by layout/fendram_array.py (doc/array.md) |
 | fendram_bitline | RBL precharge, pair switches and WBL drivers, built from fendram_bitline_pair |
-| fendram_sense | 16 latch sense amplifiers with transmission-gate isolation and set-reset output latches, built from fendram_sense_pair |
-| fendram_replica | replica row, bitline and cells, trip inverter, trim chain, fallback delay, wake rewrite, and the SAE, ISO and ISO_N drivers |
+| fendram_sense | 16 latch sense amplifiers with transmission-gate isolation and ratioed cross-coupled output latches, built from fendram_sense_pair |
+| fendram_replica | replica row, bitline and cells, trip inverter, trim chain with a transmission gate for each tap, fallback delay that ACT resets, wake rewrite, and the SAE, ISO and ISO_N drivers |
 | fendram_decoder | 3-to-8 row decode with the read, boost and write word-line drivers of one half |
-| fendram_control | input registers, SLEEP clock gate, cycle flag, read enables, pulse chain, clear timing and write-data select |
+| fendram_control | static master-slave input registers on two clock phases, SLEEP clock gates, a cycle flag for each half, read enables, pulse chain, clear timing and transmission-gate write-data select |
 | fendram_gates | the inverter, nand, nor and delay stage that the periphery is built from |
 | fendram_wires | the floorplan's estimated wire loads outside the drawn array, as capacitors, until the other blocks are drawn |
 | fendram | the top level |
 
-A rising clock edge with EN high sets the cycle flag ACT. The data half's pair switches open, and the precharge ends one delay cell after they have opened, so it absorbs their gate charge. For a read or a refresh the read enable of the addressed half and that of the far half's dummy row then rise, the addressed row's RWL and the far dummy RWL fall, and the replica's RWL falls in every cycle. The replica bitline trips its inverter, and after the trim delay SAE and ISO rise and ISO_N falls, the RWLs return to VDD and the latches resolve. The output latch takes Q from the reference-side node as soon as its latch has resolved, and holds it until the next read. The sense amplifiers, their enables and the bitline precharge move only in reads and refreshes. In a write the same tap times only the write pulse.
+A rising clock edge with EN high sets the cycle flag of the addressed half, and ACT with it. That half's pair switches open, and the precharge ends four gate stages after they have opened, so it absorbs their gate charge. For a read or a refresh the read enable of the addressed half and that of the far half's dummy row then rise, the addressed row's RWL and the far dummy RWL fall, and the replica's RWL falls in every cycle. The replica bitline trips its inverter, and after the trim delay SAE and ISO rise and ISO_N falls, the RWLs return to VDD and the latches resolve. The output latch, a cross-coupled pair pulled down through stacked select devices, takes Q from the reference-side node as soon as the sense latch has resolved, and holds it until the next read. The sense amplifiers, their enables and the bitline precharge move only in reads and refreshes. In a write the same tap times only the write pulse.
 
-A chain of delay cells from SAE then times the write pulse, which is the same for a write and a refresh. At its start every WBL of both halves is driven low, and the clear ends three delay cells after the far dummy WWL has risen, so that every 1 is written from 0 V for the same time. The WBLs then carry the data (D, or Q for a refresh) in the addressed half and the dummy pattern in the far half, while the addressed row's WWL and the far dummy row's WWL are high. The replica cells are rewritten by the same pulse. When the pulse ends, a short pulse clears the cycle flag, and the bitline and sense-node precharge return. The WBLs park at VDD only after the last word line of both halves has fallen, which each decoder signals on a line that is high while any of its word lines is up. A replica that holds no charge at power-up ends the cycle through a fallback delay from ACT instead, and the same short pulse then clears the flag, so the next edge can start an operation.
+A chain of delay cells from SAE then times the write pulse, which is the same for a write and a refresh. At its start every WBL of both halves is driven low, and the clear ends three delay cells after the far dummy WWL has risen, so that every 1 is written from 0 V for the same time. The WBLs then carry the data (D, or Q for a refresh) in the addressed half and the dummy pattern in the far half, while the addressed row's WWL and the far dummy row's WWL are high. The replica cells are rewritten by the same pulse. When the pulse ends, a short pulse clears the cycle flag, and the bitline and sense-node precharge return. The WBLs park at VDD only after the last word line of both halves has fallen, which each decoder signals on a line that is high while any of its word lines is up. A replica that holds no charge at power-up ends the cycle through a fallback delay from ACT instead, and the same short pulse then clears the flag, so the next edge can start an operation. The fallback delay returns within two gates of ACT falling, so it is low again well before the next cycle.
