@@ -250,3 +250,8 @@ The tree of commit 0a097af, on which every row was met, was reviewed by reading 
      - high
      - Kit cells extracted from their layouts; custom control, replica and sense output (doc/notes/kit-cell-parasitics.md).
      - Rows t_access, after_fallback, fallback_flag_free, fallback_chain_free; p_active stays open.
+   * - 39
+     - A word written at 1.62 V can read wrong at ss, -40 C once VDD has risen to 1.98 V and both reference rows were rewritten there.
+     - medium
+     - The datasheet and the README ask for a steady VDD from a write to its read or refresh.
+     - Reading; no bench moves VDD.

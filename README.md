@@ -1,6 +1,6 @@
 # fendram
 
-fendram is a 256-bit gain-cell eDRAM hard macro for SKY130, organised as 16 words of 16 bits. It is the scratchpad of a duty-cycled microcontroller. It sleeps with its clock gated, is refreshed only as often as its trimmed retention needs, and reads in one 50 MHz cycle from a single 1.62 V to 1.98 V supply over -40 C to 85 C. Every block is a hand-written ngspice subcircuit on the kit's sky130_fd_pr devices, with a few sky130_fd_sc_hd delay cells and drivers that are simulated from the kit's extracted layouts, and the only synthesised logic is the production trim controller.
+fendram is a 256-bit gain-cell eDRAM hard macro for SKY130, organised as 16 words of 16 bits. It is the scratchpad of a duty-cycled microcontroller. It sleeps with its clock gated, is refreshed only as often as its trimmed retention needs, and reads in one 50 MHz cycle from a single 1.62 V to 1.98 V supply over -40 C to 85 C. The supply must hold steady between the write of a word and its read or refresh. Every block is a hand-written ngspice subcircuit on the kit's sky130_fd_pr devices, with a few sky130_fd_sc_hd delay cells and drivers that are simulated from the kit's extracted layouts, and the only synthesised logic is the production trim controller.
 
 Each bit is a 2T gain cell with a MIM storage capacitor and a read-boost capacitor. The array is open-bitline, with two halves of 8 data rows and a dummy row on either side of a row of 16 latch sense amplifiers. A read of one half is sensed against the far half's dummy row, whose bitlines are shorted in pairs to give a reference midway between a 1 and a 0. A replica bitline, discharged by ordinary cells, fires sense enable through a delay chain that the TRIM pins tap.
 

@@ -19,7 +19,7 @@ Every figure below names the run that made it and says whether it comes from the
 | Q[15:0] | output | Read data. Q changes only in a read or a refresh and holds until the next one. |
 | SLEEP | input | 1 stops the internal clock at the next low phase and ignores every other input but CLK. |
 | TRIM[2:0] | input | Static tap of the sense-enable delay. Tie it to 011. |
-| VDD, VSS | supply | 1.62 V to 1.98 V. |
+| VDD, VSS | supply | 1.62 V to 1.98 V. Keep VDD steady from the write of a word until it is read or refreshed. |
 
 ## Operation
 
@@ -34,6 +34,8 @@ Each operation takes one clock cycle. You set EN, WE, REF, A and D before the ri
 | x | x | x | 1 | Sleep. The clock is gated and Q holds. |
 
 A refresh with WE high is a refresh, because REF overrides WE. D is ignored in a refresh.
+
+Keep VDD steady from the write of a word until that word is read or refreshed. A stored level depends on the supply at which it was written, and the reference rows are rewritten at the supply of the next write or refresh, so a move of VDD within its range between a write and a read can make the word read wrong. For example, a word written at 1.62 V and read after VDD has risen to 1.98 V can read wrong at the slow corner and -40 C. After VDD moves, write every word again before you read it.
 
 SLEEP is taken at a low phase of CLK. If you raise SLEEP during the low phase before an edge with EN high, that operation does not start. If you raise it during the high phase of a cycle that has started, the operation finishes and the clock stops at the next low phase. Release SLEEP at least 6 ns before the rising edge of the first operation, because the release rewrites the replica cells that time every read. The benches release SLEEP only while the macro is idle, so SLEEP during an operation has not been simulated.
 
