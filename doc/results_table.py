@@ -15,7 +15,7 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 NETLISTS = {
     "march": "extracted array and kit cells", "access": "extracted array and kit cells", "split": "extracted array and kit cells",
     "wake": "extracted array and kit cells", "power": "extracted array and kit cells", "clear": "extracted array and kit cells",
-    "rbl": "extracted array and kit cells", "fallback": "extracted array and kit cells", "retention": "schematic slice", "cold_read": "schematic slice",
+    "rbl": "extracted array", "fallback": "extracted array and kit cells", "retention": "schematic slice", "cold_read": "schematic slice",
     "offset": "schematic sense pair", "model": "model, schematic cell and slice, extracted macro",
     "trim_bench": "Icarus, behavioural macro", "trim_flow": "OpenROAD flow",
 }

@@ -32,62 +32,65 @@ The table holds every row of the locked limits, the project's own rows and the a
 
 | Row | Limit | Netlist | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| march_tt | exactly 512 | extracted array | 512 |  |  |  |  |
-| march | exactly 512 | extracted array | 512 | 512 | 512 | 512 | 512 |
-| t_access | at most 6 ns | extracted array |  | 5.502 |  |  |  |
+| march_tt | exactly 512 | extracted array and kit cells | 512 |  |  |  |  |
+| march | exactly 512 | extracted array and kit cells | 512 | 512 | 512 | 512 | 512 |
+| t_access | at most 6 ns | extracted array and kit cells |  | 3.391 |  |  |  |
 | retention_10us | at most 0 | schematic slice |  |  | 0 |  |  |
 | retention_bits | at least 32 | schematic slice |  |  | 32 |  |  |
-| bl_split | at least 20 mV | extracted array | 417.8 | 306.9 | 457.6 | 560 | 147.3 |
-| sa_offset_sigma | at most 10 mV (stretch) | schematic sense pair | 6.936 | 6.842 | 6.851 | 6.704 | 6.774 |
-| t_wake | at most 40 ns | extracted array | 29.12 | 31.4 | 28.34 | 30.14 | 30.47 |
-| p_active | at most 0.6 mW | extracted array | 0.5999 |  |  |  |  |
-| p_standby | at most 10 uW | model, schematic cell and slice, extracted macro | 1.668 |  |  |  |  |
-| model_retention | at most 20 % | model, schematic cell and slice, extracted macro | 3.319 |  | 4.123 |  |  |
+| bl_split | at least 20 mV | extracted array and kit cells | 428.6 | 368 | 457.6 | 546.8 | 193.8 |
+| sa_offset_sigma | at most 10 mV (stretch) | schematic sense pair | 7.035 | 6.927 | 6.851 | 6.704 | 6.688 |
+| t_wake | at most 40 ns | extracted array and kit cells | 27.84 | 29.02 | 27.37 | 28.39 | 28.68 |
+| p_active | at most 0.6 mW | extracted array and kit cells | 0.6545 |  |  |  |  |
+| p_standby | at most 10 uW | model, schematic cell and slice, extracted macro | 1.371 |  |  |  |  |
+| model_retention | at most 20 % | model, schematic cell and slice, extracted macro | 3.571 |  | 2.905 |  |  |
 | trim_bench | at most 0 | Icarus, behavioural macro | 0 |  |  |  |  |
 | trim_period | at most 20 ns | OpenROAD flow | 20 |  |  |  |  |
 | trim_derate | at least 5 % | OpenROAD flow | 5 |  |  |  |  |
 | trim_setup_slack | at least 0 ns | OpenROAD flow | 6.636 |  |  |  |  |
 | trim_hold_slack | at least 0 ns | OpenROAD flow | 0.2247 |  |  |  |  |
 | trim_route | at most 0 | OpenROAD flow | 0 |  |  |  |  |
-| t_access_4ns | at most 4 ns (stretch) | extracted array |  | 5.502 |  |  |  |
+| t_access_4ns | at most 4 ns (stretch) | extracted array and kit cells |  | 3.391 |  |  |  |
 | retention_40us | at most 0 (stretch) | schematic slice |  |  | 0 |  |  |
-| clear | at most 100 mV | extracted array | 7.67 | 11.87 | 29.11 | 11.65 | 40.16 |
+| clear | at most 100 mV | extracted array and kit cells | 35.33 | 31.28 | 12.44 | 28.74 | 37.59 |
 | cold_mismatch_read | at most 0 | schematic slice |  | 0 |  | 0 |  |
 | aged_reference | at most 0 | schematic slice |  |  | 0 |  |  |
-| wbl_release | at least 0.5 ns | extracted array | 0.9681 | 1.736 | 0.6399 | 1.516 | 1.202 |
-| slice_read_window | at least 0 ns | extracted array | 0.0378 | 0.1094 | 0.0355 | 0.0278 | 0.0743 |
-| slice_clear_window | at least 0 ns | extracted array | 0.1181 | 0.2392 | 0.1025 | 0.2363 | 0.1579 |
-| slice_write_window | at least 0 ns | extracted array | 0.1793 | 0.2129 | 0.0907 | 0.2315 | 0.13 |
-| wake_rewrite | at least 0 ns | extracted array | 2.905 | 0.6737 | 3.619 | 1.135 | 2.487 |
-| clear_ss | at most 100 mV | extracted array |  | 11.87 |  |  |  |
-| after_fallback | at most 0 | extracted array |  | 0 |  |  |  |
-| model_traffic_retention | at most 20 % | model, schematic cell and slice, extracted macro | 0.8621 |  | 0.5804 |  | 4.189 |
-| model_traffic_retention_low_supply | at most 20 % | model, schematic cell and slice, extracted macro |  |  | 3.968 |  |  |
-| trim_range | at least 8 and at most 127 | model, schematic cell and slice, extracted macro | 62.79 |  | 65.81 |  | 49.04 |
-| trim_range_low_supply | at least 8 and at most 127 | model, schematic cell and slice, extracted macro |  |  | 21.95 |  |  |
+| wbl_release | at least 0.5 ns | extracted array and kit cells | 1.026 | 1.877 | 0.7045 | 1.712 | 1.275 |
+| slice_read_window | at least 0 ns | extracted array and kit cells | 0.0867 | 0.112 | 0.056 | 0.0936 | 0.1072 |
+| slice_clear_window | at least 0 ns | extracted array and kit cells | 0.1552 | 0.1806 | 0.1377 | 0.1853 | 0.1788 |
+| slice_write_window | at least 0 ns | extracted array and kit cells | 0.1183 | 0.1905 | 0.1197 | 0.3121 | 0.2583 |
+| wake_rewrite | at least 0 ns | extracted array and kit cells | 2.434 | 0.1523 | 3.287 | 0.4694 | 1.635 |
+| clear_ss | at most 100 mV | extracted array and kit cells |  | 31.28 |  |  |  |
+| after_fallback | at most 0 | extracted array and kit cells |  | 0 |  |  |  |
+| fallback_flag_free | at least 1.5 ns | extracted array and kit cells | 10.2 | 4.614 | 12.69 |  | 8.282 |
+| fallback_chain_free | at least 1.5 ns | extracted array and kit cells | 10.34 | 4.905 | 12.84 |  | 8.499 |
+| model_retention_fs | at most 20 % | model, schematic cell and slice, extracted macro |  |  |  |  | 3.365 |
+| model_traffic_retention | at most 20 % | model, schematic cell and slice, extracted macro | 0.527 |  | 1.58 |  | 0.6235 |
+| model_traffic_retention_low_supply | at most 20 % | model, schematic cell and slice, extracted macro |  |  | 0.307 |  |  |
+| trim_range | at least 8 and at most 127 | model, schematic cell and slice, extracted macro | 63.95 |  | 63.12 |  | 52.64 |
+| trim_range_low_supply | at least 8 and at most 127 | model, schematic cell and slice, extracted macro |  |  | 21.21 |  |  |
 | rbl_cap | at most 30 fF | extracted array | 22.82 | 23.16 | 24.22 |  |  |
 
-Figures from the .ci/run of commit e1848d1 on a clean clone (signoff 1.6c). An empty cell is a corner where the row was not run or gave no value. model_retention, model_traffic_retention and trim_range are judged at 85 C, the rows ending in low_supply at 85 C and 1.62 V, and p_standby at 27 C.
+Figures from the .ci/run of commit 0e4130a on a clean clone (signoff 1.6c). An empty cell is a corner where the row was not run or gave no value. model_retention, model_traffic_retention and trim_range are judged at 85 C, the rows ending in low_supply at 85 C and 1.62 V, and p_standby at 27 C. The fallback rows leave out sf, where the first cycle after power-up ends through the replica.
 
 doc/results_table.py generates the table from the values.csv files that the run leaves under build/signoff/. The same run printed the following figures beside the rows.
 
 | Figure | Bench | Value |
 |---|---|---|
 | Bits read correctly at ss, -40 C and 85 C | access | all 112 at each temperature |
-| Clock to Q at ss, -40 C and 85 C | access | 5.50 ns and 5.20 ns |
-| Smallest latch input (node_split_mv) | split | 136.1 mV at fs, 326.0 mV at ss |
-| Goal sense_margin_mv (bl_split less four offset sigmas) | split, offset | 119.6 mV |
-| Smallest latch input of the cold-mismatch reads | cold_read | 123.0 mV at ss, 400.9 mV at sf |
-| Smallest split of the quiet and aged-reference reads | retention | 447.5 mV and 414.2 mV at ff |
-| Shortest windows of the macro and of the slice, RWL to SAE | march | 0.642 and 0.606 ns at ff, 1.439 and 1.330 ns at ss |
-| Shortest writing time after the clear, macro and slice | march | 1.073 and 0.982 ns at ff, 2.499 and 2.286 ns at ss |
-| Time left by the cycle flag's clear before the next edge after a fallback cycle | fallback | 6.22 ns at ss |
-| Quiet retention at 85 C, transistors and model | model | 10.16 and 9.83 ms at tt, 11.61 and 11.13 ms at ff |
-| Retention at 85 C under back-to-back writes | model | 4.02 ms at tt, 4.21 ms at ff, 1.41 ms at ff and 1.62 V, 3.14 ms at fs |
+| Clock to Q at ss, -40 C and 85 C | access | 3.39 ns and 3.19 ns |
+| Smallest latch input (node_split_mv) | split | 199.5 mV at fs, 377.6 mV at ss |
+| Goal sense_margin_mv (bl_split less four offset sigmas) | split, offset | 165.6 mV |
+| Smallest split of the cold-mismatch reads | cold_read | 85.0 mV at ss, 377.5 mV at sf |
+| Smallest split of the quiet and aged-reference reads | retention | 405.4 mV and 366.2 mV at ff |
+| Shortest windows of the macro and of the slice, RWL to SAE | march | 0.532 and 0.476 ns at ff, 1.422 and 1.310 ns at ss |
+| Shortest writing time after the clear, macro and slice | march | 1.462 and 1.342 ns at ff, 3.717 and 3.526 ns at ss |
+| Time left by the cycle flag's clear and by the fallback delay before the next edge after a fallback cycle | fallback | 4.61 ns and 4.90 ns at ss |
+| Quiet retention at 85 C, transistors and model | model | 11.95 and 11.53 ms at tt, 12.83 and 12.46 ms at ff, 6.17 and 5.96 ms at fs |
+| Retention at 85 C under back-to-back writes | model | 4.09 ms at tt, 4.04 ms at ff, 1.36 ms at ff and 1.62 V, 3.37 ms at fs |
 | Trimmed refresh interval of a typical part | model | 1,088 us |
-| Standby power at tt, 27 C | model | 1.67 uW |
+| Standby power at tt, 27 C | model | 1.37 uW |
 
-The planted faults clear_from_pulse_start (the row clear_ss), sleep_clock_gate_enabled (p_standby), trim_halving_off_by_one (trim_bench) and missing_rbl_via (the array's LVS) were all caught. Both signoff/fendram.toml and signoff/fendram_array.toml ended SIGNOFF PASS, because every open item in signoff/pending is the project's own and no row of the locked limits fails. The run took 39 minutes with 7 runs at once and 234 CPU-minutes, against the 200 that CI may take. p_active is met by 0.1 uW, and t_access_4ns, a stretch row, is missed. The .ci/run of commit 08b609c, which changed only the trim testbench's retention table and documents, gave the same figures in every cell of the table and took 38 minutes and 224 CPU-minutes.
+The planted faults clear_from_pulse_start (the row clear_ss), sleep_clock_gate_enabled (p_standby), trim_halving_off_by_one (trim_bench) and missing_rbl_via (the array's LVS) were all caught. signoff/fendram.toml ended SIGNOFF OPEN, because p_active, a row of the locked limits, misses 0.6 mW by 54 uW and stands in signoff/pending, and signoff/fendram_array.toml ended SIGNOFF PASS. The run took 63 minutes with 5 runs at once and 270 CPU-minutes, against the 200 that CI may take, of which the march at five corners took 118.
 
 ## Running it
 
@@ -125,7 +128,7 @@ These commands run the parts that the tests leave out or that you may want alone
 | Command | Runs | CPU time |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and capacitance ranges, which CI leaves out (doc/crossings.md) | about 31 CPU-minutes, 25 minutes with two simulations at a time |
-| `signoff sim signoff/fendram.toml model --corner tt,ff,fs` | the retention model's bench at the corners of its rows, at 85 C and at 1.62 V | about 14 CPU-minutes |
+| `signoff sim signoff/fendram.toml model --corner tt,ff,fs` | the retention model's bench at the corners of its rows, at 85 C and at 1.62 V | about 18 CPU-minutes |
 | `make trim` | the trim controller's Icarus testbench | about 2 CPU-minutes |
 | `make flow` | the trim controller through the OpenROAD flow, timed at the slow and fast corners | about 6 CPU-minutes |
 | `make layout` | the array's GDS under build/gds/ and its picture doc/fendram_array.png, which `make march` and `make test` draw first | |
@@ -141,7 +144,7 @@ The production trim (rtl/fendram_trim.sv, with its host mux rtl/fendram_host_mux
 | CODE_BITS | 7 | width of the code (0 to 127) |
 | STEP_CYCLES | 3200 | cycles in one step of the wait, 64 us at 50 MHz, so the top code waits 8.13 ms |
 
-The reset rst_n takes effect at once and must be released in step with clk, and a start pulse is ignored while busy is high. The controller stores half the longest passing code with valid set. A part that passes the top code stores 63 with saturated set, because it may hold only just over 8.13 ms. The trim runs at 1.62 V and 85 C, where retention under traffic is shortest. The step comes from the model's retention under back-to-back writes there, 1.41 ms for an ff part and 3.14 ms for an fs part, and 4.21 ms for an ff part at 1.98 V, the longest (the model bench in the CI run of commit e1848d1), which fall 22, 49 and 66 steps up the range.
+The reset rst_n takes effect at once and must be released in step with clk, and a start pulse is ignored while busy is high. The controller stores half the longest passing code with valid set. A part that passes the top code stores 63 with saturated set, because it may hold only just over 8.13 ms. The trim runs at 1.62 V and 85 C, where retention under traffic is shortest. The step comes from the model's retention under back-to-back writes there, 1.36 ms for an ff part and 3.37 ms for an fs part, and 4.09 ms for a tt part at 1.8 V, the longest (the model bench in the CI run of commit 0e4130a), which fall 21, 53 and 64 steps up the range.
 
 tb/fendram_trim_tb.sv runs the controller in Icarus against tb/fendram_macro_model.sv, a behavioural macro whose cells take the model's quiet retention and its retention under traffic, which apply while writes hold the cell's write bitline low. The cases whose codes fall where the model's figures put them run at the production step, and the searches that reach the top code, restart after a reset, carry host writes or hold one weak cell run at a step of 100 cycles. tb/run_trim_bench.py compiles and runs the testbench in the folder that signoff gives it, prints each case as it ends, and then prints the failures, cases and cycles.
 

@@ -47,7 +47,7 @@ SLEEP is taken at a low phase of CLK. If you raise SLEEP during the low phase be
 
 Releasing SLEEP rewrites the replica cells that time every read. If you skip step 2, the first cycle after power-up ends through a fallback delay, because the replica cells hold no charge, and a read in that cycle returns no defined data. Make it a write, or release SLEEP first.
 
-The fallback bench powers up with SLEEP low and the replica cells at 0 V, so its first operation ends through the fallback delay. At ss, 1.62 V and -40 C the cycle flag is then clear 6.2 ns before the next edge, and a write in that cycle and a read of it in the next are correct (the CI run of commit e1848d1). Every whole-macro bench starts with this sequence: VDD ramps from 0 V to its corner's value in 4 ns with SLEEP high, EN low and CLK low, and SLEEP falls 10 ns before the first edge. The wake bench starts with the replica cells at 0 V, as after a long sleep.
+The fallback bench powers up with SLEEP low and the replica cells at 0 V, so its first operation, a write, ends through the fallback delay. The cycles after it write the other half, read both words, and rewrite and reread the first, and every bit is correct. At ss, 1.62 V and -40 C the cycle flag is clear 4.61 ns before the next edge and the fallback delay is low 4.90 ns before it, the least at any corner (tt, ss, ff and fs, the CI run of commit 0e4130a). At sf, 1.62 V and -40 C the replica already trips in the first cycle after the ramp, so that cycle does not fall back. Every whole-macro bench starts with this sequence: VDD ramps from 0 V to its corner's value in 4 ns with SLEEP high, EN low and CLK low, and SLEEP falls 10 ns before the first edge. The wake bench starts with the replica cells at 0 V, as after a long sleep.
 
 ### Wake
 
@@ -55,41 +55,41 @@ Release SLEEP at a low phase of CLK. The first correct Q comes at most 40 ns aft
 
 | Corner | t_wake (ns) |
 |---|---|
-| tt, 1.8 V, 27 C | 29.12 |
-| ss, 1.62 V, -40 C | 31.40 |
-| ff, 1.98 V, 85 C | 28.34 |
-| sf, 1.62 V, -40 C | 30.14 |
-| fs, 1.62 V, 85 C | 30.47 |
+| tt, 1.8 V, 27 C | 27.84 |
+| ss, 1.62 V, -40 C | 29.02 |
+| ff, 1.98 V, 85 C | 27.37 |
+| sf, 1.62 V, -40 C | 28.39 |
+| fs, 1.62 V, 85 C | 28.68 |
 
-Source: wake bench, extracted array, the CI run of commit e1848d1. The bench starts with the replica cells at 0 V and releases SLEEP at both ends of the rule above. A release just inside 6 ns of an edge makes the first read wait for the following edge, which gives the figures in the table. A release 6.0 ns before the first operation leaves the replica rewrite the least time, and the rewrite then ends 0.67 ns before that edge at ss, -40 C, the least at any corner.
+Source: wake bench, extracted array and kit cells, the CI run of commit 0e4130a. The bench starts with the replica cells at 0 V and releases SLEEP at both ends of the rule above. A release just inside 6 ns of an edge makes the first read wait for the following edge, which gives the figures in the table. A release 6.0 ns before the first operation leaves the replica rewrite the least time, and the rewrite then ends 0.15 ns before that edge at ss, -40 C, the least at any corner.
 
 ## Timing
 
 | Parameter | Condition | Value | Source |
 |---|---|---|---|
 | Clock period | every corner | 20 ns | specification |
-| Clock to Q | ss, 1.62 V, -40 C | 5.50 ns | access bench, extracted array |
-| Clock to Q | ss, 1.62 V, 85 C | 5.20 ns | access bench, extracted array |
-| Bitline split at sense enable, worst pattern | tt, ss, ff, sf, fs | 418, 307, 458, 560, 147 mV | split bench, extracted array |
+| Clock to Q | ss, 1.62 V, -40 C | 3.39 ns | access bench, extracted array and kit cells |
+| Clock to Q | ss, 1.62 V, 85 C | 3.19 ns | access bench, extracted array and kit cells |
+| Bitline split at sense enable, worst pattern | tt, ss, ff, sf, fs | 429, 368, 458, 547, 194 mV | split bench, extracted array and kit cells |
 | Latch offset, one sigma | worst corner | 6.94 mV | offset bench, schematic sense pair |
 
-Source: the CI run of commit e1848d1. The clock-to-Q figure is the largest delay from the 50% point of CLK to the last 50% crossing of any toggling Q bit, with each Q loaded by an inverter and 15 fF of route. Input setup and hold times have not been characterised.
+Source: the CI run of commit 0e4130a. The clock-to-Q figure is the largest delay from the 50% point of CLK to the last 50% crossing of any toggling Q bit, with each Q loaded by an inverter and 15 fF of route. Input setup and hold times have not been characterised.
 
 ![A read at ss, 1.62 V, -40 C](read_ss_cold.png)
 
-The plot shows a read of a word that holds a 1 in column 0. The read word line of the addressed row falls, the top bitline T_RBL0 is discharged by the cell, the bottom bitline B_RBL0 carries the reference, and Q0 rises as soon as the latch resolves after SAE. It comes from the access bench at ss, 1.62 V and -40 C on the extracted array, the CI run of commit e1848d1.
+The plot shows a read of a word that holds a 1 in column 0. The read word line of the addressed row falls, the top bitline T_RBL0 is discharged by the cell, the bottom bitline B_RBL0 carries the reference, and Q0 rises as soon as the latch resolves after SAE. It comes from the access bench at ss, 1.62 V and -40 C on the extracted array and kit cells, the CI run of commit 0e4130a.
 
 ## Power
 
 | Parameter | Condition | Value | Source |
 |---|---|---|---|
-| Active power | tt, 1.8 V, 27 C, alternating read and write at 50 MHz | 0.600 mW | power bench, extracted array |
-| Sleep power, clock running | tt, 1.8 V, 27 C | 1.34 uW | model bench, extracted array |
-| Leakage, clock held | tt, 1.8 V, 27 C | 0.123 uW | model bench, extracted array |
-| Energy of one refresh cycle | tt, 1.8 V, 27 C | 22.5 pJ | model bench, extracted array |
-| Standby power with refresh at the trimmed interval | tt, 1.8 V, 27 C | 1.67 uW | model |
+| Active power | tt, 1.8 V, 27 C, alternating write and read at 50 MHz, D and every Q bit changing in every operation | 0.654 mW | power bench, extracted array and kit cells |
+| Sleep power, clock running | tt, 1.8 V, 27 C | 1.01 uW | model bench, extracted array and kit cells |
+| Leakage, clock held | tt, 1.8 V, 27 C | 0.195 uW | model bench, extracted array and kit cells |
+| Energy of one refresh cycle | tt, 1.8 V, 27 C | 24.8 pJ | model bench, extracted array and kit cells |
+| Standby power with refresh at the trimmed interval | tt, 1.8 V, 27 C | 1.37 uW | model |
 
-Source: the CI run of commit e1848d1. Active power is 0.59989 mW against the limit of 0.6 mW, a margin of 0.1 uW. Standby power is the sleep power plus 16 refresh cycles in every trimmed interval. The interval is the one that the trim stores for a typical part from its retention under traffic at 1.62 V and 85 C, where the trim runs (2,194 us, so code 17 and 1,088 us), and you keep it at every temperature. The energy of releasing and raising SLEEP around each burst of refreshes is not included. Standby power at other temperatures has not been computed.
+Source: the CI run of commit 0e4130a. Active power misses the specification's 0.6 mW by 54 uW, and stays an open item. The power bench starts with the checkerboard in every word, and each write stores the inverse in the top half while each read takes the bottom half. Standby power is the sleep power plus 16 refresh cycles in every trimmed interval. The interval is the one that the trim stores for a typical part from its retention under traffic at 1.62 V and 85 C, where the trim runs (2,261 us, so code 17 and 1,088 us), and you keep it at every temperature. The energy of releasing and raising SLEEP around each burst of refreshes is not included. Standby power at other temperatures has not been computed.
 
 ## Retention
 
@@ -97,23 +97,23 @@ A stored 1 loses charge through the junction of its write device, and faster thr
 
 | Corner | Supply | Quiet, model | Quiet, transistors | WBLs at 0 V, model | WBLs at 0 V, transistors | WBL duty of traffic | Under traffic, model |
 |---|---|---|---|---|---|---|---|
-| tt | 1.8 V | 9.83 ms | 10.16 ms | 1.274 ms | 1.263 ms | 0.215 | 4.02 ms |
-| ff | 1.98 V | 11.13 ms | 11.61 ms | 0.954 ms | 0.948 ms | 0.154 | 4.21 ms |
-| ff | 1.62 V | 4.77 ms | 4.80 ms | 0.425 ms | 0.409 ms | 0.234 | 1.41 ms |
-| fs | 1.62 V | 5.02 ms | 5.07 ms | 1.534 ms | 1.472 ms | 0.263 | 3.14 ms |
-| tt | 1.62 V | 6.12 ms | 6.18 ms | 0.810 ms | 0.791 ms | 0.273 | 2.19 ms |
+| tt | 1.8 V | 11.53 ms | 11.95 ms | 1.476 ms | 1.469 ms | 0.267 | 4.09 ms |
+| ff | 1.98 V | 12.46 ms | 12.83 ms | 1.057 ms | 1.041 ms | 0.193 | 4.04 ms |
+| ff | 1.62 V | 5.53 ms | 5.78 ms | 0.488 ms | 0.487 ms | 0.298 | 1.36 ms |
+| fs | 1.62 V | 5.96 ms | 6.17 ms | 1.811 ms | 1.800 ms | 0.336 | 3.37 ms |
+| tt | 1.62 V | not run | not run | not run | not run | 0.341 | 2.26 ms |
 
 Every figure is at 85 C. Quiet means that every write bitline is parked at VDD. The traffic is back-to-back writes of 0x0000 to one row, and its duty is the share of each cycle for which such writes hold a write bitline of that half low, measured on the whole macro at the corner.
 
-Two figures are checked on transistors. The quiet retention and the retention with every write bitline held at 0 V for the whole wait are each compared with a transient of a two-column slice of the array with its bitline and sense pairs, in which one row is read at each of 14 waits from 0.4 to 1.6 times the model's prediction. The model agrees within 4.2% quiet and within 4.2% with the bitlines at 0 V, against a limit of 20%. The slice's read and write windows at each corner are no longer than the whole macro's, which the march checks at every corner, and the slice at 1.62 V takes the shortest windows of every corner at that supply. The retention under traffic, on which the trim step, the stored interval and the standby power rest, comes from the model alone. It weights the two leakages that those transients check by the measured duty, but no transient holds write traffic at that duty for milliseconds. The production trim measures every part under that traffic, so the stored interval does not rely on the model.
+Two figures are checked on transistors. The quiet retention and the retention with every write bitline held at 0 V for the whole wait are each compared with a transient of a two-column slice of the array with its bitline and sense pairs, in which one row is read at each of 14 waits from 0.4 to 1.6 times the model's prediction. The model agrees within 4.3% quiet and within 1.6% with the bitlines at 0 V, against a limit of 20%. The slice's read and write windows at each corner are no longer than the whole macro's, which the march checks at every corner, and the slice at 1.62 V takes the shortest windows of every corner at that supply. The retention under traffic, on which the trim step, the stored interval and the standby power rest, comes from the model alone. It weights the two leakages that those transients check by the measured duty, but no transient holds write traffic at that duty for milliseconds. The production trim measures every part under that traffic, so the stored interval does not rely on the model.
 
 ![Retention against temperature](retention_temperature.png)
 
-The curves come from the model, which takes every parameter from block runs of the cell and of the two-column slice at the corner (schematic), and the stars are the transistor-level quiet retention of that slice at 85 C. The dotted curves give the interval at which the model puts the probability that one bit reads wrong at one in a million under write traffic, with the mismatch of the write device, the read device and the sense latch. These curves and the intervals come from the model alone. Source of the plot and the table: model bench, the CI run of commit e1848d1, and for tt at 1.62 V `signoff sim signoff/fendram.toml model --corner tt,ff,fs` on commit e1848d1.
+The curves come from the model, which takes every parameter from block runs of the cell and of the two-column slice at the corner (schematic), and the stars are the transistor-level quiet retention of that slice at 85 C. The dotted curves give the interval at which the model puts the probability that one bit reads wrong at one in a million under write traffic, with the mismatch of the write device, the read device and the sense latch. These curves and the intervals come from the model alone. Source of the plot and the table: model bench, the CI run of commit 0e4130a. The row for tt at 1.62 V comes from the standby part of the same run, which computes only the duty and the retention under traffic there.
 
 ## Production trim
 
-The trim runs once per part at 85 C and 1.62 V on the tester, through the controller fendram_trim, which sits between your logic and the macro. A part's retention under write traffic is shortest there, so the interval that it stores holds over the whole supply and temperature range. A part trimmed at 1.98 V would store an interval that it cannot hold at 1.62 V (an ff part holds 4.21 ms under traffic at 1.98 V and 1.41 ms at 1.62 V). While the trim runs, it owns the macro's ports and its busy output is 1. When it ends, busy falls and a host mux gives the ports back to your logic.
+The trim runs once per part at 85 C and 1.62 V on the tester, through the controller fendram_trim, which sits between your logic and the macro. A part's retention under write traffic is shortest there, so the interval that it stores holds over the whole supply and temperature range. A part trimmed at 1.98 V would store an interval that it cannot hold at 1.62 V (an ff part holds 4.04 ms under traffic at 1.98 V and 1.36 ms at 1.62 V). While the trim runs, it owns the macro's ports and its busy output is 1. When it ends, busy falls and a host mux gives the ports back to your logic.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -140,9 +140,9 @@ The trim searches for the longest interval code that the part survives. A trial 
 
 The trial passes when every read matches. Each code is tried with both halves taking the traffic, with the pattern and its inverse, and with words 0 and 8 as the sacrificial words and then words 7 and 15, so that every cell is read in both states against a fresh and an aged reference. The controller binary-searches the codes, and stores half the longest passing code with valid set. A part that passes every code stores 63, half the top code, with saturated set, because it may hold only just over the top code. A part whose longest passing code is below 2 sets fail and stores no code, and you must reject it.
 
-Your refresh timer must refresh all 16 words within code times 64 us. The step and the code width are chosen from the model's retention under traffic in the table above, so that every corner's part falls inside the 127 codes with at least 8 steps below the shortest. The shortest, 1.41 ms for an ff part at 1.62 V, is 22 steps and stores code 10, and a typical part at 1.62 V (2.19 ms) stores code 17. The longest, 4.21 ms for an ff part at 1.98 V, is 66 steps, and 4.02 ms for a tt part at 1.8 V is 63. The model bench prints these step counts at each corner (the CI run of commit e1848d1).
+Your refresh timer must refresh all 16 words within code times 64 us. The step and the code width are chosen from the model's retention under traffic in the table above, so that every corner's part falls inside the 127 codes with at least 8 steps below the shortest. The shortest, 1.36 ms for an ff part at 1.62 V, is 21 steps and stores code 10, and a typical part at 1.62 V (2.26 ms) stores code 17. The longest, 4.09 ms for a tt part at 1.8 V, is 64 steps, and 4.04 ms for an ff part at 1.98 V is 63. The model bench prints these step counts at each corner (the CI run of commit 0e4130a).
 
-The controller passes its Icarus testbench (no failures in 21 cases). The behavioural macro of that testbench gives every cell a quiet retention and one under traffic, and counts the cycles in which writes hold each column's write bitline low, so the half that takes the traffic, the quiet half and the aged reference row each lose charge at their own rate. A trim that makes too little traffic then stores too long a code and fails the cases for ff, fs and tt parts and those whose retention under traffic is far below their quiet one. Source: `signoff sim signoff/fendram.toml trim_bench` on commit f525737, whose behavioural macro takes the model's figures of the CI run of commit e1848d1. The controller closes timing at 50 MHz through the OpenROAD flow on sky130_fd_sc_hd, with a setup slack of 6.64 ns and a hold slack of 0.22 ns at the slow and fast corners with a 5% derate and no routing violations (the CI run of commit e1848d1).
+The controller passes its Icarus testbench (no failures in 21 cases). The behavioural macro of that testbench gives every cell a quiet retention and one under traffic, and counts the cycles in which writes hold each column's write bitline low, so the half that takes the traffic, the quiet half and the aged reference row each lose charge at their own rate. A trim that makes too little traffic then stores too long a code and fails the cases for ff, fs and tt parts and those whose retention under traffic is far below their quiet one. Source: `signoff sim signoff/fendram.toml trim_bench` on commit f525737, whose behavioural macro takes the model's figures of the CI run of commit e1848d1, which came from the standard-cell periphery and have not been typed in again from this run. The controller closes timing at 50 MHz through the OpenROAD flow on sky130_fd_sc_hd, with a setup slack of 6.64 ns and a hold slack of 0.22 ns at the slow and fast corners with a 5% derate and no routing violations (the CI run of commit e1848d1).
 
 ## Layout
 
