@@ -71,7 +71,7 @@ Source: wake bench, extracted array and kit cells, the CI run of commit 0e4130a.
 | Clock to Q | ss, 1.62 V, -40 C | 3.39 ns | access bench, extracted array and kit cells |
 | Clock to Q | ss, 1.62 V, 85 C | 3.19 ns | access bench, extracted array and kit cells |
 | Bitline split at sense enable, worst pattern | tt, ss, ff, sf, fs | 429, 368, 458, 547, 194 mV | split bench, extracted array and kit cells |
-| Latch offset, one sigma | worst corner | 6.94 mV | offset bench, schematic sense pair |
+| Latch offset, one sigma | worst corner | 7.03 mV | offset bench, schematic sense pair |
 
 Source: the CI run of commit 0e4130a. The clock-to-Q figure is the largest delay from the 50% point of CLK to the last 50% crossing of any toggling Q bit, with each Q loaded by an inverter and 15 fF of route. Input setup and hold times have not been characterised.
 
@@ -142,13 +142,13 @@ The trial passes when every read matches. Each code is tried with both halves ta
 
 Your refresh timer must refresh all 16 words within code times 64 us. The step and the code width are chosen from the model's retention under traffic in the table above, so that every corner's part falls inside the 127 codes with at least 8 steps below the shortest. The shortest, 1.36 ms for an ff part at 1.62 V, is 21 steps and stores code 10, and a typical part at 1.62 V (2.26 ms) stores code 17. The longest, 4.09 ms for a tt part at 1.8 V, is 64 steps, and 4.04 ms for an ff part at 1.98 V is 63. The model bench prints these step counts at each corner (the CI run of commit 0e4130a).
 
-The controller passes its Icarus testbench (no failures in 21 cases). The behavioural macro of that testbench gives every cell a quiet retention and one under traffic, and counts the cycles in which writes hold each column's write bitline low, so the half that takes the traffic, the quiet half and the aged reference row each lose charge at their own rate. A trim that makes too little traffic then stores too long a code and fails the cases for ff, fs and tt parts and those whose retention under traffic is far below their quiet one. Source: `signoff sim signoff/fendram.toml trim_bench` on commit f525737, whose behavioural macro takes the model's figures of the CI run of commit e1848d1, which came from the standard-cell periphery and have not been typed in again from this run. The controller closes timing at 50 MHz through the OpenROAD flow on sky130_fd_sc_hd, with a setup slack of 6.64 ns and a hold slack of 0.22 ns at the slow and fast corners with a 5% derate and no routing violations (the CI run of commit e1848d1).
+The controller passes its Icarus testbench (no failures in 21 cases). The behavioural macro of that testbench gives every cell a quiet retention and one under traffic, and counts the cycles in which writes hold each column's write bitline low, so the half that takes the traffic, the quiet half and the aged reference row each lose charge at their own rate. A trim that makes too little traffic then stores too long a code and fails the cases for ff, fs and tt parts and those whose retention under traffic is far below their quiet one. Source: `signoff sim signoff/fendram.toml trim_bench` on commit f525737, whose behavioural macro takes the model's figures of the CI run of commit e1848d1, which came from the standard-cell periphery and have not been typed in again from this run. The controller closes timing at 50 MHz through the OpenROAD flow on sky130_fd_sc_hd, with a setup slack of 6.64 ns and a hold slack of 0.22 ns at the slow and fast corners with a 5% derate and no routing violations (the CI run of commit 0e4130a).
 
 ## Layout
 
 ![The array layout](fendram_array.png)
 
-The array (two halves of 8 data rows and a dummy row by 16 columns, with both MIM capacitors of every cell) is drawn by layout/fendram_array.py. It has no DRC error in the kit's KLayout deck or in Magic's rules, matches its schematic in netgen, and its read bitline carries 22.8 fF at tt against a budget of 30 fF. Source: the CI run of commit e1848d1. The other blocks are not drawn yet, so the macro's area is not given.
+The array (two halves of 8 data rows and a dummy row by 16 columns, with both MIM capacitors of every cell) is drawn by layout/fendram_array.py. It has no DRC error in the kit's KLayout deck or in Magic's rules, matches its schematic in netgen, and its read bitline carries 22.8 fF at tt against a budget of 30 fF. Source: the CI run of commit 0e4130a. The other blocks are not drawn yet, so the macro's area is not given.
 
 ## Circuit
 
