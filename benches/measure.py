@@ -301,12 +301,9 @@ def rewrite_margin(table, cycles, initial=None):
     return edge - fall[0]
 
 
-def fallback_clear(table, cycles):
-    """From the end of the cycle flag's clear in the first operation's cycle to the next rising CLK edge.
-
-    That cycle must end through the fallback: the replica's trip may not rise before the end of
-    the fallback chain (TO8), and ACT must fall while DONE_N is low.
-    """
+def fallback_cycle(table, cycles):
+    """VDD, the index of the first operation, the next rising CLK edge, and the rise of the
+    fallback chain's output (TO8) in that operation's cycle."""
     vdd = supply(table)
     first = next((index for index, cycle in enumerate(cycles) if cycle.en and not cycle.sleep), None)
     if first is None:
@@ -315,20 +312,30 @@ def fallback_clear(table, cycles):
     fallback = crossings(table, "to8", vdd / 2, True, edge, following)
     if not fallback:
         raise MeasureError(f"cycle {first}: the fallback chain never fired")
-    if crossings(table, "trip", vdd / 2, True, edge, fallback[0]):
+    clock = crossings(table, "clk", vdd / 2, True, following - 1e-9, following + 2e-9)
+    if not clock:
+        raise MeasureError(f"cycle {first + 1}: no rising clock edge")
+    return vdd, first, clock[0], fallback[0]
+
+
+def fallback_clear(table, cycles):
+    """From the end of the cycle flag's clear in the first operation's cycle to the next rising CLK edge.
+
+    That cycle must end through the fallback: the replica's trip may not rise before the end of
+    the fallback chain (TO8), and ACT must fall while DONE_N is low.
+    """
+    vdd, first, clock, fallback = fallback_cycle(table, cycles)
+    if crossings(table, "trip", vdd / 2, True, stimulus.edge_time(first), fallback):
         raise MeasureError(f"cycle {first}: the replica tripped, so the cycle did not end through the fallback")
-    start = crossings(table, "done_n", vdd / 2, False, fallback[0], following)
+    start = crossings(table, "done_n", vdd / 2, False, fallback, clock)
     if not start:
         raise MeasureError(f"cycle {first}: the cycle flag was never cleared")
-    end = crossings(table, "done_n", vdd / 2, True, start[0], following + stimulus.PERIOD)
+    end = crossings(table, "done_n", vdd / 2, True, start[0], clock + stimulus.PERIOD)
     if not end:
         raise MeasureError(f"cycle {first}: the clear of the cycle flag never ended")
     if not crossings(table, "act", vdd / 2, False, start[0], end[0]):
         raise MeasureError(f"cycle {first}: ACT did not fall during its clear")
-    clock = crossings(table, "clk", vdd / 2, True, following - 1e-9, following + 2e-9)
-    if not clock:
-        raise MeasureError(f"cycle {first + 1}: no rising clock edge")
-    return clock[0] - end[0]
+    return clock - end[0]
 
 
 def fallback_chain_free(table, cycles):
@@ -336,21 +343,11 @@ def fallback_chain_free(table, cycles):
 
     Negative when the chain is still high at that edge.
     """
-    vdd = supply(table)
-    first = next((index for index, cycle in enumerate(cycles) if cycle.en and not cycle.sleep), None)
-    if first is None:
-        raise MeasureError("no operation")
-    edge, following = stimulus.edge_time(first), stimulus.edge_time(first + 1)
-    fallback = crossings(table, "to8", vdd / 2, True, edge, following)
-    if not fallback:
-        raise MeasureError(f"cycle {first}: the fallback chain never fired")
-    fall = crossings(table, "to8", vdd / 2, False, fallback[0], following + stimulus.PERIOD)
+    vdd, first, clock, fallback = fallback_cycle(table, cycles)
+    fall = crossings(table, "to8", vdd / 2, False, fallback, clock + stimulus.PERIOD)
     if not fall:
         raise MeasureError(f"cycle {first}: the fallback chain did not fall within the next cycle")
-    clock = crossings(table, "clk", vdd / 2, True, following - 1e-9, following + 2e-9)
-    if not clock:
-        raise MeasureError(f"cycle {first + 1}: no rising clock edge")
-    return clock[0] - fall[0]
+    return clock - fall[0]
 
 
 def bits_wrong(table, cycles):
