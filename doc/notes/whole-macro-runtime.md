@@ -12,13 +12,14 @@ Each Q is loaded with the first gate of the host logic (an inv_1) and 15 fF of r
 
 ## CPU time of a CI run
 
-A CI run must stay under 200 CPU-minutes, because it can land on a machine with 2 cores and 120 minutes. It does not yet. Five attempts have been made.
+A CI run must stay under 200 CPU-minutes, because it can land on a machine with 2 cores and 120 minutes. It does not yet. Six attempts have been made.
 
 1. Shorter stimuli. The march was cut to 2 idle and 64 active cycles, in which each word is read by its REF, the split to 22 cycles and the power bench to 18. A projection from single runs of each bench on commit dbde5e8 and its neighbours gave about 430 CPU-minutes, of which the march at five corners took about 200 and the 40 retention samples 82.
 2. Fewer devices and shorter runs. The decoder and bitline gates were written with one device per stack position (3,720 MOSFETs in the macro against 4,572, doc/notes/decoder-bitline-gates.md), the data registers clock only in write cycles, each Q is loaded by an inv_1 in place of a flip-flop, and the retention bench writes a row of each half per cycle and reads each half as one block, which halves its iterations.
 3. Shorter wake and clear runs, of three cycles each.
 4. The false operating point at sf (doc/notes/sf-operating-point.md) was traced to true gmin stepping, but turning gmin stepping off left the wake deck's transient operating point unfinished after 30 minutes, so it stays. Fewer devices switch in each cycle now (the sense amplifiers only in reads, two fewer fallback cells), which changes the power more than the CPU time. The split bench had to give up device bypass (doc/notes/split-bypass.md), which costs it about half as much again.
 5. The power-up ramp (doc/notes/power-up-ramp.md). Every whole-macro deck starts from 0 V with `uic`, so none solves an operating point, and the false one at sf is gone. The march took 1,140 s of CPU at tt, 1,371 s at ss, 1,131 s at ff, 1,587 s at sf and 1,029 s at fs (`signoff sim signoff/fendram.toml march --corner C` on the tree of commit e72da68, five at once), against 29.1, 35.5, 28.0, more than 39 and 25.7 minutes in the table below. The planted clear fault now aims at the row clear_ss, judged at ss alone, so it reruns one clear run and not five.
+6. The custom periphery (doc/notes/kit-cell-parasitics.md). The control, the replica's timing path and the sense output stage became hand-written transistor subcircuits, in the same change that began to simulate the remaining kit cells from their extracted layouts and added the fallback bench at four corners. The .ci/run of commit 0e4130a took 63 minutes with 5 runs at once and 270 CPU-minutes, of which its sampler filed the march at 118.3, the split at 41.3, the model at 17.8, the retention samples at 13.9, the wake bench at 12.4, the fallback bench at 11.2, the clear bench at 9.4 and the access bench at 8.9. No run separated the three changes' shares, so what each costs or saves is not known.
 
 The table gives the CPU time of `signoff sim signoff/fendram.toml BENCH --corner CORNER` runs under `/usr/bin/time`, each in its own copy of the project, on the netlists of commit 557bb2d, with six to eight other simulations on the 8 cores at the same time.
 
